@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, test and sign-off of the Spelk DAC
+# ------------------------------------------------------------------------------
+SHELL       := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD     := build
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+STIMULI   := $(addprefix $(BUILD)/stim/,function.spice sfdr.spice glitch.spice settling.spice power.spice)
+DECODER   := $(BUILD)/rtl/spelk_decoder.spice
+CONFIG    := signoff/spelk.toml
+CORNER    := tt_3v3_27c
+
+.PHONY: all xschem decoder stimuli generated array test main signoff glitch-vb-avdd crossings clean
+
+all: xschem decoder stimuli generated
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+xschem: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
+
+decoder: $(DECODER)
+
+$(BUILD)/rtl/spelk_decoder.v: rtl/spelk_decoder.sv scripts/synth_decoder.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -c scripts/synth_decoder.tcl
+
+$(DECODER): $(BUILD)/rtl/spelk_decoder.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $@
+
+stimuli: $(STIMULI)
+
+# the committed array netlist must be what its generator writes
+generated:
+	@mkdir -p $(BUILD)
+	tclsh scripts/array_netlist.tcl $(BUILD)/spelk_array.spice
+	cmp $(BUILD)/spelk_array.spice spice/spelk_array.spice
+
+array:
+	tclsh scripts/array_netlist.tcl spice/spelk_array.spice
+
+$(BUILD)/stim/%.spice: scripts/stimulus.tcl
+	tclsh scripts/stimulus.tcl $* $@
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+test: all
+	tclsh tests/all.tcl
+
+# transfer and spectrum at the typical corner
+main: all
+	signoff sim $(CONFIG) dac_function dac_sfdr --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+# the glitch run with the switch gates swinging to AVDD, for comparison
+glitch-vb-avdd: all
+	signoff sim $(CONFIG) dac_glitch --corner $(CORNER) --samples 0 --at vb_level=3.3
+
+# short benches with the passives at the other extreme from the transistors
+crossings: all
+	signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling \
+	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs --samples 0
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* dac_function.sp  34 settled codes of the whole DAC
+* ------------------------------------------------------------------------------
+.include dac_frame.spice
+.include ../build/stim/function.spice
+
+* DVDD taps for the race timing
+rtap_top    dvdd      dvdd_half  5meg
+rtap_middle dvdd_half dvdd_tenth 4meg
+rtap_bottom dvdd_tenth 0         1meg
+
+.control
+save clk outp outn dvdd_half dvdd_tenth
+save xdut.xdrivers.xl0.ckl xdut.xdrivers.xl0.m xdut.xdrivers.xl8.ckl xdut.xdrivers.xl8.m
+tran 1n 711n
+let vdiff = v(outp) - v(outn)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat clk vdiff
+
+* race in slices 0 and 8: the master output moves after the VB latch closes
+meas tran close0 when v(xdut.xdrivers.xl0.ckl)=v(dvdd_tenth) fall=1 td=39n
+meas tran move0 when v(xdut.xdrivers.xl0.m)=v(dvdd_half) cross=1 td=39n
+meas tran close8 when v(xdut.xdrivers.xl8.ckl)=v(dvdd_tenth) fall=1 td=399n
+meas tran move8 when v(xdut.xdrivers.xl8.m)=v(dvdd_half) cross=1 td=399n
+let race_margin_ps = min(move0 - close0, move8 - close8) * 1e12
+print race_margin_ps
+.endc
+.end

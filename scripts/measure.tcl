@@ -1,0 +1,330 @@
+# ------------------------------------------------------------------------------
+# measure.tcl  waveform and transfer measurements of the DAC
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+package require math::fourier
+
+namespace eval measure {
+    namespace export *
+}
+
+# ------------------------------------------------------------------------------
+# Input tables
+# ------------------------------------------------------------------------------
+
+# Reads a table of numbers with one header line of column names, as ngspice's
+# wrdata writes it with wr_vecnames and wr_singlescale. Returns a dict from
+# column name to a list of values. Any line that is not all numbers fails.
+proc measure::read_table {path {wanted {}}} {
+    if {![file readable $path]} {
+        error "measure: no readable file $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    if {[llength $lines] < 3} {
+        error "measure: $path holds fewer than two rows of data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header line of column names"
+        }
+        dict set table $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "measure: $path line $number has [llength $words] fields, not [llength $names]"
+        }
+        foreach name $names word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word]} {
+                error "measure: $path line $number: '$word' is not a number"
+            }
+            dict lappend table $name [expr {double($word)}]
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $table $name]} {
+            error "measure: $path has no column $name (it has [join $names {, }])"
+        }
+    }
+    return $table
+}
+
+# Times must rise strictly, or interpolation and integrals are meaningless
+proc measure::check_times {times} {
+    set previous -Inf
+    foreach time $times {
+        if {$time <= $previous} {
+            error "measure: time does not rise at $time"
+        }
+        set previous $time
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Waveform arithmetic
+# ------------------------------------------------------------------------------
+
+# Index of the last sample at or before time, by bisection
+proc measure::locate {times time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: time $time lies outside the waveform"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::value_at {times values time} {
+    set index [locate $times $time]
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Trapezoidal integral of values from start to stop
+proc measure::integral {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    set first [locate $times $start]
+    set last [locate $times $stop]
+    set previous_time $start
+    set previous_value [value_at $times $values $start]
+    set sum 0.0
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set value [value_at $times $values $stop]
+    return [expr {$sum + 0.5 * ($value + $previous_value) * ($stop - $previous_time)}]
+}
+
+proc measure::mean {times values start stop} {
+    return [expr {[integral $times $values $start $stop] / ($stop - $start)}]
+}
+
+# Times at which values cross level in the given direction (rise or fall),
+# linearly interpolated
+proc measure::crossings {times values level direction} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous_value < $level && $value >= $level}]
+        set down [expr {$previous_value > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend found [expr {$previous_time + ($level - $previous_value) \
+                * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# Absolute area between a waveform and a reference function of time, by a
+# fine uniform grid laid over the waveform's own points
+proc measure::area_against {times values start stop reference {steps 4000}} {
+    set sum 0.0
+    set step [expr {($stop - $start) / double($steps)}]
+    set previous [expr {abs([value_at $times $values $start] - [{*}$reference $start])}]
+    for {set index 1} {$index <= $steps} {incr index} {
+        set time [expr {$start + $index * $step}]
+        set error [expr {abs([value_at $times $values $time] - [{*}$reference $time])}]
+        set sum [expr {$sum + 0.5 * ($error + $previous) * $step}]
+        set previous $error
+    }
+    return $sum
+}
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+# Endpoint LSB from two levels; a DAC whose output falls with code is wrong
+proc measure::endpoint_lsb {level_low level_high code_low code_high} {
+    set lsb [expr {($level_high - $level_low) / double($code_high - $code_low)}]
+    if {$lsb <= 0} {
+        error "measure: the output falls or stays flat from code $code_low to $code_high"
+    }
+    return $lsb
+}
+
+# Worst deviation of the given codes from the line through codes 0 and 255
+proc measure::endpoint_error {codes levels} {
+    if {[llength $codes] != [llength $levels] || [llength $codes] < 3} {
+        error "measure: need three or more codes, each with one level"
+    }
+    set low [lsearch -exact $codes 0]
+    set high [lsearch -exact $codes 255]
+    if {$low < 0 || $high < 0} {
+        error "measure: the codes must include 0 and 255"
+    }
+    set zero [lindex $levels $low]
+    set lsb [endpoint_lsb $zero [lindex $levels $high] 0 255]
+    set worst 0.0
+    foreach code $codes level $levels {
+        set error [expr {($level - $zero) / $lsb - $code}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    return [expr {abs($worst)}]
+}
+
+# Endpoint DNL and INL, worst magnitude over all codes, from levels in code order
+proc measure::dnl_inl {levels} {
+    set count [llength $levels]
+    if {$count < 3} {
+        error "measure: need the levels of three or more codes"
+    }
+    set last [expr {$count - 1}]
+    set lsb [endpoint_lsb [lindex $levels 0] [lindex $levels end] 0 $last]
+    set zero [lindex $levels 0]
+    set dnl 0.0
+    set inl 0.0
+    for {set code 1} {$code <= $last} {incr code} {
+        set step [expr {([lindex $levels $code] - [lindex $levels [expr {$code - 1}]]) / $lsb - 1}]
+        set error [expr {([lindex $levels $code] - $zero) / $lsb - $code}]
+        set dnl [expr {max($dnl, abs($step))}]
+        set inl [expr {max($inl, abs($error))}]
+    }
+    return [list $dnl $inl]
+}
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+# Spurious-free dynamic range in dB of coherent samples whose tone sits in
+# bin; every other bin up to Nyquist counts as a spur, DC excepted
+proc measure::sfdr {samples bin} {
+    set count [llength $samples]
+    if {$count < 8 || $bin < 1 || $bin >= $count / 2} {
+        error "measure: $count samples cannot hold a tone in bin $bin"
+    }
+    set total 0.0
+    foreach sample $samples {
+        set total [expr {$total + $sample}]
+    }
+    set average [expr {$total / $count}]
+    set centred {}
+    foreach sample $samples {
+        lappend centred [expr {$sample - $average}]
+    }
+    set spectrum [math::fourier::dft $centred]
+    set tone 0.0
+    set spur 0.0
+    for {set index 1} {$index <= $count / 2} {incr index} {
+        lassign [lindex $spectrum $index] real imaginary
+        set power [expr {$real * $real + $imaginary * $imaginary}]
+        if {$index == $bin} {
+            set tone $power
+        } else {
+            set spur [expr {max($spur, $power)}]
+        }
+    }
+    if {$tone <= 0} {
+        error "measure: no tone in bin $bin"
+    }
+    if {$spur <= 0} {
+        return 200.0
+    }
+    return [expr {10 * log10($tone / $spur)}]
+}
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+# Single-pole fit of a step from level_start to level_end launched at edge:
+# tau from the first 10 % and 90 % crossings after the edge, delay so that
+# the 50 % point fits
+proc measure::single_pole {times values edge level_start level_end} {
+    set direction [expr {$level_end > $level_start ? "rise" : "fall"}]
+    foreach share {0.1 0.5 0.9} {
+        set level [expr {$level_start + $share * ($level_end - $level_start)}]
+        set after {}
+        foreach time [crossings $times $values $level $direction] {
+            if {$time > $edge} {
+                lappend after $time
+            }
+        }
+        if {![llength $after]} {
+            error "measure: the step never crosses [expr {round($share * 100)}] % after the edge"
+        }
+        set at($share) [lindex $after 0]
+    }
+    set tau [expr {($at(0.9) - $at(0.1)) / log(9.0)}]
+    set delay [expr {$at(0.5) - $edge - $tau * log(2.0)}]
+    if {$tau <= 0} {
+        error "measure: the step has no rise time"
+    }
+    return [list $tau $delay]
+}
+
+proc measure::ideal_step {edge delay tau level_start level_end time} {
+    set start [expr {$edge + $delay}]
+    if {$time <= $start} {
+        return $level_start
+    }
+    return [expr {$level_end + ($level_start - $level_end) * exp(-($time - $start) / $tau)}]
+}
+
+# Glitch area in V s: the absolute difference from the ideal single-pole step
+# between the run's own settled levels, over one period from the edge
+proc measure::glitch_area {times values edge period level_start level_end tau delay} {
+    set reference [list [namespace current]::ideal_step $edge $delay $tau $level_start $level_end]
+    return [area_against $times $values $edge [expr {$edge + $period}] $reference]
+}
+
+# Time from edge until the waveform last leaves level_end +- tolerance,
+# looked for up to stop
+proc measure::settling {times values edge stop level_end tolerance} {
+    set first [locate $times $edge]
+    set last [locate $times $stop]
+    set outside $edge
+    for {set index $first} {$index <= $last} {incr index} {
+        set time [lindex $times $index]
+        if {$time >= $edge && abs([lindex $values $index] - $level_end) > $tolerance} {
+            set outside [expr {$index < $last ? [lindex $times [expr {$index + 1}]] : $time}]
+        }
+    }
+    if {$outside >= $stop} {
+        error "measure: the waveform has not settled by $stop"
+    }
+    return [expr {$outside - $edge}]
+}
+
+# Rising edges of a clock column at half its swing
+proc measure::clock_edges {times clock} {
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low < 0.1} {
+        error "measure: the clock does not toggle"
+    }
+    return [crossings $times $clock [expr {0.5 * ($low + $high)}] rise]
+}
+
+package provide measure 1.0

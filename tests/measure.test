@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# measure.test  known answers of the measurement library
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts stimulus.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc ramp {lsb} {
+    set levels {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend levels [expr {-0.5 + $code * $lsb}]
+    }
+    return $levels
+}
+
+proc offset {levels code amount} {
+    lset levels $code [expr {[lindex $levels $code] + $amount}]
+    return $levels
+}
+
+set lsb [expr {1.0 / 255}]
+
+# ------------------------------------------------------------------------------
+# Input tables
+# ------------------------------------------------------------------------------
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*no readable file*}
+
+test table-garbled {a word in a number column fails} -body {
+    measure::read_table [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*line 4*abc*not a number*}
+
+test table-header {a table with no names fails} -body {
+    measure::read_table [file join $cases wave_no_header.txt]
+} -returnCodes error -match glob -result {*no header line*}
+
+test table-short-row {a row short of a field fails} -body {
+    measure::read_table [file join $cases wave_short_row.txt]
+} -returnCodes error -match glob -result {*line 3 has 2 fields*}
+
+test table-nan {nan is no number} -body {
+    measure::read_table [file join $cases wave_nan.txt]
+} -returnCodes error -match glob -result {*nan*not a number*}
+
+test table-column {a missing column fails} -body {
+    measure::read_table [file join $cases wave_garbled.txt] {time current}
+} -returnCodes error -match glob -result {*line 4*}
+
+test times-backwards {time that falls fails} -body {
+    set table [measure::read_table [file join $cases wave_time_backwards.txt]]
+    measure::check_times [dict get $table time]
+} -returnCodes error -match glob -result {*does not rise*}
+
+# ------------------------------------------------------------------------------
+# Waveform arithmetic
+# ------------------------------------------------------------------------------
+test integral-ramp {the integral of t over 0 to 2 is 2} -body {
+    near [measure::integral {0 1 2 3} {0 1 2 3} 0 2] 2.0 1e-12
+} -result 1
+
+test mean-window {the mean of a ramp between 0.5 and 2.5 is 1.5} -body {
+    near [measure::mean {0 1 2 3} {0 1 2 3} 0.5 2.5] 1.5 1e-12
+} -result 1
+
+test crossings-direction {a rise and a fall are told apart} -body {
+    list [measure::crossings {0 1 2 3 4} {0 1 0 1 0} 0.5 rise] \
+         [measure::crossings {0 1 2 3 4} {0 1 0 1 0} 0.5 fall]
+} -result {{0.5 2.5} {1.5 3.5}}
+
+test outside-window {a time outside the waveform fails} -body {
+    measure::value_at {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+test dnl-inl-ideal {a straight transfer with gain error reads zero} -body {
+    lassign [measure::dnl_inl [ramp [expr {1.1 * $lsb}]]] dnl inl
+    expr {$dnl < 1e-9 && $inl < 1e-9}
+} -result 1
+
+test dnl-inl-one-code {code 100 up by 0.3 LSB} -body {
+    lassign [measure::dnl_inl [offset [ramp $lsb] 100 [expr {0.3 * $lsb}]]] dnl inl
+    list [near $dnl 0.3 1e-9] [near $inl 0.3 1e-9]
+} -result {1 1}
+
+test dnl-inl-worst-first {the larger of two errors, larger one first} -body {
+    set levels [offset [offset [ramp $lsb] 50 [expr {-0.4 * $lsb}]] 200 [expr {0.2 * $lsb}]]
+    lassign [measure::dnl_inl $levels] dnl inl
+    list [near $dnl 0.4 1e-9] [near $inl 0.4 1e-9]
+} -result {1 1}
+
+test dnl-inl-worst-last {the larger of two errors, larger one last} -body {
+    set levels [offset [offset [ramp $lsb] 50 [expr {0.2 * $lsb}]] 200 [expr {-0.4 * $lsb}]]
+    lassign [measure::dnl_inl $levels] dnl inl
+    list [near $dnl 0.4 1e-9] [near $inl 0.4 1e-9]
+} -result {1 1}
+
+test dnl-missing-code {a missing code is a DNL of -1} -body {
+    set levels [ramp $lsb]
+    lset levels 128 [lindex $levels 127]
+    for {set code 129} {$code < 255} {incr code} {
+        lset levels $code [expr {[lindex $levels $code] - $lsb}]
+    }
+    lassign [measure::dnl_inl $levels] dnl inl
+    expr {$dnl > 0.95}
+} -result 1
+
+test dnl-inl-falling {an output that falls with code fails} -body {
+    measure::dnl_inl [lreverse [ramp $lsb]]
+} -returnCodes error -match glob -result {*falls or stays flat*}
+
+test endpoint-error-both-orders {worst magnitude whichever comes first} -body {
+    set codes {0 64 128 192 255}
+    set one [list -0.5 [expr {-0.5 + 64.3 * $lsb}] [expr {-0.5 + 127.3 * $lsb}] [expr {-0.5 + 192 * $lsb}] 0.5]
+    set two [list -0.5 [expr {-0.5 + 63.3 * $lsb}] [expr {-0.5 + 128.3 * $lsb}] [expr {-0.5 + 192 * $lsb}] 0.5]
+    list [near [measure::endpoint_error $codes $one] 0.7 1e-9] [near [measure::endpoint_error $codes $two] 0.7 1e-9]
+} -result {1 1}
+
+test endpoint-error-needs-ends {codes without 255 fail} -body {
+    measure::endpoint_error {0 1 2} {0 0.1 0.2}
+} -returnCodes error -match glob -result {*include 0 and 255*}
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+proc tone {spurs} {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set index 0} {$index < 128} {incr index} {
+        set value [expr {0.3 + 0.5 * sin(2 * $pi * 3 * $index / 128.0)}]
+        foreach {bin dbc} $spurs {
+            set value [expr {$value + 0.5 * pow(10, -$dbc / 20.0) * cos(2 * $pi * $bin * $index / 128.0)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+test sfdr-one-spur {one spur at -50 dBc reads 50 dB} -body {
+    near [measure::sfdr [tone {9 50}] 3] 50.0 1e-6
+} -result 1
+
+test sfdr-worst-first {two spurs, larger in the lower bin} -body {
+    near [measure::sfdr [tone {9 50 20 55}] 3] 50.0 1e-6
+} -result 1
+
+test sfdr-worst-last {two spurs, larger in the higher bin} -body {
+    near [measure::sfdr [tone {9 55 20 50}] 3] 50.0 1e-6
+} -result 1
+
+test sfdr-ideal-codes {the ideal 8-bit codes give 57.4 dB} -body {
+    set samples [lrange [stimulus::sfdr_codes] 3 end]
+    set value [measure::sfdr $samples 3]
+    list [near $value 57.4 0.3] [format %.1f $value]
+} -match glob -result {1 *}
+
+test sfdr-wrong-bin {a tone outside the spectrum fails} -body {
+    measure::sfdr [tone {}] 64
+} -returnCodes error -match glob -result {*cannot hold a tone*}
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+proc pole {tau delay edge from to} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 10e-12}]
+        lappend times $time
+        lappend values [measure::ideal_step $edge $delay $tau $from $to $time]
+    }
+    return [list $times $values]
+}
+
+test single-pole-rise {tau and delay come back from a rising step} -body {
+    lassign [pole 1.4e-9 1e-9 2e-9 0.0 1.0] times values
+    lassign [measure::single_pole $times $values 2e-9 0.0 1.0] tau delay
+    list [near $tau 1.4e-9 2e-12] [near $delay 1e-9 5e-12]
+} -result {1 1}
+
+test single-pole-fall {and from a falling one} -body {
+    lassign [pole 1.4e-9 1e-9 2e-9 1.0 -1.0] times values
+    lassign [measure::single_pole $times $values 2e-9 1.0 -1.0] tau delay
+    list [near $tau 1.4e-9 2e-12] [near $delay 1e-9 5e-12]
+} -result {1 1}
+
+test settling-known {a single pole settles to 1/510 in tau ln 510} -body {
+    lassign [pole 1.4e-9 1e-9 2e-9 0.0 1.0] times values
+    set time [measure::settling $times $values 2e-9 19e-9 1.0 [expr {1.0 / 510}]]
+    near $time [expr {1e-9 + 1.4e-9 * log(510)}] 15e-12
+} -result 1
+
+test settling-unsettled {a step that never settles fails} -body {
+    lassign [pole 1.4e-9 1e-9 2e-9 0.0 1.0] times values
+    measure::settling $times $values 2e-9 6e-9 1.0 [expr {1.0 / 510}]
+} -returnCodes error -match glob -result {*not settled*}
+
+cleanupTests

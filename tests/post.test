@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# post.test  known answers of the bench figures
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts post.tcl]
+source [file join $here signals.tcl]
+set cases [file join $here cases]
+set scratch [makeDirectory post_waves]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc wave {name bench lsb args} {
+    set path [file join $::scratch $name.txt]
+    set codes [stimulus::codes $bench]
+    signals::write_wave $path $codes [signals::ideal_levels $codes $lsb] {*}$args
+    return $path
+}
+
+proc figure {figures name} {
+    dict get $figures $name
+}
+
+set lsb [expr {1.0 / 255}]
+
+# ------------------------------------------------------------------------------
+# Glitch
+# ------------------------------------------------------------------------------
+test glitch-clean-large-lsb {a clean step 10 % above one nominal LSB reads near zero} -body {
+    set figures [post::glitch [wave clean_large glitch [expr {1.1 * $lsb}]]]
+    list [expr {[figure $figures glitch_pvs] < 0.05}] [near [figure $figures step_127_128_lsb] 1.0 0.01]
+} -result {1 1}
+
+test glitch-doublet {a planted doublet of 1 pV s reads 1 pV s} -body {
+    set start [expr {[stimulus::output_start 6] + 1.5e-9}]
+    set path [wave doublet glitch $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
+    near [figure [post::glitch $path] glitch_pvs] 1.0 0.05
+} -result 1
+
+test glitch-doublet-double {twice the doublet reads twice the area} -body {
+    set start [expr {[stimulus::output_start 6] + 1.5e-9}]
+    set path [wave doublet_double glitch $lsb extra [list signals::doublet $start 100e-12 10e-3] step 5e-12]
+    near [figure [post::glitch $path] glitch_pvs] 2.0 0.08
+} -result 1
+
+test glitch-step-fit {tau and the delay from the clock's rising edge} -body {
+    set figures [post::glitch [wave fit glitch $lsb tau 1.4e-9 delay 1.0e-9]]
+    list [near [figure $figures step_tau_ns] 1.4 0.02] [near [figure $figures step_delay_ns] 0.95 0.03]
+} -result {1 1}
+
+test glitch-outside-period {a doublet one period late is not counted} -body {
+    set start [expr {[stimulus::output_start 7] + 1.5e-9}]
+    set path [wave doublet_late glitch $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
+    expr {[figure [post::glitch $path] glitch_pvs] < 0.05}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+proc tail {start amplitude tau time} {
+    if {$time < $start} {
+        return 0.0
+    }
+    expr {$amplitude * exp(-($time - $start) / $tau)}
+}
+
+test settling-single-pole {a full-scale single pole settles in delay + tau ln 510} -body {
+    set figures [post::settling [wave settle settling $lsb tau 1.4e-9 delay 1.0e-9]]
+    near [figure $figures settling_ns] [expr {0.95 + 1.4 * log(510)}] 0.05
+} -result 1
+
+test settling-slow-rise {a slow tail after the rising step sets the figure} -body {
+    set start [expr {[stimulus::output_start 2] + 1e-9}]
+    set figures [post::settling [wave tail_rise settling $lsb extra [list tail $start [expr {-8 * $lsb}] 4e-9]]]
+    list [expr {[figure $figures settling_ns] > 11.5}] [near [figure $figures settling_ns] [figure $figures settling_rise_ns] 1e-9]
+} -result {1 1}
+
+test settling-slow-fall {and after the falling step, in the other order} -body {
+    set start [expr {[stimulus::output_start 5] + 1e-9}]
+    set figures [post::settling [wave tail_fall settling $lsb extra [list tail $start [expr {8 * $lsb}] 4e-9]]]
+    list [expr {[figure $figures settling_ns] > 11.5}] [near [figure $figures settling_ns] [figure $figures settling_fall_ns] 1e-9]
+} -result {1 1}
+
+test settling-late-clock {the figure counts from the measured clock edge} -body {
+    set figures [post::settling [wave late_clock settling $lsb clock_skew 2e-9 delay 3e-9]]
+    near [figure $figures settling_ns] [expr {0.95 + 1.4 * log(510)}] 0.05
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Function
+# ------------------------------------------------------------------------------
+proc function_wave {name changes} {
+    set codes [stimulus::codes function]
+    set levels [signals::ideal_levels $codes $::lsb]
+    foreach {code amount} $changes {
+        set index [lsearch -exact $codes $code]
+        lset levels $index [expr {[lindex $levels $index] + $amount * $::lsb}]
+    }
+    set path [file join $::scratch $name.txt]
+    signals::write_wave $path $codes $levels
+    return $path
+}
+
+test function-ideal {an ideal transfer reads near zero} -body {
+    expr {[figure [post::function [function_wave ideal {}]] worst_error_lsb] < 0.01}
+} -result 1
+
+test function-both-orders {0.6 LSB at code 128 beats 0.3 at code 127, either sign} -body {
+    list [near [figure [post::function [function_wave up {127 0.3 128 0.6}]] worst_error_lsb] 0.6 0.01] \
+         [near [figure [post::function [function_wave down {127 -0.6 128 -0.3}]] worst_error_lsb] 0.6 0.01]
+} -result {1 1}
+
+test function-inverted {an output that falls with code fails} -body {
+    set codes [stimulus::codes function]
+    set path [file join $::scratch inverted.txt]
+    signals::write_wave $path $codes [signals::ideal_levels $codes [expr {-$lsb}]]
+    post::function $path
+} -returnCodes error -match glob -result {*falls or stays flat*}
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+# Each period mean of a single pole is (1 - a) c(k) + a c(k - 1), where a is
+# (delay + tau (1 - exp(-(T - delay) / tau))) / T from the clock's 50 % point
+test sfdr-single-pole {period means of a single pole give the filtered codes' SFDR} -body {
+    set tau 1.4e-9
+    set delay 0.95e-9
+    set period $stimulus::period
+    set share [expr {($delay + $tau * (1 - exp(-($period - $delay) / $tau))) / $period}]
+    set codes [stimulus::sfdr_codes]
+    set expected {}
+    for {set index 3} {$index < 131} {incr index} {
+        lappend expected [expr {(1 - $share) * [lindex $codes $index] + $share * [lindex $codes [expr {$index - 1}]]}]
+    }
+    set value [figure [post::sfdr [wave sfdr sfdr $lsb step 50e-12]] sfdr_db]
+    list [near $value [measure::sfdr $expected 3] 0.1] [format %.2f $value] [format %.2f [measure::sfdr $expected 3]]
+} -match glob -result {1 *}
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+test linearity-file {a file of 256 codes with one raised code} -body {
+    set path [file join $scratch linearity.txt]
+    set stream [open $path w]
+    puts $stream "code vdiff"
+    for {set code 0} {$code < 256} {incr code} {
+        puts $stream "$code [expr {-0.5 + $code * $lsb + ($code == 77 ? 0.25 * $lsb : 0)}]"
+    }
+    close $stream
+    set figures [post::linearity $path]
+    list [near [figure $figures dnl_lsb] 0.25 1e-6] [near [figure $figures inl_lsb] 0.25 1e-6]
+} -result {1 1}
+
+test linearity-swapped-codes {codes out of order fail} -body {
+    post::linearity [file join $cases linearity_codes_swapped.txt]
+} -returnCodes error -match glob -result {*code 11 in place of 10*}
+
+test linearity-short {a file short of codes fails} -body {
+    post::linearity [file join $cases linearity_short.txt]
+} -returnCodes error -match glob -result {*201 codes, not 256*}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+test post-missing-file {a missing waveform fails} -body {
+    post::glitch [file join $cases no_such_wave.txt]
+} -returnCodes error -match glob -result {*no readable file*}
+
+test post-garbled {a garbled waveform fails} -body {
+    post::settling [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test post-cut-short {a run cut short of its clock edges fails} -body {
+    set source [wave full glitch $lsb]
+    set path [file join $scratch cut.txt]
+    set input [open $source r]
+    set output [open $path w]
+    for {set line 0} {$line < 4000} {incr line} {
+        puts $output [gets $input]
+    }
+    close $input
+    close $output
+    post::glitch $path
+} -returnCodes error -match glob -result {*clock edges*}
+
+test post-unknown-bench {a bench with no figures fails} -body {
+    post::run power [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*no figures*}
+
+test post-command-line {the command exits 1 on a bad file} -body {
+    set code [catch {exec tclsh [file join $here .. scripts post.tcl] glitch [file join $cases wave_nan.txt]} message]
+    list $code [string match *Error:* $message]
+} -result {1 1}
+
+cleanupTests

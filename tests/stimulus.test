@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------------------
+# stimulus.test  code sequences and sources of the benches
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts stimulus.tcl]
+
+test sfdr-codes {131 codes, 3 cycles in the last 128, full range} -body {
+    set codes [stimulus::sfdr_codes]
+    list [llength $codes] [lindex $codes 0] [lindex $codes 3] \
+        [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]
+} -match glob -result {131 128 * 0 255}
+
+test sfdr-codes-periodic {the sequence repeats every 128 samples} -body {
+    set codes [stimulus::sfdr_codes]
+    expr {[lrange $codes 0 2] eq [lrange $codes 128 130]}
+} -result 1
+
+test glitch-codes {full-scale step, then 127 to 128} -body {
+    stimulus::glitch_codes
+} -result {0 0 255 255 127 127 128 128}
+
+test function-codes {34 distinct codes with both ends} -body {
+    set codes [stimulus::function_codes]
+    list [llength $codes] [llength [lsort -unique $codes]] [expr {0 in $codes && 255 in $codes}]
+} -result {34 34 1}
+
+test output-start {sample 0 reaches the output on the second rising edge} -body {
+    list [expr {round([stimulus::output_start 0] * 1e12)}] [expr {round([stimulus::output_start 6] * 1e12)}]
+} -result {30000 150000}
+
+test pwl-bit-edges {bit 7 of the glitch codes rises at 40 ns and falls at 80 ns} -body {
+    join [stimulus::pwl_bit [stimulus::glitch_codes] 7]
+} -result {0 0 40n 0 40.1n {dvdd} 80n {dvdd} 80.1n 0 120n 0 120.1n {dvdd}}
+
+test pwl-bit-order {bit 0 follows the least significant bit} -body {
+    join [stimulus::pwl_bit {0 1 3 2} 0]
+} -result {0 0 20n 0 20.1n {dvdd} 60n {dvdd} 60.1n 0}
+
+test unknown-bench {a bench with no codes fails} -body {
+    stimulus::codes nothing
+} -returnCodes error -match glob -result {*no code sequence*}
+
+test sources-count {a clock, a reset and eight data sources, each through 50 ohm} -body {
+    set text [stimulus::sources glitch]
+    list [regexp -all -line {^v\w+ } $text] [regexp -all -line {^r\w+ .* 50$} $text]
+} -result {10 10}
+
+cleanupTests
