@@ -115,5 +115,9 @@ the table below gives what the circuit now does about them.
      - medium
      - A fixed-seed mismatch run of dac_glitch is held to 2 pV s, and the
        error budget carries mismatch skew on a line of its own. The latch
-       devices on the timing path are 1.8 to 2.4 um2 a unit.
-     - Row glitch_mismatch of signoff/spelk.toml, 8 samples at tt_3v3_27c.
+       devices on the timing path are 1.8 to 2.4 um2 a unit. The row is still
+       missed in one sample of eight after three attempts, because the kit's
+       width and length offsets do not average over a weight-32 latch
+       (doc/failures.rst, entries 5 and 6).
+     - Row glitch_mismatch of signoff/spelk.toml, 8 samples at tt_3v3_27c,
+       listed in signoff/pending with its three attempts.

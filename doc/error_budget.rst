@@ -76,7 +76,8 @@ source-node excursion of 136 to 158 mV (far above the plan's 20 mV) cancels to a
 small residue. Mismatch skew has its own line since the second review. The
 design figures are from dac_glitch in the signoff run, on the schematic. The
 mismatch row misses its limit in one sample of eight, as the second review
-predicted, and stands in signoff/pending.
+predicted, and stands in signoff/pending. Runs with the mismatch switched off
+block by block put all of that scatter in the latch (doc/failures.rst, entry 5).
 
 +-----------------------------------+-------------+-------------------------+
 | Item                              | Budget      | Design                  |

@@ -55,14 +55,75 @@ The first rising CLK edge then writes the decoder's reset code.
 At the corners the glitch area is 0.30 to 0.54 pV s with 0.4 to 0.7 ps of skew
 between slices, but over 8 fixed-seed mismatch samples at tt_3v3_27c the skew
 grows to 13 to 21 ps and one sample reads 2.46 pV s against 2.0 (row
-glitch_mismatch). The gate crossing of every slice scatters by 7 to 11 ps
-sigma, and the weight-32 slice scatters as much as the weight-1 slice. The
-latch of weight k is k copies (m = k) of one design, and the kit scales the
-threshold mismatch of such a device with m but draws its 3 nm width and length
-offsets once for the instance, so those offsets do not average over a large
-weight. Widening and lengthening the rising-path devices of the latch (clock
-inverters, write stacks, pulse gates and gate drivers) left the scatter
-unchanged and slowed the crossing by 0.6 ns, so it was not kept. A one-sigma
-sensitivity run of one latch and slice puts 8.1 ps on the latch's own devices
-at weight 1 and 5.0 ps at weight 32, so part of the scatter comes from outside
-the latch. The cause is not found yet, and the row stands in signoff/pending.
+glitch_mismatch). The gate crossing of every slice scatters by 4 to 7 ps sigma
+about the sample's mean, and the weight-32 slice scatters as much as the
+weight-1 slice.
+
+The cause was traced in runs of dac_glitch outside CI (`signoff sim`, 8 samples,
+tt_3v3_27c, schematic) with the kit's mismatch switched off (mm_ok = 0) in
+chosen devices. The figure is the rms skew of the thermometer slice against the
+current-weighted mean of the binary slices, 7.7 ps with every device drawn.
+
++----------------------------------------------+-------------------+
+| Mismatch drawn in                            | Weighted skew rms |
++==============================================+===================+
+| every device                                 | 7.7 ps            |
++----------------------------------------------+-------------------+
+| spelk_latch only                             | 7.7 ps            |
++----------------------------------------------+-------------------+
+| every device except spelk_latch              | 0.3 ps            |
++----------------------------------------------+-------------------+
+| latch pulse gates and delay chains only      | 5.2 ps            |
++----------------------------------------------+-------------------+
+| latch local clock only                       | 3.4 ps            |
++----------------------------------------------+-------------------+
+| latch VB-latch write stacks and keepers only | 2.0 ps            |
++----------------------------------------------+-------------------+
+| latch gate drivers and keepers only          | 1.6 ps            |
++----------------------------------------------+-------------------+
+| latch master latch only                      | 0.4 ps            |
++----------------------------------------------+-------------------+
+
+The scatter therefore comes from the latch alone, not from outside it as an
+earlier sensitivity run of one latch suggested. With the threshold and mobility
+offsets set to zero the width and length offsets alone leave 4.1 ps, and the
+other way round 1.4 ps. The kit draws the 3 nm width and length offsets once for
+an instance whatever its m, so they do not average over a weight-32 latch. A
+one-sigma length offset of single devices in slice 8 moves its crossing by
+3.2 ps in the pulse NOR device gated by Q, 1.6 ps in its series device, 1.5 ps
+in the CKL inverter PMOS, 1.4 ps in the write stack and 1.3 ps in the inverter to
+AN (4.6 ps root sum square). All but the clock inverter sit in the slow
+VB-level stages between CKL and the crossing, which take 0.72 ns at VB = 1.2 V.
+
+Three changes were tried and none was kept. Widening and lengthening the
+rising-path devices (clock inverters, write stacks, pulse gates and gate drivers
+1.3 to 2 times the area) left the worst sample at 2.47 pV s and slowed the
+crossing by 0.6 ns. Doubling the write stacks and clock inverters, then also the
+NOR's series device and the AN inverter, moved the root-sum-square sensitivity
+from 4.6 to 4.4 and 5.6 ps. The third change, a driver timed by one shared
+pulse, is entry 6. The row stands in signoff/pending.
+
+6. Shared driver pulse that disturbs held gates
+-----------------------------------------------
+
+To take the timing out of the slices, a draft latch drove GP and GN from one
+shared pulse CKP (kit delay cells, a nor2b and four buf_16 in spelk_drivers).
+NMOS stacks gated by CKP and by the master outputs M and MB pulled one gate
+down, and a PMOS opened by a node that the same pulse pulled down raised the
+other, so every gate edge was one stage from a common net. Keepers limited by
+the PB mirror and by a DVDD-gated NMOS let the same stacks win at VB = 1.2 V and
+at VB = AVDD, and the VB latch and its pulse chains were removed. In runs of
+dac_glitch outside CI (schematic) the glitch read 0.43, 0.40 and 0.50 pV s at
+tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, the weighted skew over 8 samples fell
+from 7.7 to 1.8 ps rms and the worst sample read 0.72 pV s. With VB = AVDD it
+read 1.52 pV s.
+
+The stacks fire at every clock edge, also when the code does not change. In
+dac_settling the held full-scale code then moved by 0.8 LSB after every edge,
+so settling read 42.8 ns against 15 ns. The PMOS turning on kicked the off gate
+by 94 mV, and the stack coupled CKP onto the on gate by about 20 mV. A top
+device gated by the gate about to fall, so that the enable fired only on a
+change, cut the kick on the off gate to 7 mV but left 0.74 LSB, with the on gate still
+moving by about 20 mV, and it cut the enable short during a real change (5.2 pV s). The draft was not kept.
+A pulse-timed driver needs a transition detect ahead of the stacks, in DVDD
+logic, so that a held pair sees no CKP at all.
