@@ -62,7 +62,9 @@ weight-1 slice.
 The cause was traced in runs of dac_glitch outside CI (`signoff sim`, 8 samples,
 tt_3v3_27c, schematic) with the kit's mismatch switched off (mm_ok = 0) in
 chosen devices. The figure is the rms skew of the thermometer slice against the
-current-weighted mean of the binary slices, 7.7 ps with every device drawn.
+current-weighted mean of the binary slices, 7.7 ps with every device drawn. In
+the rows that name one block or group, the kit cells and the passives keep their
+own mismatch, which moves every slice alike.
 
 +----------------------------------------------+-------------------+
 | Mismatch drawn in                            | Weighted skew rms |
@@ -86,8 +88,8 @@ current-weighted mean of the binary slices, 7.7 ps with every device drawn.
 
 The scatter therefore comes from the latch alone, not from outside it as an
 earlier sensitivity run of one latch suggested. With the threshold and mobility
-offsets set to zero the width and length offsets alone leave 4.1 ps, and the
-other way round 1.4 ps. The kit draws the 3 nm width and length offsets once for
+offsets set to zero in a copy of the kit's mismatch parameters, the width and
+length offsets of the latch alone leave 4.1 ps, and the other way round 1.4 ps. The kit draws the 3 nm width and length offsets once for
 an instance whatever its m, so they do not average over a weight-32 latch. A
 one-sigma length offset of single devices in slice 8 moves its crossing by
 3.2 ps in the pulse NOR device gated by Q, 1.6 ps in its series device, 1.5 ps

@@ -101,9 +101,10 @@ cores.
 | dac_power      | 359 s           |
 | dac_sfdr       | 1050 s          |
 
-dac_sfdr was timed in the clean-clone CI run, at eight runs side by side, where
-it took 1030 to 1108 s over the three corners. That run of `.ci/run` (a fresh
-clone with a copy of shared/ beside it, an empty HOME, eight cores) took
-19 min 7 s, of which the spec and fault checks of `signoff run` took 18 min 58 s.
+dac_sfdr was timed in an earlier clean-clone CI run of the same circuit, at eight
+runs side by side, where it took 1030 to 1108 s over the three corners. The
+latest run of `.ci/run` (a fresh clone with a copy of shared/ beside it, an
+empty HOME, eight cores) took 18 min 39 s, of which the spec and fault checks of
+`signoff run` took 18 min 29 s.
 It ended in SIGNOFF OPEN with only the rows of signoff/pending open, and the
 tests closed with 77 passed, 0 failed.
