@@ -102,9 +102,10 @@ cores.
 | dac_sfdr       | 1050 s          |
 
 dac_sfdr was timed in an earlier clean-clone CI run of the same circuit, at eight
-runs side by side, where it took 1030 to 1108 s over the three corners. The
-latest run of `.ci/run` (a fresh clone with a copy of shared/ beside it, an
-empty HOME, eight cores) took 18 min 39 s, of which the spec and fault checks of
-`signoff run` took 18 min 29 s.
+runs side by side, where it took 1030 to 1108 s over the three corners. Two
+later runs of `.ci/run` on the same circuit (a fresh clone with a copy of
+shared/ beside it, an empty HOME, eight cores) took 18 min 39 s and 21 min 30 s,
+of which the spec and fault checks of `signoff run` took 18 min 29 s and
+21 min 20 s.
 It ended in SIGNOFF OPEN with only the rows of signoff/pending open, and the
 tests closed with 77 passed, 0 failed.
