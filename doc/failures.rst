@@ -122,10 +122,13 @@ read 1.52 pV s.
 
 The stacks fire at every clock edge, also when the code does not change. In
 dac_settling the held full-scale code then moved by 0.8 LSB after every edge,
-so settling read 42.8 ns against 15 ns. The PMOS turning on kicked the off gate
-by 94 mV, and the stack coupled CKP onto the on gate by about 20 mV. A top
-device gated by the gate about to fall, so that the enable fired only on a
-change, cut the kick on the off gate to 7 mV but left 0.74 LSB, with the on gate still
-moving by about 20 mV, and it cut the enable short during a real change (5.2 pV s). The draft was not kept.
+so settling read 42.8 ns against 15 ns. Moving the data device next to the
+gate, so that CKP reaches only the node inside a stack that does not fire, left
+the same 0.8 LSB (settling 51.5 ns). Probes of that version showed the PMOS
+driver kicking the held off gate by 94 mV as its enable node fell, and the held
+on gate moving by about 20 mV. A top device gated by the gate about to fall, so
+that the enable fired only on a change, cut the kick on the off gate to 7 mV
+but left 0.74 LSB with the on gate still moving, and it cut the enable short
+during a real change (5.2 pV s). The draft was not kept.
 A pulse-timed driver needs a transition detect ahead of the stacks, in DVDD
 logic, so that a held pair sees no CKP at all.

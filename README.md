@@ -107,5 +107,5 @@ later runs of `.ci/run` on the same circuit (a fresh clone with a copy of
 shared/ beside it, an empty HOME, eight cores) took 18 min 39 s and 21 min 30 s,
 of which the spec and fault checks of `signoff run` took 18 min 29 s and
 21 min 20 s.
-It ended in SIGNOFF OPEN with only the rows of signoff/pending open, and the
+Both ended in SIGNOFF OPEN with only the rows of signoff/pending open, and the
 tests closed with 77 passed, 0 failed.
