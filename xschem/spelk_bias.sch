@@ -31,7 +31,7 @@ are ports, and sets the pin near AVDD - 1.3 V.} -380 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=M1
 l=6u
 w=15.3u
-ng=51
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -60,14 +60,14 @@ N -20 80 -40 80 {lab=VBC}
 C {devices/lab_pin.sym} -40 80 0 0 {name=l9 sig_type=std_logic lab=VBC}
 N 20 80 40 80 {lab=AVDD}
 C {devices/lab_pin.sym} 40 80 2 0 {name=l10 sig_type=std_logic lab=AVDD}
-T {M1: 51 unit fingers (0.3u x 6u), so a unit of
-20 fingers carries exactly 20/51 of IREF.} -90 -250 0 0 0.25 0.25 {}
+T {M1: 3 fingers of 5.1u x 6u, 15.3u against the
+unit's 6u, so a unit carries exactly 20/51 of IREF.} -90 -250 0 0 0.25 0.25 {}
 T {M2: 2u of cascode width per 3.922 uA as in
 the slices, so M1 sees the unit Vsd.} -90 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -80 0 0 {name=M3
 l=6u
 w=6u
-ng=20
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -119,7 +119,7 @@ L = 4u for output resistance.} 330 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -80 0 0 {name=M6
 l=6u
 w=1.2u
-ng=4
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -148,11 +148,10 @@ N 780 80 760 80 {lab=VBC}
 C {devices/lab_pin.sym} 760 80 0 0 {name=l29 sig_type=std_logic lab=VBC}
 N 820 80 840 80 {lab=AVDD}
 C {devices/lab_pin.sym} 840 80 2 0 {name=l30 sig_type=std_logic lab=AVDD}
-T {M6: 4 unit fingers with the gate on VBC. At one
-unit current its drop tracks the unit Vov, and M7
-copies the drop onto every unit. 4 fingers keep
-the unit Vsd above Vov + 0.1 V at ss_3v0_m20c,
-where 5 would not.} 920 -140 0 0 0.25 0.25 {}
+T {M6: a fifth of the unit width, gate on VBC. At
+one unit current its drop tracks the unit Vov, and
+M7 copies the drop onto every unit, sized to keep
+the unit Vsd above Vov + 0.1 V at ss_3v0_m20c.} 920 -140 0 0 0.25 0.25 {}
 T {M7: one cascode finger of the slices at unit
 current with its well at AVDD, so VBC puts every
 cascode source at the drain of M6.} 920 60 0 0 0.25 0.25 {}

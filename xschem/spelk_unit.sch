@@ -14,7 +14,7 @@ C {devices/iopin.sym} -240 -40 0 1 {name=p3 lab=D}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
 l=6u
 w=6u
-ng=20
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -27,7 +27,7 @@ N -20 0 -40 0 {lab=VBP}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=VBP}
 N 20 0 40 0 {lab=AVDD}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {20 fingers of 0.3u x 6u, the finger of the 51-finger
-reference diode, so the unit carries exactly 20/51
-of IREF. 0.3u is the narrowest finger, so a Vov near
-0.45 V at 3.922 uA needs L = 6u. WL is 36 um2.} 120 -60 0 0 0.25 0.25 {}
+T {One finger of 6u x 6u, drawn square. The bias
+diode is 2.55 units wide, so the unit carries
+exactly 20/51 of IREF. Vov near 0.45 V at 3.922 uA,
+WL 36 um2 for sigma(I)/I near 1%.} 120 -60 0 0 0.25 0.25 {}
