@@ -14,7 +14,8 @@ namespace eval measure {
 
 # Reads a table of numbers with one header line of column names, as ngspice's
 # wrdata writes it with wr_vecnames and wr_singlescale. Returns a dict from
-# column name to a list of values. Any line that is not all numbers fails.
+# column name to a list of values. Any line that is not all finite decimal
+# numbers fails, so Inf, NaN and hexadecimal words are refused.
 proc measure::read_table {path {wanted {}}} {
     if {![file readable $path]} {
         error "measure: no readable file $path"
@@ -40,10 +41,14 @@ proc measure::read_table {path {wanted {}}} {
             error "measure: $path line $number has [llength $words] fields, not [llength $names]"
         }
         foreach name $names word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word]} {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word]} {
                 error "measure: $path line $number: '$word' is not a number"
             }
-            dict lappend table $name [expr {double($word)}]
+            set value [expr {double($word)}]
+            if {abs($value) == Inf} {
+                error "measure: $path line $number: '$word' is not a finite number"
+            }
+            dict lappend table $name $value
         }
     }
     foreach name $wanted {
@@ -143,15 +148,24 @@ proc measure::crossings {times values level direction} {
     return $found
 }
 
-# Absolute area between a waveform and a reference function of time, by a
-# fine uniform grid laid over the waveform's own points
-proc measure::area_against {times values start stop reference {steps 4000}} {
+# Area between a waveform and a reference function of time, absolute or
+# signed, by a fine uniform grid laid over the waveform's own points
+proc measure::area_against {times values start stop reference {kind absolute} {steps 4000}} {
+    if {$kind ni {absolute signed}} {
+        error "measure: no area of kind '$kind'"
+    }
     set sum 0.0
     set step [expr {($stop - $start) / double($steps)}]
-    set previous [expr {abs([value_at $times $values $start] - [{*}$reference $start])}]
+    set previous [expr {[value_at $times $values $start] - [{*}$reference $start]}]
+    if {$kind eq "absolute"} {
+        set previous [expr {abs($previous)}]
+    }
     for {set index 1} {$index <= $steps} {incr index} {
         set time [expr {$start + $index * $step}]
-        set error [expr {abs([value_at $times $values $time] - [{*}$reference $time])}]
+        set error [expr {[value_at $times $values $time] - [{*}$reference $time]}]
+        if {$kind eq "absolute"} {
+            set error [expr {abs($error)}]
+        }
         set sum [expr {$sum + 0.5 * ($error + $previous) * $step}]
         set previous $error
     }
@@ -218,7 +232,7 @@ proc measure::dnl_inl {levels} {
 # ------------------------------------------------------------------------------
 
 # Spurious-free dynamic range in dB of coherent samples whose tone sits in
-# bin; every other bin up to Nyquist counts as a spur, DC excepted
+# bin. Every other bin from 1 up to and including Nyquist counts as a spur.
 proc measure::sfdr {samples bin} {
     set count [llength $samples]
     if {$count < 8 || $bin < 1 || $bin >= $count / 2} {
@@ -236,9 +250,16 @@ proc measure::sfdr {samples bin} {
     set spectrum [math::fourier::dft $centred]
     set tone 0.0
     set spur 0.0
+    set nyquist [expr {$count % 2 == 0 ? $count / 2 : -1}]
     for {set index 1} {$index <= $count / 2} {incr index} {
         lassign [lindex $spectrum $index] real imaginary
         set power [expr {$real * $real + $imaginary * $imaginary}]
+
+        # A real tone below Nyquist leaves half its power in its mirror bin,
+        # so the Nyquist bin, which has no mirror, counts half
+        if {$index == $nyquist} {
+            set power [expr {0.5 * $power}]
+        }
         if {$index == $bin} {
             set tone $power
         } else {
@@ -299,22 +320,42 @@ proc measure::glitch_area {times values edge period level_start level_end tau de
     return [area_against $times $values $edge [expr {$edge + $period}] $reference]
 }
 
-# Time from edge until the waveform last leaves level_end +- tolerance,
-# looked for up to stop
+# The same difference, signed, so that a step that arrives early reads positive
+# on a rising step and negative on a falling one
+proc measure::glitch_signed_area {times values edge period level_start level_end tau delay} {
+    set reference [list [namespace current]::ideal_step $edge $delay $tau $level_start $level_end]
+    return [area_against $times $values $edge [expr {$edge + $period}] $reference signed]
+}
+
+# Time from edge until the waveform last enters level_end +- tolerance, looked
+# for up to stop. The entry is interpolated between the last point outside the
+# band and the next one, because ngspice's points lie up to 1 ns apart in the
+# tail of a step.
 proc measure::settling {times values edge stop level_end tolerance} {
     set first [locate $times $edge]
     set last [locate $times $stop]
-    set outside $edge
+    set outside -1
     for {set index $first} {$index <= $last} {incr index} {
-        set time [lindex $times $index]
-        if {$time >= $edge && abs([lindex $values $index] - $level_end) > $tolerance} {
-            set outside [expr {$index < $last ? [lindex $times [expr {$index + 1}]] : $time}]
+        if {[lindex $times $index] >= $edge && abs([lindex $values $index] - $level_end) > $tolerance} {
+            set outside $index
         }
     }
-    if {$outside >= $stop} {
+    if {$outside < 0} {
+        return 0.0
+    }
+    if {$outside >= $last} {
         error "measure: the waveform has not settled by $stop"
     }
-    return [expr {$outside - $edge}]
+    set t0 [lindex $times $outside]
+    set t1 [lindex $times [expr {$outside + 1}]]
+    set v0 [lindex $values $outside]
+    set v1 [lindex $values [expr {$outside + 1}]]
+    set band [expr {$v0 > $level_end ? $level_end + $tolerance : $level_end - $tolerance}]
+    set entry [expr {$t0 + ($band - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    if {$entry >= $stop} {
+        error "measure: the waveform has not settled by $stop"
+    }
+    return [expr {max($entry - $edge, 0.0)}]
 }
 
 # Rising edges of a clock column at half its swing

@@ -51,6 +51,14 @@ test table-nan {nan is no number} -body {
     measure::read_table [file join $cases wave_nan.txt]
 } -returnCodes error -match glob -result {*nan*not a number*}
 
+test table-inf {Inf is no number} -body {
+    measure::read_table [file join $cases wave_inf.txt]
+} -returnCodes error -match glob -result {*line 4*Inf*not a number*}
+
+test table-overflow {a number beyond double range is refused} -body {
+    measure::read_table [file join $cases wave_overflow.txt]
+} -returnCodes error -match glob -result {*line 5*1e400*not a finite number*}
+
 test table-column {a missing column fails} -body {
     measure::read_table [file join $cases wave_garbled.txt] {time current}
 } -returnCodes error -match glob -result {*line 4*}
@@ -158,6 +166,16 @@ test sfdr-worst-last {two spurs, larger in the higher bin} -body {
     near [measure::sfdr [tone {9 55 20 50}] 3] 50.0 1e-6
 } -result 1
 
+test sfdr-first-bin {a spur in bin 1 counts} -body {
+    near [measure::sfdr [tone {1 50 9 55}] 3] 50.0 1e-6
+} -result 1
+
+# A Nyquist spur of amplitude a has power a squared against A squared / 2 of
+# the tone, 3.01 dB more than a spur of the same amplitude below Nyquist
+test sfdr-nyquist {a spur at Nyquist counts with its whole power} -body {
+    near [measure::sfdr [tone {64 50 9 55}] 3] [expr {50.0 - 10 * log10(2)}] 1e-6
+} -result 1
+
 test sfdr-ideal-codes {the ideal 8-bit codes give 57.4 dB} -body {
     set samples [lrange [stimulus::sfdr_codes] 3 end]
     set value [measure::sfdr $samples 3]
@@ -171,11 +189,12 @@ test sfdr-wrong-bin {a tone outside the spectrum fails} -body {
 # ------------------------------------------------------------------------------
 # Step response
 # ------------------------------------------------------------------------------
-proc pole {tau delay edge from to} {
+proc pole {tau delay edge from to {step 10e-12}} {
     set times {}
     set values {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        set time [expr {$index * 10e-12}]
+    set count [expr {int(round(20e-9 / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
         lappend times $time
         lappend values [measure::ideal_step $edge $delay $tau $from $to $time]
     }
@@ -199,6 +218,20 @@ test settling-known {a single pole settles to 1/510 in tau ln 510} -body {
     set time [measure::settling $times $values 2e-9 19e-9 1.0 [expr {1.0 / 510}]]
     near $time [expr {1e-9 + 1.4e-9 * log(510)}] 15e-12
 } -result 1
+
+# On a grid of 0.5 ns the entry at 11.73 ns lies 0.27 ns before the next point
+test settling-interpolated {the band entry is interpolated on a coarse grid, both directions} -body {
+    set expected [expr {1e-9 + 1.4e-9 * log(510)}]
+    lassign [pole 1.4e-9 1e-9 2e-9 0.0 1.0 0.5e-9] times values
+    set rise [measure::settling $times $values 2e-9 19e-9 1.0 [expr {1.0 / 510}]]
+    lassign [pole 1.4e-9 1e-9 2e-9 1.0 0.0 0.5e-9] times values
+    set fall [measure::settling $times $values 2e-9 19e-9 0.0 [expr {1.0 / 510}]]
+    list [near $rise $expected 30e-12] [near $fall $expected 30e-12]
+} -result {1 1}
+
+test settling-outside-at-stop {a waveform still outside the band at the last point fails} -body {
+    measure::settling {0 1e-9 2e-9 3e-9} {0 0.5 0.9 0.99} 0 3e-9 1.0 0.002
+} -returnCodes error -match glob -result {*not settled*}
 
 test settling-unsettled {a step that never settles fails} -body {
     lassign [pole 1.4e-9 1e-9 2e-9 0.0 1.0] times values
