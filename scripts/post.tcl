@@ -19,9 +19,9 @@ proc post::load {path bench} {
     set times [dict get $table time]
     measure::check_times $times
     set edges [measure::clock_edges $times [dict get $table clk]]
-    set needed [expr {[llength [stimulus::codes $bench]] + 1}]
+    set needed [expr {[llength [stimulus::codes $bench]] + 2}]
     if {[llength $edges] < $needed} {
-        error "post: $path holds [llength $edges] clock edges, bench $bench needs $needed"
+        error "post: $path holds [llength $edges] clock edges, bench $bench needs $needed, so the run was cut short"
     }
     return [list $times [dict get $table vdiff] $edges]
 }
@@ -77,20 +77,41 @@ proc post::sfdr {path} {
     return [list sfdr_db [measure::sfdr $samples 3]]
 }
 
-# Full-scale step at sample 2 gives tau and delay; 127 to 128 at sample 6
+# Step into sample index, whose code is held for two samples on either side:
+# areas against the ideal step of tau and delay, and the step's own fit
+proc post::transition {times values edges index tau delay lsb} {
+    set edge [lindex $edges [expr {$index + 1}]]
+    set period [expr {[lindex $edges [expr {$index + 2}]] - $edge}]
+    set before [settled $times $values $edges [expr {$index - 1}]]
+    set after [settled $times $values $edges [expr {$index + 1}]]
+    set area [measure::glitch_area $times $values $edge $period $before $after $tau $delay]
+    set signed [measure::glitch_signed_area $times $values $edge $period $before $after $tau $delay]
+    lassign [measure::single_pole $times $values $edge $before $after] own_tau own_delay
+    return [list [expr {$area * 1e12}] [expr {$signed * 1e12}] [expr {$own_delay * 1e9}] \
+        [expr {$own_tau * 1e9}] [expr {($after - $before) / $lsb}]]
+}
+
+# The full-scale step sets tau and delay of the ideal steps of 127 to 128 and
+# 128 to 129
 proc post::glitch {path} {
     lassign [load $path glitch] times values edges
-    set zero [settled $times $values $edges 1]
-    set full [settled $times $values $edges 3]
-    set edge [lindex $edges 3]
+    set codes [stimulus::codes glitch]
+    set full_index [lsearch -exact $codes 255]
+    set edge [lindex $edges [expr {$full_index + 1}]]
+    set zero [settled $times $values $edges [expr {$full_index - 1}]]
+    set full [settled $times $values $edges [expr {$full_index + 1}]]
     lassign [measure::single_pole $times $values $edge $zero $full] tau delay
-    set before [settled $times $values $edges 5]
-    set after [settled $times $values $edges 7]
-    set period [expr {[lindex $edges 8] - [lindex $edges 7]}]
-    set area [measure::glitch_area $times $values [lindex $edges 7] $period $before $after $tau $delay]
     set lsb [measure::endpoint_lsb $zero $full 0 255]
-    return [list glitch_pvs [expr {$area * 1e12}] step_tau_ns [expr {$tau * 1e9}] \
-        step_delay_ns [expr {$delay * 1e9}] step_127_128_lsb [expr {($after - $before) / $lsb}]]
+
+    set figures {}
+    foreach code {128 129} glitch {glitch glitch_128_129} step {step_127_128 step_128_129} {
+        set index [lsearch -exact $codes $code]
+        lassign [transition $times $values $edges $index $tau $delay $lsb] area signed own_delay own_tau size
+        lappend figures ${glitch}_pvs $area ${glitch}_signed_pvs $signed \
+            ${step}_delay_ns $own_delay ${step}_tau_ns $own_tau ${step}_lsb $size
+    }
+    lappend figures step_tau_ns [expr {$tau * 1e9}] step_delay_ns [expr {$delay * 1e9}]
+    return $figures
 }
 
 # Rising step at sample 2, falling step at sample 5, each to 0.5 LSB

@@ -33,8 +33,10 @@ proc stimulus::sfdr_codes {} {
     return $codes
 }
 
+# Full-scale step, then 127 to 128, then 128 to 129, which moves the LSB
+# slice alone
 proc stimulus::glitch_codes {} {
-    return {0 0 255 255 127 127 128 128}
+    return {0 0 255 255 127 127 128 128 129 129}
 }
 
 proc stimulus::settling_codes {} {

@@ -52,6 +52,60 @@ test glitch-step-fit {tau and the delay from the clock's rising edge} -body {
     list [near [figure $figures step_tau_ns] 1.4 0.02] [near [figure $figures step_delay_ns] 0.95 0.03]
 } -result {1 1}
 
+# The doublet starts half a grid step off the 5 ps grid, because a point on
+# its edge would add or drop 0.025 pV s
+test glitch-late-in-period {a doublet late in the period still counts} -body {
+    set start [expr {[stimulus::output_start 6] + 14.0025e-9}]
+    set path [wave doublet_late_in_period glitch $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
+    set figures [post::glitch $path]
+    list [near [figure $figures glitch_pvs] 1.0 0.05] [near [figure $figures glitch_signed_pvs] 0.0 0.02]
+} -result {1 1}
+
+# A single-pole step of height that starts at start, less the same step
+# started lead earlier: the error of a step that leads by lead
+proc lead {start height tau lead time} {
+    set early [expr {$start - $lead}]
+    set value 0.0
+    if {$time > $early} {
+        set value [expr {$height * (1 - exp(-($time - $early) / $tau))}]
+    }
+    if {$time > $start} {
+        set value [expr {$value - $height * (1 - exp(-($time - $start) / $tau))}]
+    }
+    return $value
+}
+
+proc leads {first first_lead second second_lead time} {
+    expr {[lead $first $::lsb 1.4e-9 $first_lead $time] + [lead $second $::lsb 1.4e-9 $second_lead $time]}
+}
+
+# A 1-LSB step that leads the full-scale step by 90 ps leaves 0.353 pV s of one
+# sign, and one that lags by 50 ps leaves 0.196 pV s of the other
+test glitch-step-offsets {early and late 1-LSB steps: signed areas and own delays} -body {
+    set first [expr {[stimulus::output_start 6] + 1.0e-9}]
+    set second [expr {[stimulus::output_start 8] + 1.0e-9}]
+    set path [wave offsets glitch $lsb extra [list leads $first 90e-12 $second -50e-12]]
+    set figures [post::glitch $path]
+    set lead_area [expr {$lsb * 90e-12 * 1e12}]
+    set lag_area [expr {$lsb * 50e-12 * 1e12}]
+    list [near [figure $figures glitch_pvs] $lead_area 0.01] \
+         [near [figure $figures glitch_signed_pvs] $lead_area 0.01] \
+         [near [figure $figures step_127_128_delay_ns] 0.86 0.01] \
+         [near [figure $figures step_127_128_tau_ns] 1.4 0.02] \
+         [near [figure $figures glitch_128_129_pvs] $lag_area 0.01] \
+         [near [figure $figures glitch_128_129_signed_pvs] [expr {-$lag_area}] 0.01] \
+         [near [figure $figures step_128_129_delay_ns] 1.0 0.01] \
+         [near [figure $figures step_delay_ns] 0.95 0.01]
+} -result {1 1 1 1 1 1 1 1}
+
+test glitch-128-129-doublet {a doublet after the 128 to 129 edge counts there alone} -body {
+    set start [expr {[stimulus::output_start 8] + 1.5e-9}]
+    set path [wave doublet_129 glitch $lsb extra [list signals::doublet $start 100e-12 2.5e-3] step 5e-12]
+    set figures [post::glitch $path]
+    list [near [figure $figures glitch_128_129_pvs] 0.5 0.03] [expr {[figure $figures glitch_pvs] < 0.05}] \
+         [near [figure $figures step_128_129_lsb] 1.0 0.01]
+} -result {1 1 1}
+
 test glitch-outside-period {a doublet one period late is not counted} -body {
     set start [expr {[stimulus::output_start 7] + 1.5e-9}]
     set path [wave doublet_late glitch $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
@@ -140,6 +194,33 @@ test sfdr-single-pole {period means of a single pole give the filtered codes' SF
     list [near $value [measure::sfdr $expected 3] 0.1] [format %.2f $value] [format %.2f [measure::sfdr $expected 3]]
 } -match glob -result {1 *}
 
+# A level added over the output period of sample 2, which settles the record,
+# must not count, and one over sample 130, the last of the record, must
+proc bump {first last height time} {
+    foreach {sample amount} [list $first [expr {10 * $height}] $last $height] {
+        set start [expr {[stimulus::output_start $sample] + 0.5e-9}]
+        if {$time >= $start && $time < $start + 19e-9} {
+            return $amount
+        }
+    }
+    return 0.0
+}
+
+test sfdr-record-window {the record runs from sample 3 to sample 130} -body {
+    set tau 1.4e-9
+    set delay 0.95e-9
+    set period $stimulus::period
+    set share [expr {($delay + $tau * (1 - exp(-($period - $delay) / $tau))) / $period}]
+    set codes [stimulus::sfdr_codes]
+    set expected {}
+    for {set index 3} {$index < 131} {incr index} {
+        lappend expected [expr {(1 - $share) * [lindex $codes $index] + $share * [lindex $codes [expr {$index - 1}]]}]
+    }
+    lset expected end [expr {[lindex $expected end] + 2.0 * 19 / 20}]
+    set value [figure [post::sfdr [wave sfdr_bump sfdr $lsb step 50e-12 extra [list bump 2 130 [expr {2 * $lsb}]]]] sfdr_db]
+    list [near $value [measure::sfdr $expected 3] 0.1] [format %.2f $value] [format %.2f [measure::sfdr $expected 3]]
+} -match glob -result {1 *}
+
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
@@ -186,6 +267,25 @@ test post-cut-short {a run cut short of its clock edges fails} -body {
     close $output
     post::glitch $path
 } -returnCodes error -match glob -result {*clock edges*}
+
+test post-cut-before-last-edge {a run cut just before its last clock edge fails plainly} -body {
+    set source [wave full_last glitch $lsb]
+    set path [file join $scratch cut_last.txt]
+    set last [stimulus::output_start [llength [stimulus::codes glitch]]]
+    set input [open $source r]
+    set output [open $path w]
+    puts $output [gets $input]
+    while {[gets $input line] >= 0 && [lindex $line 0] < $last - 0.2e-9} {
+        puts $output $line
+    }
+    close $input
+    close $output
+    post::glitch $path
+} -returnCodes error -match glob -result {*clock edges*cut short*}
+
+test post-inf {a waveform holding Inf fails} -body {
+    post::glitch [file join $cases wave_inf.txt]
+} -returnCodes error -match glob -result {*Inf*not a number*}
 
 test post-unknown-bench {a bench with no figures fails} -body {
     post::run power [file join $cases wave_garbled.txt]

@@ -18,9 +18,9 @@ test sfdr-codes-periodic {the sequence repeats every 128 samples} -body {
     expr {[lrange $codes 0 2] eq [lrange $codes 128 130]}
 } -result 1
 
-test glitch-codes {full-scale step, then 127 to 128} -body {
+test glitch-codes {full-scale step, then 127 to 128 and 128 to 129} -body {
     stimulus::glitch_codes
-} -result {0 0 255 255 127 127 128 128}
+} -result {0 0 255 255 127 127 128 128 129 129}
 
 test function-codes {34 distinct codes with both ends} -body {
     set codes [stimulus::function_codes]
