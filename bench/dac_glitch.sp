@@ -7,26 +7,26 @@
 .control
 save clk outp outn xdut.xarray.xs8.vs xdut.xarray.xs4.vs xdut.gp0 xdut.gn0 xdut.gp1 xdut.gn1
 save xdut.gp2 xdut.gn2 xdut.gp3 xdut.gn3 xdut.gp4 xdut.gn4 xdut.gp8 xdut.gn8
-tran 1n 191n
+tran 1n $&tran_stop
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata glitch.dat clk vdiff
 
-* source nodes around the 127 to 128 edge at 150 ns
-meas tran vs_therm_pp  pp v(xdut.xarray.xs8.vs) from=149n to=160n
-meas tran vs_binary_pp pp v(xdut.xarray.xs4.vs) from=149n to=160n
+* source nodes around the 127 to 128 edge
+meas tran vs_therm_pp  pp v(xdut.xarray.xs8.vs) from=$&glitch_from to=$&glitch_to
+meas tran vs_binary_pp pp v(xdut.xarray.xs4.vs) from=$&glitch_from to=$&glitch_to
 let vs_therm_mv = vs_therm_pp * 1e3
 let vs_binary_mv = vs_binary_pp * 1e3
 
 * gate crossings of the six switching slices
-meas tran cross0 when v(xdut.gp0)=v(xdut.gn0) td=150n
-meas tran cross1 when v(xdut.gp1)=v(xdut.gn1) td=150n
-meas tran cross2 when v(xdut.gp2)=v(xdut.gn2) td=150n
-meas tran cross3 when v(xdut.gp3)=v(xdut.gn3) td=150n
-meas tran cross4 when v(xdut.gp4)=v(xdut.gn4) td=150n
-meas tran cross8 when v(xdut.gp8)=v(xdut.gn8) td=150n
+meas tran cross0 when v(xdut.gp0)=v(xdut.gn0) td=$&glitch_edge
+meas tran cross1 when v(xdut.gp1)=v(xdut.gn1) td=$&glitch_edge
+meas tran cross2 when v(xdut.gp2)=v(xdut.gn2) td=$&glitch_edge
+meas tran cross3 when v(xdut.gp3)=v(xdut.gn3) td=$&glitch_edge
+meas tran cross4 when v(xdut.gp4)=v(xdut.gn4) td=$&glitch_edge
+meas tran cross8 when v(xdut.gp8)=v(xdut.gn8) td=$&glitch_edge
 let cross_first = min(min(min(cross0, cross1), min(cross2, cross3)), min(cross4, cross8))
 let cross_last = max(max(max(cross0, cross1), max(cross2, cross3)), max(cross4, cross8))
 let slice_skew_ps = (cross_last - cross_first) * 1e12

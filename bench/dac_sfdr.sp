@@ -6,7 +6,7 @@
 
 .control
 save clk outp outn
-tran 1n 2651n
+tran 1n $&tran_stop
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
 set wr_singlescale

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Each VB latch starts in the state of SEL = 0, so no latch powers up
 * balanced. The first rising CLK edge writes the decoder's reset code.
-.param latch_high=1.2
+.param latch_high={vb_level}
 .ic v(xdut.xdrivers.xl0.q)={latch_high} v(xdut.xdrivers.xl0.qb)=0 v(xdut.gp0)={latch_high} v(xdut.gn0)=0
 .ic v(xdut.xdrivers.xl1.q)={latch_high} v(xdut.xdrivers.xl1.qb)=0 v(xdut.gp1)={latch_high} v(xdut.gn1)=0
 .ic v(xdut.xdrivers.xl2.q)={latch_high} v(xdut.xdrivers.xl2.qb)=0 v(xdut.gp2)={latch_high} v(xdut.gn2)=0

@@ -39,6 +39,34 @@ test pwl-bit-order {bit 0 follows the least significant bit} -body {
     join [stimulus::pwl_bit {0 1 3 2} 0]
 } -result {0 0 20n 0 20.1n {dvdd} 60n {dvdd} 60.1n 0}
 
+proc marks {bench} {
+    set list {}
+    foreach {name time} [stimulus::marks $bench] {
+        lappend list $name [expr {round($time * 1e12)}]
+    }
+    return $list
+}
+
+test marks-glitch {stop after the last code, windows around the 127 to 128 edge} -body {
+    marks glitch
+} -result {tran_stop 231000 glitch_edge 150000 glitch_from 149000 glitch_to 160000}
+
+test marks-function {race windows 1 ns before the falling edges that register 255 and 128} -body {
+    marks function
+} -result {tran_stop 711000 race0_from 39000 race8_from 399000}
+
+test marks-power {32 periods of 0x55 and 0xAA from the clock's 50 % point} -body {
+    marks power
+} -result {tran_stop 711000 power_from 70050 power_to 710050}
+
+test marks-stop {the other benches get their stop times only} -body {
+    list [marks sfdr] [marks settling]
+} -result {{tran_stop 2651000} {tran_stop 191000}}
+
+test marks-written {the stimulus file carries every mark as a .csparam line} -body {
+    regexp -all -inline -line {^\.csparam\s+\S+\s*=\s*\S+$} [stimulus::sources power]
+} -result {{.csparam tran_stop    = 711n} {.csparam power_from   = 70.05n} {.csparam power_to     = 710.05n}}
+
 test unknown-bench {a bench with no codes fails} -body {
     stimulus::codes nothing
 } -returnCodes error -match glob -result {*no code sequence*}
