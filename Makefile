@@ -57,7 +57,7 @@ $(BUILD)/stim/%.spice: scripts/stimulus.tcl
 # ------------------------------------------------------------------------------
 # Tests and runs
 # ------------------------------------------------------------------------------
-test: all
+test:
 	tclsh tests/all.tcl
 
 # transfer and spectrum at the typical corner
