@@ -119,8 +119,8 @@ proc stimulus::pwl_bit {codes bit} {
         set next [expr {([lindex $codes $index] >> $bit) & 1}]
         if {$next != $level} {
             set start [expr {$index * $period}]
-            lappend points [format %.4gn [expr {$start * 1e9}]] [expr {$level ? "{dvdd}" : "0"}]
-            lappend points [format %.4gn [expr {($start + $edge_time) * 1e9}]] [expr {$next ? "{dvdd}" : "0"}]
+            lappend points [format %.10gn [expr {$start * 1e9}]] [expr {$level ? "{dvdd}" : "0"}]
+            lappend points [format %.10gn [expr {($start + $edge_time) * 1e9}]] [expr {$next ? "{dvdd}" : "0"}]
             set level $next
         }
     }

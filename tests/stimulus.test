@@ -67,6 +67,22 @@ test marks-written {the stimulus file carries every mark as a .csparam line} -bo
     regexp -all -inline -line {^\.csparam\s+\S+\s*=\s*\S+$} [stimulus::sources power]
 } -result {{.csparam tran_stop    = 711n} {.csparam power_from   = 70.05n} {.csparam power_to     = 710.05n}}
 
+test pwl-times-rise {every PWL time of the SFDR sources rises, past 1 us too} -body {
+    set codes [stimulus::sfdr_codes]
+    set bad {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set previous -1
+        foreach {time level} [lrange [stimulus::pwl_bit $codes $bit] 2 end] {
+            set value [string trimright $time n]
+            if {$value <= $previous} {
+                lappend bad "bit $bit at $time"
+            }
+            set previous $value
+        }
+    }
+    set bad
+} -result {}
+
 test unknown-bench {a bench with no codes fails} -body {
     stimulus::codes nothing
 } -returnCodes error -match glob -result {*no code sequence*}
