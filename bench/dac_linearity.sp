@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 .include ../spice/spelk_array.spice
 
-* DC gate levels stand in for the latch outputs, which sit at AVSS or VB
+* The switch gates are driven from ideal DC levels (AVSS and VB) in place of
+* the latch outputs, so the latch's output stage and its held levels are not
+* part of this bench's figures.
 .param vb_level=1.2
 
 * ------------------------------------------------------------------------------
