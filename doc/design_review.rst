@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst  faults found in the plan and their fixes
+.. design_review.rst  faults found in review and their fixes
 .. ----------------------------------------------------------------------------
 
 Spelk design review
@@ -8,10 +8,10 @@ Spelk design review
 1. Plan review
 --------------
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-requirements and the plan. Each fault below was shown by a worked case. The table
-gives the case, its severity, the change made to the plan and the test or run
-that shows the change at work.
+The architecture was reviewed before any circuit was drawn, by reviewers who
+saw only the requirements and the proposed architecture. Each fault below was
+shown by a worked case. The table gives the case, its severity, the change made
+to the architecture and the test or run that shows the change at work.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ that shows the change at work.
      - high
      - The ideal single-pole step runs between the settled 127 and 128 levels
        of the same run, with tau and delay from that run's full-scale step.
-     - tests/post.test: glitch-clean-large-lsb (step 10 % above one LSB reads
+     - Test cases glitch-clean-large-lsb (a step 10 % above one LSB reads
        below 0.05 pV s) and glitch-doublet (a 1 pV s doublet reads 1 pV s).
    * - R2
      - Gates crossing just below Vov_sw leave each switch at about 2 % of its
@@ -63,7 +63,7 @@ that shows the change at work.
      - medium
      - The VB latch is written without a ratio against its keepers, and the
        same sizes serve VB = 1.2 V and VB = AVDD.
-     - make glitch-vb-avdd, recorded in the datasheet.
+     - make glitch-vb-avdd, recorded in Spelk, section 3.3.
    * - R6
      - Gate pads of one fixed size do not track the switch channel
        capacitance over Vs and corner (about 6 pV s at typical).
@@ -75,14 +75,16 @@ that shows the change at work.
        listed only there would never be checked.
      - medium
      - The drawn array gets its own configuration of kind analog with the DNL
-       row on the array alone, and its layout key in signoff/spelk.toml.
-     - Not built yet: the array is not drawn. It stands in signoff/pending.
+       row on the array alone, and every row of the main configuration runs on
+       the extracted array.
+     - Not built yet, because the array is not drawn. It stands on the
+       pending list.
 
 2. Second review
 ----------------
 
-A second reading of the plan found two more cases. Both held for the plan, and
-the table below gives what the circuit now does about them.
+A second reading of the architecture found two more cases. Both held, and the
+table below gives what the circuit now does about them.
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +109,177 @@ the table below gives what the circuit now does about them.
        other. The same sizes write at VB = 1.2 V and at VB = AVDD.
      - dac_glitch at every corner (slice_skew_ps, vs_therm_mv) and make
        glitch-vb-avdd. The source node still moves by far more than the
-       plan's 20 mV, which stands in signoff/pending.
+       20 mV budget line, which stands on the pending list.
    * - S2
      - The glitch row ran without mismatch, although half of its budget is
        skew between slices; with 0.2 um2 latch fingers about one die in
        eight would exceed 2 pV s.
      - medium
      - A fixed-seed mismatch run of dac_glitch is held to 2 pV s, and the
-       error budget carries mismatch skew on a line of its own. The latch
-       devices on the timing path are 1.8 to 2.4 um2 a unit. The row is still
-       missed in one sample of eight after three attempts, because the kit's
-       width and length offsets do not average over a weight-32 latch
-       (doc/failures.rst, entries 5 and 6).
-     - Row glitch_mismatch of signoff/spelk.toml, 8 samples at tt_3v3_27c,
-       listed in signoff/pending with its three attempts.
+       error budget carries mismatch skew on a line of its own. The write
+       stacks of the VB latch are 1.8 um2 a unit and the PMOS of the pulse
+       gates 2.4 um2, but the NMOS of the pulse gates and the pulse delay
+       chains are 0.6 um by 0.45 um (0.27 um2). The row is still missed in
+       one sample of eight after three attempts, because the kit's width and
+       length offsets do not average over a weight-32 latch (Spelk design
+       failures, sections 5 and 6).
+     - Row glitch_mismatch, 8 samples at tt_3v3_27c on the schematic, listed
+       on the pending list with its three attempts.
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed as netlists and waveforms, its figures were
+measured again by scripts outside the project, and it was set up from its
+README. The findings F1 to F10 concern the circuit and its documents. The
+items P1 to P4 came from a further review of the revised architecture. F9 and
+F10 wait for the latch to be redrawn, once the whole specification stands.
+Cells marked PENDING-FIGURE are filled in when the run that covers the fix has
+been made. Runs are named as in Spelk, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The README gave a block diagram and results only. It named no tool and
+       no command, and did not say that only a verdict of SIGNOFF PASS is a
+       sign-off.
+     - high
+     - A set-up section lists the tools and their versions, the two commands
+       that do everything (make main, and make test or the CI job) and the
+       meaning of each verdict line. make test no longer needs a build.
+     - Spelk, section 2. A set-up from the README on a clean machine has not
+       been repeated.
+   * - F2
+     - At tt_3v3_27c the signed glitch area equals the absolute area. The
+       127 to 128 step arrives about 90 ps before the full-scale step whose
+       tau and delay the ideal step takes, so the figure is mostly a delay
+       offset, which adds to a skew of one sign and subtracts from the other.
+     - high
+     - The definition of glitch_pvs is kept. dac_glitch also prints the signed
+       area, each 1-LSB step's own single-pole delay and tau, and a 128 to 129
+       step, which moves the LSB slice alone, with its own areas and fit. The
+       offset has a budget line of its own (Spelk error budget, section 3).
+     - Test cases glitch-step-offsets and glitch-128-129-doublet. Run 8
+       (tt_3v3_27c, schematic): signed 0.397 of 0.398 pV s, the 127 to 128
+       step leads by 93 ps, the 128 to 129 step lags by 45 ps, and the gate
+       crossings lie within 0.7 ps. The cause of the lead is still open.
+   * - F3
+     - Node PB of spelk_latch sits within 50 mV of AVSS at tt and ss, so the
+       keeper strength follows VB and the claim of item S1 does not hold. QB
+       of a weight-32 latch reaches 90 % about 6 ns after CK at tt and
+       14.5 ns at ss.
+     - high
+     - The keeper reference is made to work at VB = 1.2 V and at AVDD, or
+       the circuit's behaviour is stated, and the benches print PB and the
+       latch's internal settling time.
+     - PENDING-FIGURE
+   * - F4
+     - The latch clock is one lumped 50 fF and the gate nets carry no load,
+       so the printed slice skew of 0.4 to 0.7 ps cannot show routing skew.
+     - medium
+     - Clock net RC ladder in slice order and estimated gate-net loads in
+       spelk_drivers.
+     - PENDING-FIGURE
+   * - F5
+     - An SFDR loop that starts at bin 2, a Nyquist bin left out, an SFDR
+       record one period early and a glitch window of half a period all passed
+       the tests. Inf was read as a number, and a run cut before its last
+       clock edge failed with a bare Tcl error. The settling time was the next
+       output point after the band, 0.25 ns high on the falling edge at tt.
+     - medium
+     - A known-answer case for each, which fails on its mutation. The entry
+       into the band is interpolated, Inf, NaN and numbers beyond double range
+       are refused, a cut run fails with a plain message, and the Nyquist bin
+       counts with its whole power.
+     - Test cases sfdr-first-bin, sfdr-nyquist, sfdr-record-window,
+       glitch-late-in-period, table-inf, table-overflow, post-inf,
+       post-cut-before-last-edge and settling-interpolated, each applied once
+       against its mutation. Run 9 (tt_3v3_27c, schematic): settling 8.13 ns.
+   * - F6
+     - A unit of 20 fingers of 0.3 um by 6 um is a strip about 130 um long,
+       which makes a core about 2 mm wide and about 5100 extracted unit
+       devices in every bench.
+     - high
+     - Unit redrawn as one 6u x 6u finger, bias diode 3 fingers of 5.1u.
+     - PENDING-FIGURE
+   * - F7
+     - The design review, the error budget and the pending list cited files
+       and entry numbers and a plan that is not in the project. S2 gave 1.8 to
+       2.4 um2 for pulse-stage gates of 0.27 um2, and the failure notes on
+       glitch over mismatch and on the shared driver pulse gave no fix.
+     - medium
+     - Documents are cited by title and section. S2 gives the device areas
+       of the latch, and the two failure notes state that no fix is kept.
+     - No test. The documents were read against the rule.
+   * - F8
+     - dac_linearity and dac_fullscale drive the switch gates from ideal DC
+       levels, which their rows do not say.
+     - low
+     - The decks and Spelk, section 3.1, say so. The rows' descriptions are
+       fixed by the locked limits, and the gates are not yet driven from the
+       latch's output stage.
+     - No run. A statement only.
+   * - F9
+     - At tt the gate that holds its switch on is pulled to -0.12 V by the
+       opposite edge through the overlaps of driver and keeper, and Vs dips
+       98 mV, then overshoots 48 mV. The gates cross at 0.21 V against a
+       half-current level of 0.11 V, so each switch carries 21 % at the
+       crossing.
+     - medium
+     - None yet. It waits for the latch redraw, in which a device that stays
+       on through the opposite edge holds the low gate and the crossing is
+       lowered.
+     - None until the latch is redrawn.
+   * - F10
+     - VB delivers 23.4 pC at a full-scale edge with 33 mA peaks and 70 uA
+       static, against about 1 pC of switch and dummy gate charge. A real pin
+       with its bond wire would droop, and every timing stage of the latch
+       runs from VB.
+     - medium
+     - None yet. It waits for the latch redraw, with VB decoupled on chip by
+       kit MIM, fed through a source resistance in the benches, and the
+       latch's VB charge cut.
+     - None until the latch is redrawn.
+   * - P1
+     - Every gate finger extracts as a device, so slices grow from about 60
+       devices to about 1300, the DAC to 3500 to 4500, the SFDR transient to
+       about 30 CPU minutes and 20 DNL samples to 80 to 130 CPU minutes.
+     - medium
+     - layout/spelk_array.tcl draws the array, and the simulated extraction
+       merges parallel slice fingers. One extracted SFDR run is timed before
+       its CI line is kept.
+     - PENDING-FIGURE
+   * - P2
+     - The glitch lines summed to exactly 2.0 pV s, and the worst sample of
+       the first cut (2.46 pV s) implies 17 to 23 ps of skew. Latches of
+       weight k written with m = k scatter like the weight-1 latch under the
+       kit's per-instance offsets.
+     - high
+     - The lines are set from the worst corner and sample, with a 0.2 pV s
+       reserve and a 6.5 ps skew line (Spelk error budget, section 3).
+     - Run 8 (tt_3v3_27c, schematic): slice skew 13.2 to 21.1 ps over
+       8 samples, so the skew line is missed, and glitch_mismatch reads
+       2.45 pV s and stands on the pending list.
+   * - P3
+     - A 90 ps lead of the 1-LSB step is also what 2.9 ps of skew between
+       thermometer and binary slices gives, so the offset need not come from
+       the output.
+     - medium
+     - A 128 to 129 step, which moves the LSB slice alone, is added to
+       dac_glitch to tell the two apart.
+     - Run 8 (tt_3v3_27c, schematic): the 128 to 129 step lags by 45 ps, so
+       the lead is not a property of every 1-LSB step.
+   * - P4
+     - A model with ideal currents and no glitch meets the 3 dB agreement
+       row, because the rounding of the codes sets both SFDR figures.
+     - medium
+     - The model is also compared on the residual spur after the code fit and
+       on the 127 to 128 glitch area.
+     - None yet. The model is not built, and it stands on the pending list.
