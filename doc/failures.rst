@@ -5,15 +5,16 @@
 Spelk design failures
 =====================
 
-Each entry names the run that showed the failure, its cause and the fix.
+Each section names the run that showed the failure, its cause and the fix, or
+says that no fix is kept.
 
 1. Resistor bodies on a floating node
 -------------------------------------
 
 The first load and bias schematics left the rppd body on the kit symbol's
 default node sub!. Inside a subcircuit that node is local and floats, and a
-block run of the load drew 0.39 % more current than with the body tied (1.5049
-against 1.4991 mA). The bodies now go to AVSS, which is the substrate.
+block run of the load (schematic, corner not recorded) drew 0.39 % more
+current than with the body tied (1.5049 against 1.4991 mA). The bodies now go to AVSS, which is the substrate.
 
 2. Bench reference leakage read as full-scale error
 ---------------------------------------------------
@@ -21,21 +22,21 @@ against 1.4991 mA). The bodies now go to AVSS, which is the substrate.
 The first benches modelled the 10 uA reference with 10 Mohm of output
 resistance. The IREF pin sits 1.65 to 2.4 V above AVSS, so the resistance drew
 1.7 to 2.4 % extra reference current and full scale read 1.0239 mA at
-ff_3v6_85c on a block run. The benches now give the reference 100 Mohm, as a
+ff_3v6_85c in a block run on the schematic. The benches now give the reference 100 Mohm, as a
 cascoded bench source has, and the full-scale error left is the mirror's own.
 
 3. Whole-DAC transient too slow for the corners
 -----------------------------------------------
 
-The first dac_glitch run took 5 min 50 s of CPU for 191 ns (about 2000
-devices, 76 ms a time point), which puts the 2.65 us SFDR run near an hour a
+The first dac_glitch run (schematic, corner not recorded) took 5 min 50 s of
+CPU for 191 ns (about 2000 devices, 76 ms a time point), which puts the 2.65 us SFDR run near an hour a
 corner. Three changes brought the same deck to about 90 s with the glitch area
 within 1 % of the first figure: ngspice's default reltol of 1e-3 with
 trapezoidal integration in place of gear and 1e-4 (the DC figures of
 dac_linearity and dac_fullscale were unchanged to six digits), a maximum step
 of 1 ns, and a decoder that registers SEL once and inverts it for SELN (1198
 transistors down to 728). KLU did not find the operating point of the whole DAC
-with the first latch drafts. Once the latches start from .ic (entry 4) it does,
+with the first latch drafts. Once the latches start from .ic (section 4) it does,
 gives the same figures to five digits and runs 10 to 20 % faster, so it is used.
 
 4. Operating point of the latches
@@ -47,7 +48,9 @@ at 0 V with ramped supplies left VBP near AVDD: its 36 um2 units give it tens of
 pF, which the 10 uA reference slews by only about 0.25 V/us. The transient
 benches now keep DC supplies and set the state of each VB latch and its gate
 pair with .ic (bench/latch_start.spice), after which gmin stepping converges.
-The first rising CLK edge then writes the decoder's reset code.
+The first rising CLK edge then writes the decoder's reset code. The high side
+of each latch starts at VB, so a run with VB raised to AVDD starts from the
+same state.
 
 5. Glitch over mismatch
 -----------------------
@@ -55,7 +58,8 @@ The first rising CLK edge then writes the decoder's reset code.
 At the corners the glitch area is 0.30 to 0.54 pV s with 0.4 to 0.7 ps of skew
 between slices, but over 8 fixed-seed mismatch samples at tt_3v3_27c the skew
 grows to 13 to 21 ps and one sample reads 2.46 pV s against 2.0 (row
-glitch_mismatch). The gate crossing of every slice scatters by 4 to 7 ps sigma
+glitch_mismatch). These figures come from the schematic in run 1 of Spelk,
+section 4. The gate crossing of every slice scatters by 4 to 7 ps sigma
 about the sample's mean, and the weight-32 slice scatters as much as the
 weight-1 slice.
 
@@ -103,7 +107,13 @@ rising-path devices (clock inverters, write stacks, pulse gates and gate drivers
 crossing by 0.6 ns. Doubling the write stacks and clock inverters, then also the
 NOR's series device and the AN inverter, moved the root-sum-square sensitivity
 from 4.6 to 4.4 and 5.6 ps. The third change, a driver timed by one shared
-pulse, is entry 6. The row stands in signoff/pending.
+pulse, is described in section 6.
+
+No fix is kept. The row stays missed, with its best figure and the three
+attempts on the pending list. The latch is to be redrawn once the whole
+specification stands, with few private stages between the shared clock and
+each gate and the final edge retimed by that clock, so that the per-instance
+offsets of the slow VB-level stages no longer time the gates.
 
 6. Shared driver pulse that disturbs held gates
 -----------------------------------------------
@@ -122,7 +132,7 @@ read 1.52 pV s.
 
 The stacks fire at every clock edge, also when the code does not change. In
 dac_settling the held full-scale code then moved by 0.8 LSB after every edge,
-so settling read 42.8 ns against 15 ns. Moving the data device next to the
+so settling read 42.8 ns against 15 ns (schematic, corner not recorded). Moving the data device next to the
 gate, so that CKP reaches only the node inside a stack that does not fire, left
 the same 0.8 LSB (settling 51.5 ns). Probes of that version showed the PMOS
 driver kicking the held off gate by 94 mV as its enable node fell, and the held
@@ -130,5 +140,18 @@ on gate moving by about 20 mV. A top device gated by the gate about to fall, so
 that the enable fired only on a change, cut the kick on the off gate to 7 mV
 but left 0.74 LSB with the on gate still moving, and it cut the enable short
 during a real change (5.2 pV s). The draft was not kept.
-A pulse-timed driver needs a transition detect ahead of the stacks, in DVDD
-logic, so that a held pair sees no CKP at all.
+
+No fix is kept. A pulse-timed driver needs a transition detect ahead of the
+stacks, in DVDD logic, so that a held pair sees no CKP at all. That detect has
+not been built, and the latch of the first cut stays in the circuit.
+
+7. Input edges past 1 us
+------------------------
+
+The input sources wrote their PWL times to four significant digits, so past
+1 us the start and end of an edge (1020 and 1020.1 ns) printed as the same
+time. ngspice warned of non-increasing PWL points, and the data edges of
+dac_sfdr past 1 us were given to it with no rise time. The times are now written
+to ten digits, and a test checks that every PWL time of the SFDR sources
+rises. The SFDR figures of run 1 (Spelk, section 4) were made with the old
+sources and have not been run again.
