@@ -63,6 +63,19 @@ test marks-stop {the other benches get their stop times only} -body {
     list [marks sfdr] [marks settling]
 } -result {{tran_stop 2651000} {tran_stop 191000}}
 
+test marks-inside-run {every window of every bench lies inside its run} -body {
+    set outside {}
+    foreach bench {function sfdr glitch settling power} {
+        set stop [dict get [stimulus::marks $bench] tran_stop]
+        foreach {name time} [stimulus::marks $bench] {
+            if {$time <= 0 || $time > $stop} {
+                lappend outside "$bench $name"
+            }
+        }
+    }
+    set outside
+} -result {}
+
 test marks-written {the stimulus file carries every mark as a .csparam line} -body {
     regexp -all -inline -line {^\.csparam\s+\S+\s*=\s*\S+$} [stimulus::sources power]
 } -result {{.csparam tran_stop    = 711n} {.csparam power_from   = 70.05n} {.csparam power_to     = 710.05n}}

@@ -120,7 +120,9 @@ The figures of each corner are listed below.
 | settling (ns)               | 8.37       | 9.96        | 7.44       | schematic | 1   |
 | full scale (mA)             | 1.0020     | 1.0017      | 1.0024     | schematic | 1   |
 
-Run 1 read the settling time at the first output point inside the band. The
+The SFDR figures of run 1 were made with input sources whose data edges past
+1 us had no rise time (Spelk design failures, section 7). Run 1 read the
+settling time at the first output point inside the band. The
 scripts now interpolate the entry into the band, which reads 8.13 ns at
 tt_3v3_27c (run 9, schematic, with the unit of one 6 um by 6 um finger).
 
