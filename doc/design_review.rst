@@ -166,10 +166,11 @@ been made. Runs are named as in Spelk, section 4.
        area, each 1-LSB step's own single-pole delay and tau, and a 128 to 129
        step, which moves the LSB slice alone, with its own areas and fit. The
        offset has a budget line of its own (Spelk error budget, section 3).
-     - Test cases glitch-step-offsets and glitch-128-129-doublet. Run 8
-       (tt_3v3_27c, schematic): signed 0.397 of 0.398 pV s, the 127 to 128
-       step leads by 93 ps, the 128 to 129 step lags by 45 ps, and the gate
-       crossings lie within 0.7 ps. The cause of the lead is still open.
+     - Test cases glitch-step-offsets and glitch-128-129-doublet. Runs 8, 11
+       and 12 (the three corners, schematic): the 127 to 128 step leads by 90
+       to 104 ps with a signed area equal to its absolute area (0.397 of
+       0.398 pV s at tt_3v3_27c), and the gate crossings lie within 0.7 ps.
+       The cause of the lead is still open.
    * - F3
      - Node PB of spelk_latch sits within 50 mV of AVSS at tt and ss, so the
        keeper strength follows VB and the claim of item S1 does not hold. QB
@@ -274,8 +275,9 @@ been made. Runs are named as in Spelk, section 4.
      - medium
      - A 128 to 129 step, which moves the LSB slice alone, is added to
        dac_glitch to tell the two apart.
-     - Run 8 (tt_3v3_27c, schematic): the 128 to 129 step lags by 45 ps, so
-       the lead is not a property of every 1-LSB step.
+     - Runs 8, 11 and 12 (the three corners, schematic): the 128 to 129 step
+       lies between 45 ps late and 11 ps early, so the lead is not a property
+       of every 1-LSB step.
    * - P4
      - A model with ideal currents and no glitch meets the 3 dB agreement
        row, because the rounding of the codes sets both SFDR figures.

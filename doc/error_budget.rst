@@ -97,7 +97,8 @@ offsets.
 
 The table below gives the lines and the design. The corner figures come from
 run 1 (tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c), the mismatch and offset figures
-from run 8 (8 samples at tt_3v3_27c, with the unit of one finger). Three lines
+from runs 8, 11 and 12 (the corners, and 8 samples at tt_3v3_27c, with the
+unit of one finger). Three lines
 are not measured apart from the total. The skew line is missed over mismatch,
 and the glitch_mismatch row with it, as described in Spelk design failures,
 section 5.
@@ -109,9 +110,9 @@ section 5.
 |                                            |           | 13.2 to 21.1 ps over 8 samples       |
 |                                            |           | (run 8)                              |
 +--------------------------------------------+-----------+--------------------------------------+
-| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 127 to 128 leads by 93 ps, signed    |
-| full-scale step                            |           | area 0.397 pV s at tt_3v3_27c        |
-|                                            |           | (run 8)                              |
+| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 127 to 128 leads by 90 to 104 ps,    |
+| full-scale step                            |           | signed area 0.30 to 0.53 pV s at the |
+|                                            |           | corners (runs 8, 11 and 12)          |
 +--------------------------------------------+-----------+--------------------------------------+
 | Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 136 to |
 |                                            |           | 158 mV (run 1)                       |

@@ -150,27 +150,28 @@ step, which moves the LSB slice alone. Each 1-LSB step is held against the
 ideal single-pole step with the tau and delay of the full-scale step, as the
 glitch row defines it, and is also fitted with a single pole of its own. A
 step that arrives early reads a positive signed area when it rises. The table
-gives the figures at tt_3v3_27c on the schematic with the unit of one 6 um by
-6 um finger.
+gives the figures on the schematic with the unit of one 6 um by 6 um finger,
+at VB = 1.2 V unless a column says otherwise.
 
-| Figure (dac_glitch)        | VB 1.2 V, nominal | VB 1.2 V, 8 samples | VB 3.3 V, nominal |
-|----------------------------|-------------------|---------------------|-------------------|
-| Run                        | 8                 | 8                   | 10                |
-| glitch_pvs                 | 0.398             | 0.393 to 2.448      | 0.551             |
-| glitch_signed_pvs          | 0.397             | -1.336 to 2.444     | -0.199            |
-| step_127_128_delay_ns      | 0.978             | 0.572 to 1.378      | 0.818             |
-| glitch_128_129_pvs         | 0.153             | 0.040 to 0.159      | 0.132             |
-| glitch_128_129_signed_pvs  | -0.133            | -0.039 to 0.157     | -0.115            |
-| step_128_129_delay_ns      | 1.116             | 1.040 to 1.100      | 0.822             |
-| step_delay_ns (full scale) | 1.071             | 1.068 to 1.087      | 0.795             |
-| step_tau_ns (full scale)   | 1.106             | 1.104 to 1.117      | 1.114             |
-| slice_skew_ps              | 0.7               | 13.2 to 21.1        | 4.1               |
+| Figure (dac_glitch)        | tt, nominal | tt, 8 samples   | ss_3v0_m20c | ff_3v6_85c | tt, VB 3.3 V |
+|----------------------------|-------------|-----------------|-------------|------------|--------------|
+| Run                        | 8           | 8               | 11          | 12         | 10           |
+| glitch_pvs                 | 0.398       | 0.393 to 2.448  | 0.528       | 0.299      | 0.551        |
+| glitch_signed_pvs          | 0.397       | -1.336 to 2.444 | 0.527       | 0.298      | -0.199       |
+| step_127_128_delay_ns      | 0.978       | 0.572 to 1.378  | 1.472       | 0.742      | 0.818        |
+| glitch_128_129_pvs         | 0.153       | 0.040 to 0.159  | 0.078       | 0.041      | 0.132        |
+| glitch_128_129_signed_pvs  | -0.133      | -0.039 to 0.157 | -0.010      | 0.025      | -0.115       |
+| step_128_129_delay_ns      | 1.116       | 1.040 to 1.100  | 1.581       | 0.821      | 0.822        |
+| step_delay_ns (full scale) | 1.071       | 1.068 to 1.087  | 1.575       | 0.832      | 0.795        |
+| step_tau_ns (full scale)   | 1.106       | 1.104 to 1.117  | 1.322       | 0.906      | 1.114        |
+| slice_skew_ps              | 0.7         | 13.2 to 21.1    | 0.4         | 0.7        | 4.1          |
 
-At VB = 1.2 V the 127 to 128 step arrives 93 ps before the full-scale step,
-so its signed area equals its absolute area, while the 128 to 129 step arrives
-45 ps after it. The gate crossings of the six switching slices lie within
-0.7 ps of each other in the same run, so the lead of the 127 to 128 step does
-not come from the gate timing alone. Its cause is still open.
+At VB = 1.2 V the 127 to 128 step arrives 90 to 104 ps before the full-scale
+step at the three corners, so its signed area equals its absolute area, while
+the 128 to 129 step arrives between 45 ps after it (tt_3v3_27c) and 11 ps
+before it (ff_3v6_85c). The gate crossings of the six switching slices lie
+within 0.7 ps of each other in the same runs, so the lead of the 127 to 128
+step does not come from the gate timing alone. Its cause is still open.
 
 ### 3.5 CPU time
 
@@ -195,7 +196,7 @@ periods for the 128 to 129 step (231 ns in place of 191 ns).
 ## 4. Runs
 
 The runs that made the figures of section 3 are listed below. Runs 1 to 7 were
-made on the first cut. Runs 8 to 10 were made with the unit of one 6 um by
+made on the first cut. Runs 8 to 12 were made with the unit of one 6 um by
 6 um finger and the present measurement scripts. Every run simulated the
 schematic.
 
@@ -211,3 +212,5 @@ schematic.
 | 8   | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c`                                           | nominal and 8 mismatch samples, glitch_mismatch missed (2.448 pV s)                                          |
 | 9   | `signoff sim -j 1 --samples 0 signoff/spelk.toml dac_settling --corner tt_3v3_27c`                        | settling 8.13 ns (rise 8.09 ns, fall 8.13 ns)                                                                |
 | 10  | `signoff sim -j 1 signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`        | VB = 3.3 V with the latches started at VB                                                                    |
+| 11  | `signoff sim -j 1 --samples 0 signoff/spelk.toml dac_glitch --corner ss_3v0_m20c`                         | dac_glitch at the slow corner                                                                                |
+| 12  | `signoff sim -j 1 --samples 0 signoff/spelk.toml dac_glitch --corner ff_3v6_85c`                          | dac_glitch at the fast corner                                                                                |
