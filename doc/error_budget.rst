@@ -101,7 +101,8 @@ from runs 8, 11 and 12 (the corners, and 8 samples at tt_3v3_27c, with the
 unit of one finger). Three lines
 are not measured apart from the total. The skew line is missed over mismatch,
 and the glitch_mismatch row with it, as described in Spelk design failures,
-section 5.
+section 5. The offset line is missed at ss_3v0_m20c (0.53 pV s against 0.5),
+although the glitch row is met there.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
