@@ -6,6 +6,9 @@
 * The switch gates are driven from ideal DC levels (AVSS and VB) in place of
 * the latch outputs, so the latch's output stage and its held levels are not
 * part of this bench's figures.
+
+* Solve to 1e-6: a branch tolerance of 1e-3 of the 1 mA output is a quarter LSB
+.option reltol=1e-6
 .param vb_level=1.2
 
 * ------------------------------------------------------------------------------
