@@ -7,6 +7,7 @@
 .control
 save clk outp outn xdut.xarray.xs8.vs xdut.xarray.xs4.vs xdut.gp0 xdut.gn0 xdut.gp1 xdut.gn1
 save xdut.gp2 xdut.gn2 xdut.gp3 xdut.gn3 xdut.gp4 xdut.gn4 xdut.gp8 xdut.gn8
+save vb xdut.xdrivers.xl5.pb xdut.xdrivers.xl8.qb
 tran 1n 191n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
@@ -31,5 +32,16 @@ let cross_first = min(min(min(cross0, cross1), min(cross2, cross3)), min(cross4,
 let cross_last = max(max(max(cross0, cross1), max(cross2, cross3)), max(cross4, cross8))
 let slice_skew_ps = (cross_last - cross_first) * 1e12
 print vs_therm_mv vs_binary_mv slice_skew_ps
+
+* keeper reference and VB latch of the thermometer slices
+meas tran pb_v avg v(xdut.xdrivers.xl5.pb) from=140n to=149n
+meas tran vb_v avg v(vb) from=140n to=149n
+meas tran clk_high max v(clk) from=140n to=149n
+let clk_half = clk_high / 2
+let qb_level = 0.9 * vb_v
+meas tran clk_edge when v(clk)=$&clk_half rise=1 td=149n
+meas tran qb_settled when v(xdut.xdrivers.xl8.qb)=$&qb_level rise=1 td=149n
+let latch_settle_ns = (qb_settled - clk_edge) * 1e9
+print pb_v latch_settle_ns
 .endc
 .end
