@@ -518,10 +518,12 @@ C {lab_pin.sym} 1580 -40 0 0 {name=l_MPL2_G lab=PB}
 C {lab_pin.sym} 1620 -70 0 1 {name=l_MPL2_S lab=VB}
 C {lab_pin.sym} 1620 -40 0 1 {name=l_MPL2_B lab=VB}
 T {Keeper current} 2000 -330 0 0 0.4 0.4 {}
-T {The keepers carry a mirrored copy of a DVDD-gated NMOS
-current, about a quarter of the stack current, so the
-write ratio holds at VB = 1.2 V and at VB = AVDD.
-One reference a latch (m=1), mirrored k times.} 2000 -300 0 0 0.22 0.22 {}
+T {One reference a latch (m=1), mirrored k times. It limits
+the keepers only with VB above about 2.5 V. At VB = 1.2 V
+the diode MPR cannot carry the current of MNR, PB sits about
+30 mV above AVSS and MPL is fully on, so the keeper strength
+follows VB. A reference that stays in saturation at 1.2 V
+runs near 0.1 uA/um and would need keepers tens of times wider.} 2000 -300 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -150 0 0 {name=MNR
 l=1u
 w=2u
