@@ -16,7 +16,7 @@ DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array test main signoff glitch-vb-avdd crossings clean
+.PHONY: all xschem decoder stimuli generated array layout layout-png test main signoff glitch-vb-avdd crossings clean
 
 all: xschem decoder stimuli generated
 
@@ -53,6 +53,23 @@ array:
 
 $(BUILD)/stim/%.spice: scripts/stimulus.tcl
 	tclsh scripts/stimulus.tcl $* $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/spelk_array.gds
+
+$(BUILD)/layout/spelk_array.gds: layout/spelk_array.tcl scripts/array_netlist.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/spelk_array.tcl) \
+	    < /dev/null > spelk_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/spelk_array.log)"; exit 1; }
+
+layout-png: $(BUILD)/layout/spelk_array.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $< doc/spelk_array.png
 
 # ------------------------------------------------------------------------------
 # Tests and runs
