@@ -86,7 +86,7 @@ set slot  {MC 15.01 MP 45.93 MDP 74.25 MDN 102.57 MN 130.89}
 set lane  {A -2.0 B -2.6 C 1.8 D 2.4}
 set slice_right 144.3
 
-proc lane {name x1 x2} {
+proc lane_wire {name x1 x2} {
     global lane
     set y [dict get $lane $name]
     rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -133,14 +133,14 @@ proc slice_cell {k} {
     rect hvnsd -2.07 2.83 [expr {$slice_right + 0.07}] 3.37
     rect hvnsc -2.0 2.9 $slice_right 3.3
 
-    # nets: SEG, VS, VBC, OUTP, OUTN, GP, GN
-    lane B -0.5 30.01
-    lane A 0.0 [expr {$slice_right - 0.2}]
-    lane C 0.0 30.01
-    lane B 32.52 87.66
-    lane B 89.16 $slice_right
-    lane C 32.52 $slice_right
-    lane D 60.84 $slice_right
+    # SEG, VS, VBC, OUTP, OUTN, GP and GN
+    lane_wire B -0.5 30.01
+    lane_wire A 0.0 [expr {$slice_right - 0.2}]
+    lane_wire C 0.0 30.01
+    lane_wire B 32.52 87.66
+    lane_wire B 89.16 $slice_right
+    lane_wire C 32.52 $slice_right
+    lane_wire D 60.84 $slice_right
     box 1.0um -2.15um 2.0um -1.85um
     label VS c m3
     rect nwell -3.0 -3.0 [expr {$slice_right + 0.8}] 4.1
@@ -204,8 +204,8 @@ pin VBP m3 -7.0 [expr {[y_of 16] + 3.085}] -6.0 [expr {[y_of 1] + 3.355}]
 # ------------------------------------------------------------------------------
 # Slices and their column
 # ------------------------------------------------------------------------------
-# Slice xs<i> sits beside core row 3 + i, with its SEG lane in the gap
-# between that row's segment wires and those of the row above.
+# Slice xs<i> sits beside grid row r03 + i, with its SEG lane in the gap
+# between the segment wires of that row and those of the row above.
 set slice_y {}
 for {set index 0} {$index < 12} {incr index} {
     set k [lindex $weights $index]
@@ -246,14 +246,14 @@ foreach y $slice_y {
 # AVDD mesh
 # ------------------------------------------------------------------------------
 # Metal4 straps along the rows, Metal5 straps down the columns, each 7 um
-# wide, joined at every unit and fed from 20 um Metal5 buses above and below.
+# wide, joined at every unit and fed from 24 um Metal5 buses above and below.
 # Worst unit, mid-column, 1.04 mA in all (62.7 uA a column, 3.92 uA a unit),
 # worst-case sheet and via resistance:
-#   column strap, fed at both ends   2.09 ohm x 62.7 uA / 8       16 uV
-#   bus, tapped at its centre        0.38 ohm x 0.26 mA / 2       50 uV
-#   unit via stack, 3 x 9 cuts       6.7 ohm x 3.92 uA            26 uV
+#   column strap, fed at both ends   2.14 ohm x 62.7 uA / 8       17 uV
+#   bus, tapped at its centre        0.32 ohm x 0.26 mA / 2       41 uV
+#   unit via stack, 8 + 9 + 9 cuts   6.9 ohm x 3.92 uA            27 uV
 #   source contacts, 15 cuts         1.5 ohm x 3.92 uA             6 uV
-#   total                                                         98 uV
+#   total                                                         91 uV
 set mesh_left  [expr {[x_of 0] - 4.12}]
 set mesh_right [expr {[x_of $last] + 4.12}]
 set bus_low    [expr {[y_of $last] - 28.5}]
