@@ -177,24 +177,26 @@ for {set row 0} {$row <= $last} {incr row} {
     }
 }
 
-# segment wires, one drain via a unit
-set core_left [expr {[x_of 1] - 4.12}]
+# segment wires, one drain via a unit. Each wire starts at the first unit of
+# its segment in the row, to keep its capacitance down.
 set core_right [expr {[x_of 16] + 4.12}]
 for {set row 1} {$row < $last} {incr row} {
-    for {set segment 0} {$segment < 12} {incr segment} {
-        set y [wire_y $row $segment]
-        rect m3 $core_left [expr {$y - 0.11}] [expr {[bus_x $segment] + 0.15}] [expr {$y + 0.11}]
-        rect via2 [expr {[bus_x $segment] - 0.15}] [expr {$y - 0.15}] \
-            [expr {[bus_x $segment] + 0.15}] [expr {$y + 0.15}]
-    }
-    for {set column 1} {$column < $last} {incr column} {
+    set first {}
+    for {set column [expr {$last - 1}]} {$column > 0} {incr column -1} {
         set segment [dict get $map [list [expr {$row - 1}] [expr {$column - 1}]]]
         if {$segment eq "spare"} {
             continue
         }
+        dict set first $segment $column
         set x [expr {[x_of $column] - 3.19}]
         set y [wire_y $row $segment]
         rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+    dict for {segment column} $first {
+        set x [bus_x $segment]
+        set y [wire_y $row $segment]
+        rect m3 [expr {[x_of $column] - 3.4}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
     set y [y_of $row]
     rect m3 -7.0 [expr {$y + 3.085}] $core_right [expr {$y + 3.355}]
@@ -245,33 +247,35 @@ foreach y $slice_y {
 # ------------------------------------------------------------------------------
 # AVDD mesh
 # ------------------------------------------------------------------------------
-# Metal4 straps along the rows, Metal5 straps down the columns, each 7 um
-# wide, joined at every unit and fed from 24 um Metal5 buses above and below.
+# Metal4 straps along the rows under the unit via stacks, Metal5 straps 7 um
+# wide down the columns, joined at every unit and fed from 30 um Metal5 buses
+# above and below. The Metal4 straps stay clear of the segment wires.
 # Worst unit, mid-column, 1.04 mA in all (62.7 uA a column, 3.92 uA a unit),
 # worst-case sheet and via resistance:
 #   column strap, fed at both ends   2.14 ohm x 62.7 uA / 8       17 uV
-#   bus, tapped at its centre        0.32 ohm x 0.26 mA / 2       41 uV
+#   bus, tapped at its centre        0.25 ohm x 0.26 mA / 2       33 uV
+#   Metal5 to Metal4, 34 cuts        0.6 ohm x 3.92 uA             2 uV
 #   unit via stack, 8 + 9 + 9 cuts   6.9 ohm x 3.92 uA            27 uV
 #   source contacts, 15 cuts         1.5 ohm x 3.92 uA             6 uV
-#   total                                                         91 uV
+#   total                                                         85 uV
 set mesh_left  [expr {[x_of 0] - 4.12}]
 set mesh_right [expr {[x_of $last] + 4.12}]
-set bus_low    [expr {[y_of $last] - 28.5}]
-set bus_high   [expr {[y_of 0] + 28.5}]
+set bus_low    [expr {[y_of $last] - 34.5}]
+set bus_high   [expr {[y_of 0] + 34.5}]
 for {set row 0} {$row <= $last} {incr row} {
     set y [y_of $row]
-    rect m4 $mesh_left [expr {$y - 4.0}] $mesh_right [expr {$y + 3.4}]
+    rect m4 $mesh_left [expr {$y - 4.1}] $mesh_right [expr {$y - 3.0}]
 }
 for {set column 0} {$column <= $last} {incr column} {
     set x [x_of $column]
     rect m5 [expr {$x - 3.5}] $bus_low [expr {$x + 3.5}] $bus_high
     for {set row 0} {$row <= $last} {incr row} {
         set y [y_of $row]
-        rect via4 [expr {$x - 1.5}] [expr {$y - 1.8}] [expr {$x + 1.5}] [expr {$y + 1.2}]
+        rect via4 [expr {$x - 3.4}] [expr {$y - 3.95}] [expr {$x + 3.4}] [expr {$y - 3.15}]
     }
 }
-pin AVDD m5 $mesh_left [expr {$bus_high - 24.0}] $mesh_right $bus_high
-pin AVDD m5 $mesh_left $bus_low $mesh_right [expr {$bus_low + 24.0}]
+pin AVDD m5 $mesh_left [expr {$bus_high - 30.0}] $mesh_right $bus_high
+pin AVDD m5 $mesh_left $bus_low $mesh_right [expr {$bus_low + 30.0}]
 rect nwell [expr {$slice_x - 2.5}] [expr {$column_bottom + 0.5}] \
     [expr {$slice_x + $slice_right + 0.8}] [expr {$column_top - 1.0}]
 
