@@ -16,9 +16,9 @@ DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array layout layout-png test main signoff glitch-vb-avdd crossings clean
+.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings clean
 
-all: xschem decoder stimuli generated
+all: xschem decoder stimuli generated layout extract
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -67,6 +67,17 @@ $(BUILD)/layout/spelk_array.gds: layout/spelk_array.tcl scripts/array_netlist.tc
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/spelk_array.tcl) \
 	    < /dev/null > spelk_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/spelk_array.log)"; exit 1; }
+
+# flat extraction, slice copies merged for the benches
+extract: $(BUILD)/extracted/spelk_array.spice
+
+$(BUILD)/layout/spelk_array.magic.spice: $(BUILD)/layout/spelk_array.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/layout/extract.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/extract.log)"; exit 1; }
+
+$(BUILD)/extracted/spelk_array.spice: $(BUILD)/layout/spelk_array.magic.spice spice/spelk_array.spice scripts/extracted_netlist.tcl
+	tclsh scripts/extracted_netlist.tcl $< spice/spelk_array.spice spelk_array $@
 
 layout-png: $(BUILD)/layout/spelk_array.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py $< doc/spelk_array.png
