@@ -70,11 +70,12 @@ xl11  DVDD DVSS VB AVSS CK11 SEL11 SELN11 GPL11 GNL11 spelk_latch k=32
 * ------------------------------------------------------------------------------
 * Gate wires
 * ------------------------------------------------------------------------------
-* Estimated until the gate wiring is extracted: each gate runs 40 um of
-* minimum-width Metal2 from its latch to its slice beside the array, 17.6 ohm
-* and 8 fF, split in half at the two ends. The wire does not scale with the
-* weight, so it loads the small binary drivers most.
-.param gate_r=17.6 gate_c=4f
+* Estimated until the drivers are drawn: each latch abuts the outer end of
+* its slice, where the slice's gate pins sit, so a gate runs 10 um of
+* minimum-width Metal2 (4.4 ohm and 2 fF, split in half at the two ends). The
+* stub does not scale with the weight, so it is kept short. Inside the array
+* the gate wiring is extracted.
+.param gate_r=4.4 gate_c=1f
 
 xrgp0   GPL0   GP0   Rparasitic R={gate_r}
 xrgp1   GPL1   GP1   Rparasitic R={gate_r}
