@@ -155,3 +155,44 @@ dac_sfdr past 1 us were given to it with no rise time. The times are now written
 to ten digits, and a test checks that every PWL time of the SFDR sources
 rises. The SFDR figures of run 1 (Spelk, section 4) were made with the old
 sources and have not been run again.
+
+8. DC benches at the transient tolerance
+----------------------------------------
+
+With the extracted array in dac_linearity, the DC sweep at the project's
+relative tolerance of 1e-3 read a DNL of 0.135 LSB with no mismatch at all,
+and dac_fullscale read 1 uA flowing into the off output (tt_3v3_27c,
+extracted, first drawing). A branch tolerance of 1e-3 of the 1 mA output is
+a quarter LSB, and the schematic had converged closer only by chance. Both DC
+benches now solve to 1e-6, which reads a DNL of 0.010 LSB with no mismatch
+and the same full scale as the schematic (0.99944 mA).
+
+9. Junction areas of the extracted array
+----------------------------------------
+
+Magic gives the junction area and perimeter of a node shared by several
+devices to one of them and zero to the rest. Written as they came, the
+extracted netlist left nodes with no junction on any device, and dac_glitch
+at tt_3v3_27c failed its operating point on a singular matrix at a slice
+source node. The kit model computes both areas from the width when as is
+zero, which then also doubled the drain side. The simulated netlist now
+writes no area or perimeter, and the kit model computes them per device as it
+does in the schematic.
+
+10. Slice wires that did not scale with the weight
+--------------------------------------------------
+
+The first drawing of the slices placed every device as one k-finger device
+in a slot sized for 32 fingers, and ran every lane of a slice over its full
+144 um. The extraction put 18.6 fF on GP0 and 16.2 fF on GN0 against about
+2 fF of switch and dummy gate, 12.3 fF of it between the two gate lanes side
+by side, and the source node of the weight-1 slice carried the same wire as
+that of a weight-32 slice. dac_glitch read a slice skew of 162 to 203 ps
+with the LSB slice late and a glitch of 2.76 to 3.02 pV s at the three corners
+(extracted, with a 10 um gate stub from each latch). A k-finger device also
+shares its inner diffusions, so its junctions do not scale with k, which
+alone made the 127 to 128 step lead by 88 to 119 ps on the schematic (Spelk
+design review, third table, F2). Every slice is now k copies of one tile of
+single-finger devices with no shared diffusion, each lane runs over its own
+slice's tiles only, the gate pins sit at the slice's outer end where its
+latch sits, and the schematic writes each slice device as ng=1 with m=k.
