@@ -10,7 +10,7 @@ set pitch_y   8.02
 set weights   {1 2 4 8 16 32 32 32 32 32 32 32}
 set bus_x0    147.0
 set bus_pitch 0.7
-set slice_x   160.0
+set slice_x   157.0
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -77,73 +77,121 @@ unit_cell spelk_spare AVDD VBP
 unit_cell spelk_dummy AVDD AVDD
 
 # ------------------------------------------------------------------------------
-# Slices
+# Slice tile
 # ------------------------------------------------------------------------------
-# Each device sits in a slot sized for 32 fingers, so the lanes and the
-# vertical lines line up in every slice. Lanes are Metal3, below the devices
-# for drains and sources, above them for gates.
-set slot  {MC 15.01 MP 45.93 MDP 74.25 MDN 102.57 MN 130.89}
-set lane  {A -2.0 B -2.6 C 1.8 D 2.4}
-set slice_right 144.3
-
-proc lane_wire {name x1 x2} {
-    global lane
-    set y [dict get $lane $name]
-    rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+# One single-finger copy of each slice device, stacked in a column with no
+# diffusion shared with the next tile. Gates take their via on one end of
+# the finger and drains and sources reach their lanes on the other, so no
+# Metal2 strap passes a gate via. Lanes are Metal3 across the tiles.
+set tile_pitch 1.6
+set tile_x0    8.0
+set lane {
+    OUTN_HIGH  4.265
+    GP         3.52
+    OUTP_HIGH  2.6
+    SEG        0.45
+    VS        -0.45
+    VBC       -1.5
+    OUTN_LOW  -2.67
+    GN        -3.59
+    OUTP_LOW  -4.335
 }
 
-proc strap {x y_top name} {
+proc lane_via {name x} {
     global lane
     set y [dict get $lane $name]
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $y_top
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
 }
 
-# drains, sources and gate of one device to their lanes
-proc slice_device {name k w l drain source gate} {
-    global slot
-    set x     [dict get $slot $name]
-    set pitch [expr {$l + 0.38}]
-    device $name $x 0 $w $l $k 0
-    for {set j 0} {$j <= $k} {incr j} {
-        set column [expr {$x + ($j - $k / 2.0) * $pitch}]
-        strap $column 0 [expr {$j % 2 == 0 ? $drain : $source}]
+# two gate bars joined on Metal1, with one via stack to the gate lane
+proc gate_pad {name x y_low y_high} {
+    global lane
+    set y [dict get $lane $name]
+    rect m1 [expr {$x - 0.2}] $y_low [expr {$x + 0.2}] $y_high
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    lane_via $name $x
+}
 
-        # the kit's 0.35 um contact strip is short of the Metal1 area rule
-        if {$w < 0.5} {
-            rect m1 [expr {$column - 0.22}] -0.105 [expr {$column + 0.22}] 0.105
-        }
+# The kit's contact strips on a 0.35 um device are short of the Metal1 and
+# Metal2 area rules, so both get wider pads.
+proc area_pads {y} {
+    foreach x {-0.39 0.39} {
+        rect m1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
+        rect m2 [expr {$x - 0.22}] [expr {$y - 0.17}] [expr {$x + 0.22}] [expr {$y + 0.17}]
     }
-    set bar [expr {$w / 2.0}]
-    rect m1 [expr {$x - 0.2}] [expr {$bar + 0.14}] [expr {$x + 0.2}] [expr {$bar + 0.7}]
-    rect via1 [expr {$x - 0.15}] [expr {$bar + 0.35}] [expr {$x + 0.15}] [expr {$bar + 0.65}]
-    strap $x [expr {$bar + 0.35}] $gate
+}
+
+load spelk_slice_tile
+device MDN 0  4.265 0.35 0.4 1 0
+device MP  0  2.6   0.7  0.4 1 0
+device MC  0  0     2.0  0.5 1 0
+device MN  0 -2.67  0.7  0.4 1 0
+device MDP 0 -4.335 0.35 0.4 1 0
+area_pads  4.265
+area_pads -4.335
+
+gate_pad GP 0 3.09 3.95
+gate_pad GN 0 -4.02 -3.16
+
+# cascode gate from the bottom bar, beside the VS join on the right
+rect m1 -0.4 -1.7 0.0 -1.14
+rect via1 -0.35 -1.65 -0.05 -1.35
+rect m2 -0.35 -1.75 -0.05 -1.25
+lane_via VBC -0.2
+
+# switch drains widened to the Metal2 area rule
+rect m2 -0.6 2.28 -0.29 2.92
+rect m2 -0.6 -2.99 -0.29 -2.35
+
+# VS, the cascode drain on the right column, joined to both switch sources
+rect m2 0.29 -2.45 0.54 -0.9
+rect m2 0.29 0.9 0.54 2.4
+lane_via VS 0.44
+lane_via SEG -0.44
+lane_via OUTP_HIGH -0.39
+lane_via OUTN_LOW -0.39
+foreach x {-0.39 0.39} {
+    lane_via OUTN_HIGH $x
+    lane_via OUTP_LOW $x
+}
+
+# ------------------------------------------------------------------------------
+# Slices
+# ------------------------------------------------------------------------------
+# A slice of weight k is k tiles. Each lane starts where its column strap or
+# SEG jog sits and stops at the last tile, and GP and GN run on to the pins
+# at the outer end, with the other lanes between them.
+set lane_start {
+    SEG 0.2  VBC 1.0  OUTP_HIGH 2.6  OUTP_LOW 2.6  OUTN_HIGH 5.2  OUTN_LOW 5.2
+    VS 8.1  GP 8.1  GN 8.1
+}
+set pin_stub 0.4
+
+proc slice_end {k} {
+    global tile_x0 tile_pitch
+    expr {$tile_x0 + $k * $tile_pitch}
 }
 
 proc slice_cell {k} {
-    global slot slice_right
+    global lane lane_start tile_x0 tile_pitch pin_stub
     load spelk_slice_k$k
-    slice_device MC  $k 2.0  0.5 A B C
-    slice_device MP  $k 0.7  0.4 B A C
-    slice_device MDP $k 0.35 0.4 B B D
-    slice_device MDN $k 0.35 0.4 B B C
-    slice_device MN  $k 0.7  0.4 B A D
+    for {set index 0} {$index < $k} {incr index} {
+        getcell spelk_slice_tile child 0 0 parent [expr {$tile_x0 + ($index + 0.5) * $tile_pitch}] 0
+    }
+
+    set right [slice_end $k]
+    dict for {name y} $lane {
+        set x2 [expr {$name in {GP GN} ? $right + $pin_stub : $right - 0.1}]
+        rect m3 [dict get $lane_start $name] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    }
+    box [expr {$tile_x0 + 0.3}]um -0.6um [expr {$tile_x0 + 0.6}]um -0.3um
+    label VS c m3
 
     # well tap along the slice, joined on Metal1 beside the column
-    rect hvnsd -2.07 2.83 [expr {$slice_right + 0.07}] 3.37
-    rect hvnsc -2.0 2.9 $slice_right 3.3
-
-    # SEG, VS, VBC, OUTP, OUTN, GP and GN
-    lane_wire B -0.5 30.01
-    lane_wire A 0.0 [expr {$slice_right - 0.2}]
-    lane_wire C 0.0 30.01
-    lane_wire B 32.52 87.66
-    lane_wire B 89.16 $slice_right
-    lane_wire C 32.52 $slice_right
-    lane_wire D 60.84 $slice_right
-    box 1.0um -2.15um 2.0um -1.85um
-    label VS c m3
-    rect nwell -3.0 -3.0 [expr {$slice_right + 0.8}] 4.1
+    rect hvnsd -2.07 5.8 [expr {$right + 0.07}] 6.34
+    rect hvnsc -2.0 5.87 $right 6.27
+    rect nwell -2.8 -5.6 [expr {$right + 0.8}] 7.1
 }
 
 foreach k [lsort -unique -integer $weights] {
@@ -206,41 +254,67 @@ pin VBP m3 -7.0 [expr {[y_of 16] + 3.085}] -6.0 [expr {[y_of 1] + 3.355}]
 # ------------------------------------------------------------------------------
 # Slices and their column
 # ------------------------------------------------------------------------------
-# Slice xs<i> sits beside grid row r03 + i, with its SEG lane in the gap
-# between the segment wires of that row and those of the row above.
+# The column is centred on the core, LSB slice at the top. Each SEG wire
+# leaves its bus line in a gap between the segment wires of two rows and
+# jogs on Metal2 to the SEG lane at the left end of the slice.
+set slice_pitch 12.5
+set jog_x       [expr {$slice_x + 0.3}]
+
+proc free_y {y} {
+    global last
+    for {set row 1} {$row < $last} {incr row} {
+        set offset [expr {$y - [y_of $row]}]
+        if {abs($offset) < 3.11} {
+            return [expr {[y_of $row] + ($offset < 0 ? -4.01 : 4.01)}]
+        }
+    }
+    return $y
+}
+
 set slice_y {}
 for {set index 0} {$index < 12} {incr index} {
     set k [lindex $weights $index]
-    set y [expr {[y_of [expr {3 + $index}]] + 6.61}]
+    set y [expr {([y_of 0] + [y_of $last]) / 2.0 + (5.5 - $index) * $slice_pitch}]
     lappend slice_y $y
     getcell spelk_slice_k$k child 0 0 parent $slice_x $y
     identify xs$index
 
-    set lane_y [expr {$y - 2.6}]
+    set seg_y  [expr {$y + [dict get $lane SEG]}]
+    set stub_y [free_y $seg_y]
     set x [bus_x $index]
-    rect m2 [expr {$x - 0.15}] [wire_y 16 $index] [expr {$x + 0.15}] [wire_y 1 $index]
-    rect m2 [expr {$x - 0.15}] [expr {$lane_y - 0.15}] [expr {$x + 0.15}] [wire_y 1 $index]
-    rect m3 [expr {$x - 0.15}] [expr {$lane_y - 0.15}] $slice_x [expr {$lane_y + 0.15}]
-    rect via2 [expr {$x - 0.15}] [expr {$lane_y - 0.15}] [expr {$x + 0.15}] [expr {$lane_y + 0.15}]
+    set low  [expr {min([wire_y 16 $index], $stub_y - 0.15)}]
+    set high [expr {max([wire_y 1 $index], $stub_y + 0.15)}]
+    rect m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    rect via2 [expr {$x - 0.15}] [expr {$stub_y - 0.15}] [expr {$x + 0.15}] [expr {$stub_y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$stub_y - 0.15}] [expr {$jog_x + 0.1}] [expr {$stub_y + 0.15}]
+    rect m2 [expr {$jog_x - 0.1}] [expr {min($stub_y, $seg_y) - 0.4}] \
+        [expr {$jog_x + 0.1}] [expr {max($stub_y, $seg_y) + 0.4}]
+    foreach via_y [lsort -unique [list $stub_y $seg_y]] {
+        rect via2 [expr {$jog_x - 0.1}] [expr {$via_y - 0.15}] [expr {$jog_x + 0.1}] [expr {$via_y + 0.15}]
+    }
 
-    set right [expr {$slice_x + $slice_right}]
-    pin GP$index m3 [expr {$right - 0.5}] [expr {$y + 1.65}] [expr {$right + 1.0}] [expr {$y + 1.95}]
-    pin GN$index m3 [expr {$right - 0.5}] [expr {$y + 2.25}] [expr {$right + 1.0}] [expr {$y + 2.55}]
+    set right [expr {$slice_x + [slice_end $k]}]
+    foreach name {GP GN} {
+        set lane_y [expr {$y + [dict get $lane $name]}]
+        pin $name$index m3 [expr {$right - 0.2}] [expr {$lane_y - 0.15}] \
+            [expr {$right + $pin_stub}] [expr {$lane_y + 0.15}]
+    }
 
-    foreach {x lane_name} {19.0 C 58.84 B 115.48 B} {
-        set ly [expr {$y + [dict get $lane $lane_name]}]
-        rect via3 [expr {$slice_x + $x}] [expr {$ly - 0.15}] [expr {$slice_x + $x + 1.0}] [expr {$ly + 0.15}]
+    foreach {x name} {1.0 VBC 3.1 OUTP_HIGH 3.1 OUTP_LOW 5.7 OUTN_HIGH 5.7 OUTN_LOW} {
+        set lane_y [expr {$y + [dict get $lane $name]}]
+        rect via3 [expr {$slice_x + $x}] [expr {$lane_y - 0.15}] [expr {$slice_x + $x + 1.0}] [expr {$lane_y + 0.15}]
     }
 }
-set column_bottom [expr {[lindex $slice_y end] - 3.5}]
-set column_top    [expr {[lindex $slice_y 0] + 4.0}]
-pin VBC  m4 [expr {$slice_x + 19.0}]  $column_bottom [expr {$slice_x + 20.0}]  $column_top
-pin OUTP m4 [expr {$slice_x + 57.84}] $column_bottom [expr {$slice_x + 60.84}] $column_top
-pin OUTN m4 [expr {$slice_x + 114.48}] $column_bottom [expr {$slice_x + 117.48}] $column_top
+set column_bottom [expr {[lindex $slice_y end] - 5.6}]
+set column_top    [expr {[lindex $slice_y 0] + 7.1}]
+pin VBC  m4 [expr {$slice_x + 1.0}] $column_bottom [expr {$slice_x + 2.0}] $column_top
+pin OUTP m4 [expr {$slice_x + 2.6}] $column_bottom [expr {$slice_x + 4.6}] $column_top
+pin OUTN m4 [expr {$slice_x + 5.2}] $column_bottom [expr {$slice_x + 7.2}] $column_top
 
 # bulk of the slices from the dummy rings on Metal1
 rect m1 [expr {$slice_x - 2.0}] $column_bottom [expr {$slice_x - 1.0}] $column_top
-foreach y $slice_y {
+for {set row 0} {$row <= $last} {incr row} {
+    set y [expr {[y_of $row] - 1.41}]
     rect m1 [expr {[x_of $last] + 3.62}] [expr {$y - 0.25}] [expr {$slice_x - 1.0}] [expr {$y + 0.05}]
 }
 
@@ -276,8 +350,8 @@ for {set column 0} {$column <= $last} {incr column} {
 }
 pin AVDD m5 $mesh_left [expr {$bus_high - 30.0}] $mesh_right $bus_high
 pin AVDD m5 $mesh_left $bus_low $mesh_right [expr {$bus_low + 30.0}]
-rect nwell [expr {$slice_x - 2.5}] [expr {$column_bottom + 0.5}] \
-    [expr {$slice_x + $slice_right + 0.8}] [expr {$column_top - 1.0}]
+rect nwell [expr {$slice_x - 2.8}] $column_bottom \
+    [expr {$slice_x + [slice_end 32] + 0.8}] $column_top
 
 # ------------------------------------------------------------------------------
 # Output
