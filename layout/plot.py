@@ -5,8 +5,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH  = 1000
-HEIGHT = 620
+WIDTH  = 900
+HEIGHT = 830
 
 # Metal4 and Metal5 of the AVDD mesh would hide the units, so they are left out
 HIDDEN = {(50, 0), (51, 0), (67, 0), (68, 0), (66, 0)}
