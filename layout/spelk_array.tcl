@@ -122,7 +122,7 @@ proc area_pads {y} {
     }
 }
 
-# MP and MDN sit 0.2 um higher than poly spacing needs. Magic closes pSD gaps
+# MP and MDN sit 0.33 um higher than poly spacing needs. Magic closes pSD gaps
 # under 0.37 um, and a closed gap between the cascode row and the MP row
 # leaves a pSD hole under 0.25 um2 between tiles (pSD.l).
 load spelk_slice_tile
