@@ -99,10 +99,10 @@ signoff: all
 glitch-vb-avdd: all
 	signoff sim $(CONFIG) dac_glitch --corner $(CORNER) --samples 0 --at vb_level=3.3
 
-# short benches with the passives at the other extreme from the transistors
+# short benches at the crossings: passives against transistors, fast and hot at low supply
 crossings: all
 	signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling \
-	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs --samples 0
+	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply --samples 0
 
 clean:
 	rm -rf $(BUILD)
