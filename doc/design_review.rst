@@ -63,7 +63,7 @@ to the architecture and the test or run that shows the change at work.
      - medium
      - The VB latch is written without a ratio against its keepers, and the
        same sizes serve VB = 1.2 V and VB = AVDD.
-     - make glitch-vb-avdd, recorded in Spelk, section 3.3.
+     - make glitch-vb-avdd, recorded in Spelk, section 4.3.
    * - R6
      - Gate pads of one fixed size do not track the switch channel
        capacitance over Vs and corner (about 6 pV s at typical).
@@ -106,7 +106,9 @@ table below gives what the circuit now does about them.
        DVDD whatever VB is. Only the NMOS-pulled falling edges of the VB
        latch time the gates: each fires a pulse into a VB-powered driver, and
        the gate that turns its switch on moves one inverter ahead of the
-       other. The same sizes write at VB = 1.2 V and at VB = AVDD.
+       other. The same sizes write at VB = 1.2 V and at VB = AVDD. At
+       VB = 1.2 V the reference carries little current, so the keepers
+       follow VB there (item F3 below).
      - dac_glitch at every corner (slice_skew_ps, vs_therm_mv) and make
        glitch-vb-avdd. The source node still moves by far more than the
        20 mV budget line, which stands on the pending list.
@@ -134,8 +136,7 @@ measured again by scripts outside the project, and it was set up from its
 README. The findings F1 to F10 concern the circuit and its documents. The
 items P1 to P4 came from a further review of the revised architecture. F9 and
 F10 wait for the latch to be redrawn, once the whole specification stands.
-Cells marked PENDING-FIGURE are filled in when the run that covers the fix has
-been made. Runs are named as in Spelk, section 4.
+Runs are named as in Spelk, section 5.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +171,13 @@ been made. Runs are named as in Spelk, section 4.
        and 12 (the three corners, schematic): the 127 to 128 step leads by 90
        to 104 ps with a signed area equal to its absolute area (0.397 of
        0.398 pV s at tt_3v3_27c), and the gate crossings lie within 0.7 ps.
-       The cause of the lead is still open.
+       Scratch runs of dac_glitch with every slice device as k single-finger
+       copies removed the lead (0.3 ps at tt_3v3_27c, schematic), so it came
+       from k-finger devices, whose shared diffusions do not scale. With
+       slices of k
+       single-finger copies and the extracted array (run 13) the 127 to 128
+       step lags by 153 to 164 ps, the 128 to 129 step does not, and the lag
+       is skew of the weight-1 slice (Spelk, section 4.2).
    * - F3
      - Node PB of spelk_latch sits within 50 mV of AVSS at tt and ss, so the
        keeper strength follows VB and the claim of item S1 does not hold. QB
@@ -180,14 +187,23 @@ been made. Runs are named as in Spelk, section 4.
      - The keeper reference is made to work at VB = 1.2 V and at AVDD, or
        the circuit's behaviour is stated, and the benches print PB and the
        latch's internal settling time.
-     - PENDING-FIGURE
+     - Not fixed. A reference that holds its current at 1.2 V needed keepers
+       about 45 times wider and was not kept, and the schematic note now says
+       that the keepers follow VB. dac_glitch prints pb_v and
+       latch_settle_ns: 30 to 38 mV and 6.4 to 9.2 ns at the three corners
+       (run 13, extracted). Listed on the pending list until the latch
+       redraw.
    * - F4
      - The latch clock is one lumped 50 fF and the gate nets carry no load,
        so the printed slice skew of 0.4 to 0.7 ps cannot show routing skew.
      - medium
      - Clock net RC ladder in slice order and estimated gate-net loads in
-       spelk_drivers.
-     - PENDING-FIGURE
+       spelk_drivers. The gate wiring inside the array is extracted, and each
+       latch adds a 10 um stub to its slice's outer end.
+     - Run 13 (extracted): slice skew 6.4 to 13.1 ps at the three corners,
+       the weight-1 slice last, against the 8 ps line, which stays on the
+       pending list. The first drawing of the slices read 162 to 203 ps
+       (Spelk design failures, section 10).
    * - F5
      - An SFDR loop that starts at bin 2, a Nyquist bin left out, an SFDR
        record one period early and a glitch window of half a period all passed
@@ -209,7 +225,10 @@ been made. Runs are named as in Spelk, section 4.
        devices in every bench.
      - high
      - Unit redrawn as one 6u x 6u finger, bias diode 3 fingers of 5.1u.
-     - PENDING-FIGURE
+     - dac_fullscale and dac_linearity on the schematic before drawing
+       (tt_3v3_27c): full scale 0.9994 mA, DNL 0.071 and INL 0.087 LSB over
+       20 samples, against 1.0020 mA, 0.064 and 0.068 LSB before. The drawn
+       array is 224 um by 205 um (run 14).
    * - F7
      - The design review, the error budget and the pending list cited files
        and entry numbers and a plan that is not in the project. S2 gave 1.8 to
@@ -223,7 +242,7 @@ been made. Runs are named as in Spelk, section 4.
      - dac_linearity and dac_fullscale drive the switch gates from ideal DC
        levels, which their rows do not say.
      - low
-     - The decks and Spelk, section 3.1, say so. The rows' descriptions are
+     - The decks and Spelk, section 4.1, say so. The rows' descriptions are
        fixed by the locked limits, and the gates are not yet driven from the
        latch's output stage.
      - No run. A statement only.
@@ -256,7 +275,10 @@ been made. Runs are named as in Spelk, section 4.
      - layout/spelk_array.tcl draws the array, and the simulated extraction
        merges parallel slice fingers. One extracted SFDR run is timed before
        its CI line is kept.
-     - PENDING-FIGURE
+     - The array extracts to 1531 devices, and the simulated netlist holds
+       316 (run 14). One extracted SFDR run took 1291 s alone at
+       ss_3v0_m20c, and run 13 took 1167 to 1230 s a corner (Spelk,
+       section 4.4).
    * - P2
      - The glitch lines summed to exactly 2.0 pV s, and the worst sample of
        the first cut (2.46 pV s) implies 17 to 23 ps of skew. Latches of
@@ -277,7 +299,9 @@ been made. Runs are named as in Spelk, section 4.
        dac_glitch to tell the two apart.
      - Runs 8, 11 and 12 (the three corners, schematic): the 128 to 129 step
        lies between 45 ps late and 11 ps early, so the lead is not a property
-       of every 1-LSB step.
+       of every 1-LSB step. Run 13 (extracted): the 128 to 129 step arrives
+       0 to 22 ps early while the 127 to 128 step lags by about 160 ps, so
+       the offset is skew.
    * - P4
      - A model with ideal currents and no glitch meets the 3 dB agreement
        row, because the rounding of the codes sets both SFDR figures.

@@ -5,8 +5,9 @@
 Spelk error budget
 ==================
 
-Every design figure below comes from the schematic. Runs are named as in
-Spelk, section 4, and each figure gives its corner.
+Each design figure below names its view, the extracted array (run 13) or the
+schematic, and its corner. Runs are named as in Spelk, section 5. In the
+extracted view the array is extracted and the other blocks are schematics.
 
 1. Linearity
 ------------
@@ -26,7 +27,8 @@ models, which is not a project bench. It was made on the first cut's unit of
 20 fingers of 0.3 um by 6 um, of the same area, at a corner that was not
 recorded, and has not been repeated for the unit of one finger. The sigmas of
 DNL and INL follow from it by the relations above. The worst DNL and INL come
-from dac_linearity in run 1, 20 fixed-seed samples at tt_3v3_27c.
+from dac_linearity, 20 fixed-seed samples at tt_3v3_27c, on the extracted
+array (run 13) and on the schematic (run 16).
 
 +--------------------------------+-------------+-----------------------------+
 | Item                           | Allocation  | Design                      |
@@ -37,9 +39,11 @@ from dac_linearity in run 1, 20 fixed-seed samples at tt_3v3_27c.
 +--------------------------------+-------------+-----------------------------+
 | sigma(INL) at mid-scale        | 0.1 LSB     | 0.024 LSB (from unit sigma) |
 +--------------------------------+-------------+-----------------------------+
-| Worst DNL, 20 samples          | 0.5 LSB     | 0.064 LSB (run 1)           |
+| Worst DNL, 20 samples          | 0.5 LSB     | 0.054 LSB extracted,        |
+|                                |             | 0.071 LSB schematic         |
 +--------------------------------+-------------+-----------------------------+
-| Worst INL, 20 samples          | 0.75 LSB    | 0.068 LSB (run 1)           |
+| Worst INL, 20 samples          | 0.75 LSB    | 0.060 LSB extracted,        |
+|                                |             | 0.087 LSB schematic         |
 +--------------------------------+-------------+-----------------------------+
 
 2. Spectrum
@@ -61,8 +65,10 @@ an ideal single pole).
 
 The table below gives the allocation and the design. The HD3 and glitch spur
 figures are estimates from the relations above. The SFDR figure is the worst
-corner of run 1, ff_3v6_85c, made with input sources whose edges past 1 us had
-no rise time (Spelk design failures, section 7).
+corner of run 13, ff_3v6_85c, on the extracted array. The schematic of the
+present circuit was not run for SFDR; the first cut read 58.77 dB (run 1,
+with input edges that had no rise time past 1 us, Spelk design failures,
+section 7).
 
 +--------------------------------+-------------+-----------------------------+
 | Item                           | Allocation  | Design                      |
@@ -73,7 +79,7 @@ no rise time (Spelk design failures, section 7).
 +--------------------------------+-------------+-----------------------------+
 | Glitch spurs                   | -65 dBc     | about -86 dBc (estimate)    |
 +--------------------------------+-------------+-----------------------------+
-| SFDR, worst corner             | 48 dB       | 58.77 dB (run 1)            |
+| SFDR, worst corner             | 48 dB       | 58.92 dB extracted          |
 +--------------------------------+-------------+-----------------------------+
 
 3. Glitch
@@ -83,40 +89,49 @@ The 127 to 128 transition turns thermometer segment 8 on and the five binary
 segments off. A skew dt between them makes a doublet of 31 units, that is
 121.5 mV times dt, and a source node that moves by dVs returns its charge
 C_s dVs, which cancels between slices only as far as C_s scales with the
-weight. Slices and latches are built of identical fingers, so the charges
-scale, and the source-node excursion of 136 to 158 mV over the corners of
-run 1, far above its 20 mV line, cancels to a small residue.
+weight. Every slice is k copies of one tile of single-finger devices, and
+the latches are built with m = k, so the charges scale (the source node of
+the drawn weight-32 slice carries 57.1 fF, that of the weight-1 slice
+1.76 fF). The gate crossings of all 12 slices are budgeted to lie within 8 ps
+of each other.
 
 The ideal step of the glitch row takes its tau and delay from the run's
-full-scale step, so a 1-LSB step that arrives dt early counts as a glitch of
-1 LSB times dt, 0.36 pV s for 93 ps. That offset has a line of its own. The
-lines are set at the worst corner and mismatch sample, and the skew line
-includes mismatch, because a latch of weight k written with m = k scatters as
-much as the weight-1 latch under the kit's per-instance width and length
-offsets.
+full-scale step, so a 1-LSB step that arrives dt early or late counts as a
+glitch of 1 LSB times dt, 0.36 pV s for 93 ps. A skew of the binary slices
+against the thermometer slice moves the 127 to 128 step by 31 times that
+skew, while the 128 to 129 step moves the LSB slice alone, so the two steps
+tell skew from a delay offset of the output. The lines are set at the worst
+corner and mismatch sample, and the skew line includes mismatch, because a
+latch of weight k written with m = k scatters as much as the weight-1 latch
+under the kit's per-instance width and length offsets.
 
-The table below gives the lines and the design. The corner figures come from
-run 1 (tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c), the mismatch and offset figures
-from runs 8, 11 and 12 (the corners, and 8 samples at tt_3v3_27c, with the
-unit of one finger). Three lines
-are not measured apart from the total. The skew line is missed over mismatch,
-and the glitch_mismatch row with it, as described in Spelk design failures,
-section 5. The offset line is missed at ss_3v0_m20c (0.53 pV s against 0.5),
-although the glitch row is met there.
+The table below gives the lines and the design, on the extracted array
+(run 13: the three corners, and 8 samples at tt_3v3_27c) and on the schematic
+(run 15). On the extracted array the 127 to 128 step lags the full-scale step
+by 153 to 164 ps while the 128 to 129 step arrives 0 to 22 ps early, so the
+whole signed area of the 127 to 128 step (-0.58 to -0.64 pV s) belongs to the
+skew line, which it exceeds, and the delay-offset line is met. The weight-1
+slice crosses last because its 10 um gate stub does not scale with the weight.
+Three lines are not measured apart from the total. The skew line is also
+missed over mismatch, and the glitch_mismatch row with it (Spelk design
+failures, section 5). The glitch row itself is met at every corner.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
 +============================================+===========+======================================+
-| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 0.4 to 0.7 ps at the corners (run 1),|
-|                                            |           | 13.2 to 21.1 ps over 8 samples       |
-|                                            |           | (run 8)                              |
+| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 6.4 to 13.1 ps at the corners,       |
+|                                            |           | signed area of 127 to 128 -0.58 to   |
+|                                            |           | -0.64 pV s (extracted); 5.8 to       |
+|                                            |           | 12.0 ps (schematic); 10.5 to 29.7 ps |
+|                                            |           | over 8 samples (extracted)           |
 +--------------------------------------------+-----------+--------------------------------------+
-| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 127 to 128 leads by 90 to 104 ps,    |
-| full-scale step                            |           | signed area 0.30 to 0.53 pV s at the |
-|                                            |           | corners (runs 8, 11 and 12)          |
+| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 128 to 129 arrives 0 to 22 ps early, |
+| full-scale step                            |           | signed area 0.02 to 0.08 pV s        |
+|                                            |           | (extracted)                          |
 +--------------------------------------------+-----------+--------------------------------------+
-| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 136 to |
-|                                            |           | 158 mV (run 1)                       |
+| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 91 to  |
+|                                            |           | 100 mV (extracted), 112 to 130 mV    |
+|                                            |           | (schematic)                          |
 +--------------------------------------------+-----------+--------------------------------------+
 | Gate feedthrough after dummies             | 0.2 pV s  | not measured apart                   |
 +--------------------------------------------+-----------+--------------------------------------+
@@ -124,9 +139,10 @@ although the glitch row is met there.
 +--------------------------------------------+-----------+--------------------------------------+
 | Reserve                                    | 0.2 pV s  |                                      |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, corners                       | 2.0 pV s  | 0.30 to 0.54 pV s (run 1)            |
+| Glitch area, corners                       | 2.0 pV s  | 0.60 to 0.66 pV s (extracted),       |
+|                                            |           | 0.49 to 0.52 pV s (schematic)        |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, 8 mismatch samples            | 2.0 pV s  | 0.39 to 2.45 pV s (run 8)            |
+| Glitch area, 8 mismatch samples            | 2.0 pV s  | 0.10 to 2.08 pV s (extracted)        |
 +--------------------------------------------+-----------+--------------------------------------+
 
 The stretch limit of 1.0 pV s applies to the same total.
@@ -140,20 +156,24 @@ constants of 546 ohm and 2.5 pF (8.5 ns) to reach 0.5 LSB, and 1 ns of tail,
 0.3 mW from VB and DVDD. The latch's keeper references and pulse drivers take
 far more from VB and DVDD than that line, as the figures below show.
 
-The table below gives the design figures. Run 1 read the settling time at the
-first output point inside the band, and run 9 reads the interpolated entry
-into the band. The power figures come from run 1 at tt_3v3_27c.
+The table below gives the design figures on the extracted array (run 13)
+and on the schematic (run 15), both with the interpolated entry into the
+band, and the power of run 13 at tt_3v3_27c.
 
 +-----------------------------------+-------------+-------------------------------+
 | Item                              | Budget      | Design                        |
 +===================================+=============+===============================+
-| Settling, worst corner            | 15 ns       | 9.96 ns at ss_3v0_m20c (run 1)|
+| Settling, worst corner            | 15 ns       | 11.36 ns extracted, 10.09 ns  |
+|                                   |             | schematic, at ss_3v0_m20c     |
 +-----------------------------------+-------------+-------------------------------+
-| Settling, typical                 | 15 ns       | 8.13 ns at tt_3v3_27c (run 9) |
+| Settling, typical                 | 10.7 ns     | 9.39 ns extracted, 8.25 ns    |
+|                                   |             | schematic                     |
 +-----------------------------------+-------------+-------------------------------+
-| Power, AVDD                       | 3.4 mW      | 3.37 mW (run 1)               |
+| Latch settling, QB to 90 %        | 1.2 ns      | 6.4 to 9.2 ns (extracted)     |
 +-----------------------------------+-------------+-------------------------------+
-| Power, VB and DVDD                | 0.3 mW      | 1.89 mW (run 1)               |
+| Power, AVDD                       | 3.4 mW      | 3.36 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Total power, typical              | 7.5 mW      | 5.25 mW (run 1)               |
+| Power, VB and DVDD                | 0.3 mW      | 1.90 mW                       |
++-----------------------------------+-------------+-------------------------------+
+| Total power, typical              | 7.5 mW      | 5.26 mW                       |
 +-----------------------------------+-------------+-------------------------------+

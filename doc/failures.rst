@@ -153,7 +153,7 @@ The input sources wrote their PWL times to four significant digits, so past
 time. ngspice warned of non-increasing PWL points, and the data edges of
 dac_sfdr past 1 us were given to it with no rise time. The times are now written
 to ten digits, and a test checks that every PWL time of the SFDR sources
-rises. The SFDR figures of run 1 (Spelk, section 4) were made with the old
+rises. The SFDR figures of run 1 (Spelk, section 5) were made with the old
 sources and have not been run again.
 
 8. DC benches at the transient tolerance

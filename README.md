@@ -53,12 +53,13 @@ the Makefile.
 
 | Command               | What it does                                                                                                                                   |
 |-----------------------|------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make main`           | builds netlists, decoder and stimuli, then runs dac_function and dac_sfdr (transfer and spectrum) at tt_3v3_27c                                |
+| `make main`           | builds netlists, decoder, stimuli, layout and extraction, then runs dac_function and dac_sfdr (transfer and spectrum) at tt_3v3_27c                                |
 | `make test`           | runs the Tcl tests of the scripts (tests/all.tcl), which need no build                                                                         |
 | `.ci/run`             | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/, prints signoff/pending, then `make test` |
 | `make signoff`        | builds, then `signoff run signoff/spelk.toml`                                                                                                  |
+| `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
 | `make glitch-vb-avdd` | dac_glitch at tt_3v3_27c with the switch gates swinging to AVDD (VB = 3.3 V)                                                                   |
-| `make crossings`      | the short benches with the passives at the other extreme from the transistors                                                                  |
+| `make crossings`      | the short benches at the crossings of the corners (passives against transistors, fast and hot at low supply)                                                                  |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS means that the
 design is signed off. SIGNOFF OPEN means that every check that failed is
@@ -66,151 +67,193 @@ listed in signoff/pending, and it exits 0, so CI passes while the design is
 not signed off. SIGNOFF FAIL exits 1. The design stands at SIGNOFF OPEN until
 the rows of signoff/pending are closed.
 
-## 3. Results
+## 3. Drawn array
 
-Every figure below names its run from section 4 and the view that it was
-simulated on. No layout is drawn yet, so the rows that the specification holds
-on the extracted array are met on the schematic only. The figures of run 1
-come from the first cut and will be replaced by figures of the extracted array.
+Only the unit array with its slices is drawn, by the Magic Tcl script
+layout/spelk_array.tcl (`make layout`). The 255 units and a spare stand in the
+16 x 16 common-centroid order of the schematic inside a ring of 68 shorted
+dummy units, and each unit is one 6 um by 6 um finger. Each core row carries
+the 12 segment wires on Metal3, and every unit drops one via to its own. The
+12 slices stand in a column beside the array. A slice of weight k is k copies
+of one tile, which holds a single-finger cascode, switch pair and half-size
+dummies, so every slice net and its wiring scale with k (the gate of the
+weight-1 slice carries 1.2 fF, that of a weight-32 slice 33.5 fF). AVDD is a
+mesh of Metal4 and Metal5 straps. doc/spelk_array.png shows the drawing
+(`make layout-png`).
 
-### 3.1 Rows
+The figures of the drawing are listed below, from run 14 unless stated.
+
+| Figure                                  | Value                                            |
+|-----------------------------------------|--------------------------------------------------|
+| Size                                    | 224 um x 205.3 um, 0.046 mm2 (area_um2 45996)    |
+| DRC (kit KLayout deck) and LVS          | 0 errors, circuits match                         |
+| Wiring capacitance (signoff extraction) | 6850 fF                                          |
+| Devices extracted by Magic              | 1531, and 68 shorted dummies                     |
+| Devices in the simulated netlist        | 316 (255 units and the spare, 60 merged slice devices), 411 capacitors of 6859 fF |
+| Worst IR drop of a unit                 | 85 uV, a hand sum in the script (C-only extraction does not show it) |
+
+The benches simulate build/extracted/spelk_array.spice, which `make extract`
+writes from Magic's flat capacitance extraction (layout/extract.tcl and
+scripts/extracted_netlist.tcl). The k copies of a slice device become one
+device with m = k, as in the schematic, while the units stay one device each
+so that every unit keeps its own mismatch draw. Shorted dummies are left out,
+and the kit model computes the junction areas of each device as it does in
+the schematic (Spelk design failures, section 9).
+
+## 4. Results
+
+Every figure below names its run from section 5 and its view. In the
+extracted view the array is the extracted netlist of section 3 and the other
+blocks (bias, load, latches, decoder) are their schematics, since only the
+array is drawn. signoff prints these rows as "met on the schematic" for that
+reason.
+
+### 4.1 Rows
 
 The table gives every row of the specification with its worst figure over the
 corners tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless the row names fewer.
 
-| Row             | Limit              | Worst figure | Where                  | View      | Run  | Status          |
-|-----------------|--------------------|--------------|------------------------|-----------|------|-----------------|
-| function_tt     | 1.0 LSB at most    | 0.0030 LSB   | tt_3v3_27c             | schematic | 1    | met             |
-| function        | 1.0 LSB at most    | 0.0050 LSB   | ss_3v0_m20c            | schematic | 1    | met             |
-| dnl             | 0.5 LSB at most    | 0.064 LSB    | 20 samples, tt_3v3_27c | schematic | 1    | met             |
-| inl             | 0.75 LSB at most   | 0.068 LSB    | 20 samples, tt_3v3_27c | schematic | 1    | met             |
-| sfdr            | 48 dB at least     | 58.77 dB     | ff_3v6_85c             | schematic | 1    | met             |
-| glitch          | 2.0 pV s at most   | 0.54 pV s    | ss_3v0_m20c            | schematic | 1    | met             |
-| settling        | 15 ns at most      | 9.96 ns      | ss_3v0_m20c            | schematic | 1    | met             |
-| full_scale      | 0.97 to 1.03 mA    | 1.0024 mA    | ff_3v6_85c             | schematic | 1    | met             |
-| power           | 7.5 mW at most     | 5.25 mW      | tt_3v3_27c             | schematic | 1    | met             |
-| glitch_stretch  | 1.0 pV s (stretch) | 0.54 pV s    | ss_3v0_m20c            | schematic | 1    | met             |
-| glitch_mismatch | 2.0 pV s at most   | 2.46 pV s    | 8 samples, tt_3v3_27c  | schematic | 1    | missed, pending |
-| model_agreement | 3.0 dB at most     | none         | no model yet           | none      | none | pending         |
-| model_sfdr_4096 | 56 dB (stretch)    | none         | no model yet           | none      | none | not measured    |
-| logic_bench     | 0 checks           | none         | no bench yet           | none      | none | pending         |
-| logic_reset     | 0 outputs          | none         | no bench yet           | none      | none | pending         |
-| flow_violations | 0                  | none         | no flow yet            | none      | none | pending         |
-| flow_slack_slow | 0 ns at least      | none         | no flow yet            | none      | none | pending         |
-| flow_slack_fast | 0 ns at least      | none         | no flow yet            | none      | none | pending         |
+| Row             | Limit              | Extracted (run 13)           | Schematic (runs 15, 16) | Status          |
+|-----------------|--------------------|------------------------------|-------------------------|-----------------|
+| function_tt     | 1.0 LSB at most    | 0.031 LSB, tt_3v3_27c        | not run                 | met             |
+| function        | 1.0 LSB at most    | 0.037 LSB, ss_3v0_m20c       | not run                 | met             |
+| dnl             | 0.5 LSB at most    | 0.054 LSB, 20 samples, tt    | 0.071 LSB               | met             |
+| inl             | 0.75 LSB at most   | 0.060 LSB, 20 samples, tt    | 0.087 LSB               | met             |
+| sfdr            | 48 dB at least     | 58.92 dB, ff_3v6_85c         | not run                 | met             |
+| glitch          | 2.0 pV s at most   | 0.66 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
+| settling        | 15 ns at most      | 11.36 ns, ss_3v0_m20c        | 10.09 ns, ss_3v0_m20c   | met             |
+| full_scale      | 0.97 to 1.03 mA    | 0.9986 mA, ss_3v0_m20c       | 0.9986 mA, ss_3v0_m20c  | met             |
+| power           | 7.5 mW at most     | 5.26 mW, tt_3v3_27c          | not run                 | met             |
+| glitch_stretch  | 1.0 pV s (stretch) | 0.66 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
+| glitch_mismatch | 2.0 pV s at most   | 2.08 pV s, 8 samples, tt     | not run                 | missed, pending |
+| model_agreement | 3.0 dB at most     | no model yet                 |                         | pending         |
+| model_sfdr_4096 | 56 dB (stretch)    | no model yet                 |                         | not measured    |
+| logic_bench     | 0 checks           | no bench yet                 |                         | pending         |
+| logic_reset     | 0 outputs          | no bench yet                 |                         | pending         |
+| flow_violations | 0                  | no flow yet                  |                         | pending         |
+| flow_slack_slow | 0 ns at least      | no flow yet                  |                         | pending         |
+| flow_slack_fast | 0 ns at least      | no flow yet                  |                         | pending         |
 
 glitch_mismatch is the project's own row: dac_glitch with 8 fixed-seed
 mismatch samples. The rows dnl, inl and full_scale come from dac_linearity and
 dac_fullscale, which drive the switch gates from ideal DC levels (AVSS and VB)
 in place of the latch outputs, so the latch and its output stage are not part
-of those figures.
+of those figures. signoff/spelk_array.toml holds dnl and inl once more on the
+array alone (run 14: 0.066 and 0.081 LSB over 20 samples with signoff's own
+extraction), where they stay on the pending list because the bench's bias and
+load are not drawn.
 
-### 3.2 Figures by corner
+### 4.2 Figures by corner
 
-The figures of each corner are listed below.
+The figures of each corner are listed below, on the extracted array from
+run 13.
 
-| Bench figure                | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c | View      | Run |
-|-----------------------------|------------|-------------|------------|-----------|-----|
-| function, worst error (LSB) | 0.0030     | 0.0050      | 0.0028     | schematic | 1   |
-| race margin in a slice (ps) | 357        | 495         | 280        | schematic | 1   |
-| sfdr (dB)                   | 58.96      | 58.97       | 58.77      | schematic | 1   |
-| glitch (pV s)               | 0.40       | 0.54        | 0.30       | schematic | 1   |
-| slice skew (ps)             | 0.7        | 0.4         | 0.7        | schematic | 1   |
-| source-node excursion (mV)  | 146        | 136         | 156        | schematic | 1   |
-| settling (ns)               | 8.37       | 9.96        | 7.44       | schematic | 1   |
-| full scale (mA)             | 1.0020     | 1.0017      | 1.0024     | schematic | 1   |
+| Bench figure                        | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c |
+|-------------------------------------|------------|-------------|------------|
+| function, worst error (LSB)         | 0.031      | 0.037       | 0.030      |
+| race margin in a slice (ps)         | 360        | 500         | 284        |
+| sfdr (dB)                           | 58.95      | 58.97       | 58.92      |
+| glitch (pV s)                       | 0.61       | 0.66        | 0.60       |
+| glitch, signed (pV s)               | -0.60      | -0.64       | -0.58      |
+| 127 to 128 delay against full scale | +160 ps    | +164 ps     | +153 ps    |
+| glitch 128 to 129 (pV s)            | 0.091      | 0.098       | 0.049      |
+| slice skew (ps)                     | 8.7        | 13.1        | 6.4        |
+| source-node excursion (mV)          | 91         | 91          | 100        |
+| keeper reference PB (mV)            | 33         | 30          | 38         |
+| latch settling, QB to 90 % (ns)     | 7.3        | 9.2         | 6.4        |
+| settling (ns)                       | 9.39       | 11.36       | 7.87       |
+| full scale (mA)                     | 0.9994     | 0.9986      | 1.0003     |
 
-The SFDR figures of run 1 were made with input sources whose data edges past
-1 us had no rise time (Spelk design failures, section 7). Run 1 read the
-settling time at the first output point inside the band. The
-scripts now interpolate the entry into the band, which reads 8.13 ns at
-tt_3v3_27c (run 9, schematic, with the unit of one 6 um by 6 um finger).
+The schematic of the same circuit (run 15) reads a glitch of 0.50, 0.52 and
+0.49 pV s, a slice skew of 7.8, 12.0 and 5.8 ps and settling of 8.25, 10.09
+and 6.78 ns at the three corners. The extraction adds about 0.1 pV s of
+glitch and 1.1 to 1.3 ns of settling, mostly through the segment wires, which
+carry 0.64 to 0.76 pF on each thermometer segment.
 
-### 3.3 Reduced swing and corner crossings
+The 127 to 128 step arrives about 160 ps after the full-scale step, while the
+128 to 129 step, which moves the LSB slice alone, arrives 0 to 22 ps before
+it. The lag is therefore skew between the binary and thermometer slices (the
+weight-1 slice crosses last), not a delay offset of a 1-LSB step: 31 units
+moving about 5 ps late shift the step by 31 times as much. The fixed gate stub
+from each latch to its slice does not scale with the weight (Spelk error
+budget, section 3).
 
-With the switch gates swinging to AVDD in place of VB (run 2, tt_3v3_27c,
-VB = 3.3 V, schematic) the glitch bench read 0.54 pV s with 4.1 ps of slice
-skew and 112 mV of source-node excursion, against 0.40 pV s, 0.7 ps and
-146 mV at VB = 1.2 V (run 1). Run 10 repeats it with the latches started at
-VB and reads 0.55 pV s, 4.1 ps and 112 mV.
+### 4.3 Reduced swing and corner crossings
+
+With the switch gates swinging to AVDD in place of VB (run 18, tt_3v3_27c,
+VB = 3.3 V, extracted) the glitch bench reads 1.48 pV s with 7.1 ps of slice
+skew and 96 mV of source-node excursion, against 0.61 pV s, 8.7 ps and 91 mV
+at VB = 1.2 V (run 13). The reduced swing keeps the glitch to 41 % of the
+full-swing figure.
 
 The specification's ranges also allow crossings of its corners, which were run
-once outside CI on the schematic. Slow and cold is the corner ss_3v0_m20c
-itself. Fast and hot at low supply (run 3) gave a glitch of 0.33 pV s with
-0.9 ps of skew, settling of 7.36 ns and full scale of 1.0018 mA. Passives
-against transistors (run 4: ss transistors with bcs resistors and capacitors,
-ff transistors with wcs ones) gave glitches of 0.38 and 0.37 pV s, settling of
-7.45 and 9.87 ns and full scale of 1.0017 and 1.0024 mA. Every one of these
-lies within its row.
+once on the extracted array outside CI (run 17, `make crossings`). Slow and
+cold is the corner ss_3v0_m20c itself.
 
-### 3.4 Glitch steps
+| Crossing                                  | Glitch (pV s) | Settling (ns) | Full scale (mA) |
+|-------------------------------------------|---------------|---------------|-----------------|
+| ss transistors, bcs resistors and caps    | 0.66          | 8.48          | 0.9987          |
+| ff transistors, wcs resistors and caps    | 0.72          | 10.63         | 1.0003          |
+| ff, 85 C, AVDD 3.0 V and DVDD 1.08 V      | 0.63          | 8.04          | 0.9997          |
 
-dac_glitch measures a full-scale step, the 127 to 128 step and the 128 to 129
-step, which moves the LSB slice alone. Each 1-LSB step is held against the
-ideal single-pole step with the tau and delay of the full-scale step, as the
-glitch row defines it, and is also fitted with a single pole of its own. A
-step that arrives early reads a positive signed area when it rises. The table
-gives the figures on the schematic with the unit of one 6 um by 6 um finger,
-at VB = 1.2 V unless a column says otherwise.
+Every one of these lies within its row.
 
-| Figure (dac_glitch)        | tt, nominal | tt, 8 samples   | ss_3v0_m20c | ff_3v6_85c | tt, VB 3.3 V |
-|----------------------------|-------------|-----------------|-------------|------------|--------------|
-| Run                        | 8           | 8               | 11          | 12         | 10           |
-| glitch_pvs                 | 0.398       | 0.393 to 2.448  | 0.528       | 0.299      | 0.551        |
-| glitch_signed_pvs          | 0.397       | -1.336 to 2.444 | 0.527       | 0.298      | -0.199       |
-| step_127_128_delay_ns      | 0.978       | 0.572 to 1.378  | 1.472       | 0.742      | 0.818        |
-| glitch_128_129_pvs         | 0.153       | 0.040 to 0.159  | 0.078       | 0.041      | 0.132        |
-| glitch_128_129_signed_pvs  | -0.133      | -0.039 to 0.157 | -0.010      | 0.025      | -0.115       |
-| step_128_129_delay_ns      | 1.116       | 1.040 to 1.100  | 1.581       | 0.821      | 0.822        |
-| step_delay_ns (full scale) | 1.071       | 1.068 to 1.087  | 1.575       | 0.832      | 0.795        |
-| step_tau_ns (full scale)   | 1.106       | 1.104 to 1.117  | 1.322       | 0.906      | 1.114        |
-| slice_skew_ps              | 0.7         | 13.2 to 21.1    | 0.4         | 0.7        | 4.1          |
+### 4.4 CPU time
 
-At VB = 1.2 V the 127 to 128 step arrives 90 to 104 ps before the full-scale
-step at the three corners, so its signed area equals its absolute area, while
-the 128 to 129 step arrives between 45 ps after it (tt_3v3_27c) and 11 ps
-before it (ff_3v6_85c). The gate crossings of the six switching slices lie
-within 0.7 ps of each other in the same runs, so the lead of the 127 to 128
-step does not come from the gate timing alone. Its cause is still open.
+The time of one run of each bench is given below from run 13, where both
+configurations ran side by side on eight cores, with up to 16 runs at once
+at the start and runs 15 to 18 beside the SFDR transients at the end. Every
+run takes one thread.
 
-### 3.5 CPU time
+| Bench         | tt_3v3_27c   | ss_3v0_m20c | ff_3v6_85c |
+|---------------|--------------|-------------|------------|
+| dac_fullscale | 1 s          | 2 s         | 1 s        |
+| dac_settling  | 78 s         | 88 s        | 82 s       |
+| dac_glitch    | 138 s        | 142 s       | 90 s       |
+| dac_power     | 356 s        | not run     | not run    |
+| dac_function  | 429 s        | 454 s       | 406 s      |
+| dac_sfdr      | 1190 s       | 1230 s      | 1167 s     |
 
-The CPU time of one run of each bench at tt_3v3_27c is given below, from run 5.
+One dac_linearity sample on the extracted array takes about 24 s alone at
+tt_3v3_27c. On the first drawing of the slices (Spelk design failures,
+section 10), dac_sfdr took 1291 s alone at ss_3v0_m20c and 1378 s at
+tt_3v3_27c with other runs beside it, against 1030 to 1108 s on the
+first-cut schematic (run 1). The dac_glitch transient
+costs the same on the extracted and on the schematic array (73.9 against
+73.7 s alone at tt_3v3_27c, 1373 and 1366 time points), so the extracted
+capacitors cost little, and no solver option was changed. The whole
+`signoff run signoff/spelk.toml` took 23 min in run 13, and `.ci/run` took
+28 min 2 s in run 19 (27 min 45 s before the tests).
 
-| Bench         | CPU per run  |
-|---------------|--------------|
-| dac_fullscale | 1 s          |
-| dac_linearity | 5 s a sample |
-| dac_settling  | 66 s         |
-| dac_glitch    | 77 s         |
-| dac_function  | 349 s        |
-| dac_power     | 359 s        |
-| dac_sfdr      | 1050 s       |
+## 5. Runs
 
-In run 1, with eight runs side by side, dac_sfdr took 1030 to 1108 s over the
-three corners. Run 1 took 19 min 7 s in all, runs 6 and 7 took 18 min 39 s and
-21 min 30 s, and the spec and fault checks of `signoff run` took 18 min 58 s,
-18 min 29 s and 21 min 20 s of these. The glitch bench has since grown by two
-periods for the 128 to 129 step (231 ns in place of 191 ns).
-
-## 4. Runs
-
-The runs that made the figures of section 3 are listed below. Runs 1 to 7 were
-made on the first cut. Runs 8 to 12 were made with the unit of one 6 um by
-6 um finger and the present measurement scripts. Every run simulated the
-schematic.
+Runs 13 to 19 were made on the present circuit. Runs 1 to 12 were made on
+earlier circuits (the first cut and the single-finger unit with the slices of
+k-finger devices) and are kept because the design failures and the design
+review cite them.
 
 | Run | Command                                                                                                   | Scope and outcome                                                                                            |
 |-----|-----------------------------------------------------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------|
-| 1   | `.ci/run` in a fresh clone, eight cores                                                                   | every row at its corners, SIGNOFF OPEN with only the rows of signoff/pending open, tests 77 passed, 0 failed |
-| 2   | `make glitch-vb-avdd`                                                                                     | dac_glitch, tt_3v3_27c, VB = 3.3 V                                                                           |
-| 3   | `signoff sim` of dac_glitch, dac_settling and dac_fullscale at ff_3v6_85c with AVDD 3.0 V and DVDD 1.08 V | fast and hot at low supply                                                                                   |
-| 4   | `make crossings`                                                                                          | bench/crossings.toml, two passive crossings                                                                  |
-| 5   | `signoff sim` of each bench at tt_3v3_27c, four runs side by side on eight cores                          | CPU time with the KLU solver                                                                                 |
-| 6   | `.ci/run` in a fresh clone, eight cores                                                                   | SIGNOFF OPEN with only the rows of signoff/pending open, tests 77 passed, 0 failed                           |
-| 7   | `.ci/run` in a fresh clone, eight cores                                                                   | as run 6                                                                                                     |
-| 8   | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c`                                           | nominal and 8 mismatch samples, glitch_mismatch missed (2.448 pV s)                                          |
-| 9   | `signoff sim -j 1 --samples 0 signoff/spelk.toml dac_settling --corner tt_3v3_27c`                        | settling 8.13 ns (rise 8.09 ns, fall 8.13 ns)                                                                |
-| 10  | `signoff sim -j 1 signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`        | VB = 3.3 V with the latches started at VB                                                                    |
-| 11  | `signoff sim -j 1 --samples 0 signoff/spelk.toml dac_glitch --corner ss_3v0_m20c`                         | dac_glitch at the slow corner                                                                                |
-| 12  | `signoff sim -j 1 --samples 0 signoff/spelk.toml dac_glitch --corner ff_3v6_85c`                          | dac_glitch at the fast corner                                                                                |
+| 13  | `signoff run signoff/spelk.toml`, beside run 14                                                           | every row at its corners on the extracted array, SIGNOFF OPEN with only the rows of signoff/pending open     |
+| 14  | `signoff run signoff/spelk_array.toml`, beside run 13                                                     | DRC, LVS, extraction, dnl and inl on the array alone, both faults caught; SIGNOFF FAIL on the two pending rows only |
+| 15  | `signoff sim signoff/spelk.toml dac_glitch dac_settling dac_fullscale --schematic --samples 0` at the three corners | the same benches on the schematic of the array                                                  |
+| 16  | `signoff sim signoff/spelk.toml dac_linearity --schematic --samples 20 --corner tt_3v3_27c`              | dnl 0.071 LSB, inl 0.087 LSB on the schematic                                                                |
+| 17  | `make crossings`                                                                                          | bench/crossings.toml, three crossings on the extracted array                                                 |
+| 18  | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | VB = 3.3 V on the extracted array                                                                            |
+| 19  | `.ci/run` in a fresh clone with an empty HOME, eight cores                                               | 28 min 2 s, exit 0, both configurations SIGNOFF OPEN with only the rows of signoff/pending open, the same figures as runs 13 and 14, tests 110 passed, 0 failed |
+
+The earlier runs are listed below.
+
+| Run | Command                                                                    | Scope                                                                       |
+|-----|----------------------------------------------------------------------------|-----------------------------------------------------------------------------|
+| 1   | `.ci/run` in a fresh clone, eight cores                                    | the first cut on the schematic, every row at its corners                    |
+| 2   | `make glitch-vb-avdd`                                                      | first cut, dac_glitch at VB = 3.3 V                                         |
+| 3   | `signoff sim` at ff_3v6_85c with AVDD 3.0 V and DVDD 1.08 V                | first cut, fast and hot at low supply                                       |
+| 4   | `make crossings`                                                           | first cut, two passive crossings                                            |
+| 5   | `signoff sim` of each bench at tt_3v3_27c, four side by side               | first cut, CPU time                                                         |
+| 6, 7| `.ci/run` in a fresh clone, eight cores                                    | first cut, 18 min 39 s and 21 min 30 s                                      |
+| 8   | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c`            | single-finger unit, k-finger slices, schematic, nominal and 8 samples       |
+| 9   | `signoff sim signoff/spelk.toml dac_settling --corner tt_3v3_27c`          | as run 8, settling 8.13 ns                                                  |
+| 10  | `signoff sim ... dac_glitch --corner tt_3v3_27c --at vb_level=3.3`         | as run 8, VB = 3.3 V                                                        |
+| 11  | `signoff sim ... dac_glitch --corner ss_3v0_m20c`                          | as run 8, slow corner                                                       |
+| 12  | `signoff sim ... dac_glitch --corner ff_3v6_85c`                           | as run 8, fast corner                                                       |
