@@ -16,10 +16,11 @@ xck2  CK   CKI  DVDD DVSS sg13g2_buf_16
 * Clock trunk
 * ------------------------------------------------------------------------------
 * Estimated wiring until the drivers are drawn: the buffer sits at the slice 0
-* end and a Metal3 trunk 1 um wide runs past the latches in slice order at a
-* 20 um pitch. One segment is 20 squares of 0.088 ohm (1.76 ohm) and 4 fF
-* at 0.2 fF/um. Rparasitic is the kit's aluminium wire resistor.
-.param trunk_r=1.76 trunk_c=4f
+* end and a Metal3 trunk 1 um wide runs past the latches in slice order at the
+* 12.5 um pitch of the drawn slices, each latch beside its own slice. One
+* segment is 12.5 squares of 0.088 ohm (1.1 ohm) and 2.5 fF at 0.2 fF/um.
+* Rparasitic is the kit's aluminium wire resistor.
+.param trunk_r=1.1 trunk_c=2.5f
 
 xrt0   CK    CK0   Rparasitic R={trunk_r}
 xrt1   CK0   CK1   Rparasitic R={trunk_r}
