@@ -125,8 +125,10 @@ table below gives what the circuit now does about them.
        one sample of eight after three attempts, because the kit's width and
        length offsets do not average over a weight-32 latch (Spelk design
        failures, sections 5 and 6).
-     - Row glitch_mismatch, 8 samples at tt_3v3_27c on the schematic, listed
-       on the pending list with its three attempts.
+     - Row glitch_mismatch, 8 samples at tt_3v3_27c. Missed on the schematic
+       after three attempts (2.46 pV s). Met on the extracted array with
+       slices of single-finger tiles and the clock trunk at the slice pitch:
+       0.25 to 1.91 pV s (run 13).
 
 3. Review of the first cut
 --------------------------
@@ -176,7 +178,7 @@ Runs are named as in Spelk, section 5.
        from k-finger devices, whose shared diffusions do not scale. With
        slices of k
        single-finger copies and the extracted array (run 13) the 127 to 128
-       step lags by 153 to 164 ps, the 128 to 129 step does not, and the lag
+       step lags by 86 to 108 ps, the 128 to 129 step does not, and the lag
        is skew of the weight-1 slice (Spelk, section 4.2).
    * - F3
      - Node PB of spelk_latch sits within 50 mV of AVSS at tt and ss, so the
@@ -200,8 +202,8 @@ Runs are named as in Spelk, section 5.
      - Clock net RC ladder in slice order and estimated gate-net loads in
        spelk_drivers. The gate wiring inside the array is extracted, and each
        latch adds a 10 um stub to its slice's outer end.
-     - Run 13 (extracted): slice skew 6.4 to 13.1 ps at the three corners,
-       the weight-1 slice last, against the 8 ps line, which stays on the
+     - Run 13 (extracted): slice skew 7.5 to 14.4 ps at the three corners,
+       the binary slices last, against the 8 ps line, which stays on the
        pending list. The first drawing of the slices read 162 to 203 ps
        (Spelk design failures, section 10).
    * - F5
@@ -277,7 +279,7 @@ Runs are named as in Spelk, section 5.
        its CI line is kept.
      - The array extracts to 1531 devices, and the simulated netlist holds
        316 (run 14). One extracted SFDR run took 1291 s alone at
-       ss_3v0_m20c, and run 13 took 1167 to 1230 s a corner (Spelk,
+       ss_3v0_m20c, and run 13 took 1281 to 1377 s a corner (Spelk,
        section 4.4).
    * - P2
      - The glitch lines summed to exactly 2.0 pV s, and the worst sample of
@@ -289,7 +291,8 @@ Runs are named as in Spelk, section 5.
        reserve and a 6.5 ps skew line (Spelk error budget, section 3).
      - Run 8 (tt_3v3_27c, schematic): slice skew 13.2 to 21.1 ps over
        8 samples, so the skew line is missed, and glitch_mismatch reads
-       2.45 pV s and stands on the pending list.
+       2.45 pV s. Run 13 (extracted): 10.1 to 30.0 ps, and glitch_mismatch
+       is met at 1.91 pV s.
    * - P3
      - A 90 ps lead of the 1-LSB step is also what 2.9 ps of skew between
        thermometer and binary slices gives, so the offset need not come from
@@ -300,7 +303,7 @@ Runs are named as in Spelk, section 5.
      - Runs 8, 11 and 12 (the three corners, schematic): the 128 to 129 step
        lies between 45 ps late and 11 ps early, so the lead is not a property
        of every 1-LSB step. Run 13 (extracted): the 128 to 129 step arrives
-       0 to 22 ps early while the 127 to 128 step lags by about 160 ps, so
+       within 7 ps while the 127 to 128 step lags by 86 to 108 ps, so
        the offset is skew.
    * - P4
      - A model with ideal currents and no glitch meets the 3 dB agreement

@@ -79,7 +79,7 @@ section 7).
 +--------------------------------+-------------+-----------------------------+
 | Glitch spurs                   | -65 dBc     | about -86 dBc (estimate)    |
 +--------------------------------+-------------+-----------------------------+
-| SFDR, worst corner             | 48 dB       | 58.92 dB extracted          |
+| SFDR, worst corner             | 48 dB       | 58.88 dB extracted          |
 +--------------------------------+-------------+-----------------------------+
 
 3. Glitch
@@ -107,30 +107,30 @@ under the kit's per-instance width and length offsets.
 
 The table below gives the lines and the design, on the extracted array
 (run 13: the three corners, and 8 samples at tt_3v3_27c) and on the schematic
-(run 15). On the extracted array the 127 to 128 step lags the full-scale step
-by 153 to 164 ps while the 128 to 129 step arrives 0 to 22 ps early, so the
-whole signed area of the 127 to 128 step (-0.58 to -0.64 pV s) belongs to the
-skew line, which it exceeds, and the delay-offset line is met. The weight-1
-slice crosses last because its 10 um gate stub does not scale with the weight.
-Three lines are not measured apart from the total. The skew line is also
-missed over mismatch, and the glitch_mismatch row with it (Spelk design
-failures, section 5). The glitch row itself is met at every corner.
+(run 15, made with the clock trunk estimate at a 20 um latch pitch). On the
+extracted array the 127 to 128 step lags the full-scale step by 86 to 108 ps
+while the 128 to 129 step arrives within 7 ps of it, so the signed area of
+the 127 to 128 step (-0.36 to -0.41 pV s) belongs to the skew line, and the
+delay-offset line is met. The gate stubs from the latches do not scale with
+the weight, which leaves the binary slices late. Three lines are not
+measured apart from the total. The glitch row is met at every corner, and
+the glitch_mismatch row over the 8 samples with 0.09 pV s to spare.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
 +============================================+===========+======================================+
-| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 6.4 to 13.1 ps at the corners,       |
-|                                            |           | signed area of 127 to 128 -0.58 to   |
-|                                            |           | -0.64 pV s (extracted); 5.8 to       |
-|                                            |           | 12.0 ps (schematic); 10.5 to 29.7 ps |
+| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 7.5 to 14.4 ps at the corners,       |
+|                                            |           | signed area of 127 to 128 -0.36 to   |
+|                                            |           | -0.41 pV s (extracted); 5.8 to       |
+|                                            |           | 12.0 ps (schematic); 10.1 to 30.0 ps |
 |                                            |           | over 8 samples (extracted)           |
 +--------------------------------------------+-----------+--------------------------------------+
-| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 128 to 129 arrives 0 to 22 ps early, |
-| full-scale step                            |           | signed area 0.02 to 0.08 pV s        |
+| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 128 to 129 within 7 ps, signed area  |
+| full-scale step                            |           | -0.015 to 0.048 pV s                 |
 |                                            |           | (extracted)                          |
 +--------------------------------------------+-----------+--------------------------------------+
-| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 91 to  |
-|                                            |           | 100 mV (extracted), 112 to 130 mV    |
+| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 88 to  |
+|                                            |           | 98 mV (extracted), 112 to 130 mV     |
 |                                            |           | (schematic)                          |
 +--------------------------------------------+-----------+--------------------------------------+
 | Gate feedthrough after dummies             | 0.2 pV s  | not measured apart                   |
@@ -139,10 +139,10 @@ failures, section 5). The glitch row itself is met at every corner.
 +--------------------------------------------+-----------+--------------------------------------+
 | Reserve                                    | 0.2 pV s  |                                      |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, corners                       | 2.0 pV s  | 0.60 to 0.66 pV s (extracted),       |
+| Glitch area, corners                       | 2.0 pV s  | 0.39 to 0.46 pV s (extracted),       |
 |                                            |           | 0.49 to 0.52 pV s (schematic)        |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, 8 mismatch samples            | 2.0 pV s  | 0.10 to 2.08 pV s (extracted)        |
+| Glitch area, 8 mismatch samples            | 2.0 pV s  | 0.25 to 1.91 pV s (extracted)        |
 +--------------------------------------------+-----------+--------------------------------------+
 
 The stretch limit of 1.0 pV s applies to the same total.
@@ -163,10 +163,10 @@ band, and the power of run 13 at tt_3v3_27c.
 +-----------------------------------+-------------+-------------------------------+
 | Item                              | Budget      | Design                        |
 +===================================+=============+===============================+
-| Settling, worst corner            | 15 ns       | 11.36 ns extracted, 10.09 ns  |
+| Settling, worst corner            | 15 ns       | 11.34 ns extracted, 10.09 ns  |
 |                                   |             | schematic, at ss_3v0_m20c     |
 +-----------------------------------+-------------+-------------------------------+
-| Settling, typical                 | 10.7 ns     | 9.39 ns extracted, 8.25 ns    |
+| Settling, typical                 | 10.7 ns     | 9.42 ns extracted, 8.25 ns    |
 |                                   |             | schematic                     |
 +-----------------------------------+-------------+-------------------------------+
 | Latch settling, QB to 90 %        | 1.2 ns      | 6.4 to 9.2 ns (extracted)     |
@@ -175,5 +175,5 @@ band, and the power of run 13 at tt_3v3_27c.
 +-----------------------------------+-------------+-------------------------------+
 | Power, VB and DVDD                | 0.3 mW      | 1.90 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Total power, typical              | 7.5 mW      | 5.26 mW                       |
+| Total power, typical              | 7.5 mW      | 5.25 mW                       |
 +-----------------------------------+-------------+-------------------------------+

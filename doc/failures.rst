@@ -115,6 +115,12 @@ specification stands, with few private stages between the shared clock and
 each gate and the final edge retimed by that clock, so that the per-instance
 offsets of the slow VB-level stages no longer time the gates.
 
+With the array drawn and extracted, its slices built of single-finger tiles
+(section 10) and the clock trunk estimate at the 12.5 um slice pitch, the
+same 8 samples read 0.25 to 1.91 pV s (run 13, extracted), so the row is met
+with 0.09 pV s to spare and has left the pending list. The latch itself is
+unchanged, so its scatter remains, and the redraw is still planned.
+
 6. Shared driver pulse that disturbs held gates
 -----------------------------------------------
 
