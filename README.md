@@ -119,13 +119,13 @@ corners tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless the row names fewer.
 | function        | 1.0 LSB at most    | 0.037 LSB, ss_3v0_m20c       | not run                 | met             |
 | dnl             | 0.5 LSB at most    | 0.054 LSB, 20 samples, tt    | 0.071 LSB               | met             |
 | inl             | 0.75 LSB at most   | 0.060 LSB, 20 samples, tt    | 0.087 LSB               | met             |
-| sfdr            | 48 dB at least     | 58.92 dB, ff_3v6_85c         | not run                 | met             |
-| glitch          | 2.0 pV s at most   | 0.66 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
-| settling        | 15 ns at most      | 11.36 ns, ss_3v0_m20c        | 10.09 ns, ss_3v0_m20c   | met             |
+| sfdr            | 48 dB at least     | 58.88 dB, ff_3v6_85c         | not run                 | met             |
+| glitch          | 2.0 pV s at most   | 0.46 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
+| settling        | 15 ns at most      | 11.34 ns, ss_3v0_m20c        | 10.09 ns, ss_3v0_m20c   | met             |
 | full_scale      | 0.97 to 1.03 mA    | 0.9986 mA, ss_3v0_m20c       | 0.9986 mA, ss_3v0_m20c  | met             |
 | power           | 7.5 mW at most     | 5.26 mW, tt_3v3_27c          | not run                 | met             |
-| glitch_stretch  | 1.0 pV s (stretch) | 0.66 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
-| glitch_mismatch | 2.0 pV s at most   | 2.08 pV s, 8 samples, tt     | not run                 | missed, pending |
+| glitch_stretch  | 1.0 pV s (stretch) | 0.46 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
+| glitch_mismatch | 2.0 pV s at most   | 1.91 pV s, 8 samples, tt     | not run                 | met             |
 | model_agreement | 3.0 dB at most     | no model yet                 |                         | pending         |
 | model_sfdr_4096 | 56 dB (stretch)    | no model yet                 |                         | not measured    |
 | logic_bench     | 0 checks           | no bench yet                 |                         | pending         |
@@ -151,44 +151,50 @@ run 13.
 | Bench figure                        | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c |
 |-------------------------------------|------------|-------------|------------|
 | function, worst error (LSB)         | 0.031      | 0.037       | 0.030      |
-| race margin in a slice (ps)         | 360        | 500         | 284        |
-| sfdr (dB)                           | 58.95      | 58.97       | 58.92      |
-| glitch (pV s)                       | 0.61       | 0.66        | 0.60       |
-| glitch, signed (pV s)               | -0.60      | -0.64       | -0.58      |
-| 127 to 128 delay against full scale | +160 ps    | +164 ps     | +153 ps    |
-| glitch 128 to 129 (pV s)            | 0.091      | 0.098       | 0.049      |
-| slice skew (ps)                     | 8.7        | 13.1        | 6.4        |
-| source-node excursion (mV)          | 91         | 91          | 100        |
+| race margin in a slice (ps)         | 363        | 505         | 285        |
+| sfdr (dB)                           | 58.96      | 58.96       | 58.88      |
+| glitch (pV s)                       | 0.40       | 0.46        | 0.39       |
+| glitch, signed (pV s)               | -0.36      | -0.41       | -0.36      |
+| 127 to 128 delay against full scale | +108 ps    | +106 ps     | +86 ps     |
+| 128 to 129 delay against full scale | +3 ps      | -7 ps       | +3 ps      |
+| glitch 128 to 129 (pV s)            | 0.052      | 0.089       | 0.046      |
+| slice skew (ps)                     | 10.4       | 14.4        | 7.5        |
+| source-node excursion (mV)          | 88         | 91          | 98         |
 | keeper reference PB (mV)            | 33         | 30          | 38         |
 | latch settling, QB to 90 % (ns)     | 7.3        | 9.2         | 6.4        |
-| settling (ns)                       | 9.39       | 11.36       | 7.87       |
+| settling (ns)                       | 9.42       | 11.34       | 7.85       |
 | full scale (mA)                     | 0.9994     | 0.9986      | 1.0003     |
 
-The schematic of the same circuit (run 15) reads a glitch of 0.50, 0.52 and
-0.49 pV s, a slice skew of 7.8, 12.0 and 5.8 ps and settling of 8.25, 10.09
-and 6.78 ns at the three corners. The extraction adds about 0.1 pV s of
-glitch and 1.1 to 1.3 ns of settling, mostly through the segment wires, which
-carry 0.64 to 0.76 pF on each thermometer segment.
+The schematic (run 15, made with the clock trunk estimate at a 20 um latch
+pitch, before its move to the 12.5 um slice pitch) reads a glitch of 0.50,
+0.52 and 0.49 pV s, a slice skew of 7.8, 12.0 and 5.8 ps and settling of
+8.25, 10.09 and 6.78 ns at the three corners. The extraction adds about
+1.1 to 1.3 ns of settling, mostly through the segment wires, which carry 0.64
+to 0.76 pF on each thermometer segment.
 
-The 127 to 128 step arrives about 160 ps after the full-scale step, while the
-128 to 129 step, which moves the LSB slice alone, arrives 0 to 22 ps before
+The 127 to 128 step arrives 86 to 108 ps after the full-scale step, while the
+128 to 129 step, which moves the LSB slice alone, arrives within 7 ps of
 it. The lag is therefore skew between the binary and thermometer slices (the
 weight-1 slice crosses last), not a delay offset of a 1-LSB step: 31 units
-moving about 5 ps late shift the step by 31 times as much. The fixed gate stub
+moving about 3 ps late shift the step by 31 times as much. The fixed gate stub
 from each latch to its slice does not scale with the weight (Spelk error
 budget, section 3).
 
 ### 4.3 Reduced swing and corner crossings
 
 With the switch gates swinging to AVDD in place of VB (run 18, tt_3v3_27c,
-VB = 3.3 V, extracted) the glitch bench reads 1.48 pV s with 7.1 ps of slice
-skew and 96 mV of source-node excursion, against 0.61 pV s, 8.7 ps and 91 mV
-at VB = 1.2 V (run 13). The reduced swing keeps the glitch to 41 % of the
-full-swing figure.
+VB = 3.3 V, extracted, clock trunk at the 20 um pitch) the glitch bench reads
+1.48 pV s with 7.1 ps of slice skew and 96 mV of source-node excursion,
+against 0.61 pV s, 8.7 ps and 91 mV at VB = 1.2 V in the same circuit
+(run 20). The reduced swing keeps
+the glitch to 41 % of the full-swing figure. The comparison has not been
+repeated with the trunk at the 12.5 um pitch, where VB = 1.2 V reads
+0.40 pV s (run 13).
 
 The specification's ranges also allow crossings of its corners, which were run
-once on the extracted array outside CI (run 17, `make crossings`). Slow and
-cold is the corner ss_3v0_m20c itself.
+once on the extracted array outside CI (run 17, `make crossings`, with the
+clock trunk at the 20 um pitch, before its move to the 12.5 um slice pitch).
+Slow and cold is the corner ss_3v0_m20c itself.
 
 | Crossing                                  | Glitch (pV s) | Settling (ns) | Full scale (mA) |
 |-------------------------------------------|---------------|---------------|-----------------|
@@ -202,17 +208,16 @@ Every one of these lies within its row.
 
 The time of one run of each bench is given below from run 13, where both
 configurations ran side by side on eight cores, with up to 16 runs at once
-at the start and runs 15 to 18 beside the SFDR transients at the end. Every
-run takes one thread.
+at the start. Every run takes one thread.
 
 | Bench         | tt_3v3_27c   | ss_3v0_m20c | ff_3v6_85c |
 |---------------|--------------|-------------|------------|
 | dac_fullscale | 1 s          | 2 s         | 1 s        |
-| dac_settling  | 78 s         | 88 s        | 82 s       |
-| dac_glitch    | 138 s        | 142 s       | 90 s       |
-| dac_power     | 356 s        | not run     | not run    |
-| dac_function  | 429 s        | 454 s       | 406 s      |
-| dac_sfdr      | 1190 s       | 1230 s      | 1167 s     |
+| dac_settling  | 76 s         | 96 s        | 85 s       |
+| dac_glitch    | 157 s        | 160 s       | 92 s       |
+| dac_power     | 402 s        | not run     | not run    |
+| dac_function  | 468 s        | 492 s       | 449 s      |
+| dac_sfdr      | 1325 s       | 1377 s      | 1281 s     |
 
 One dac_linearity sample on the extracted array takes about 24 s alone at
 tt_3v3_27c. On the first drawing of the slices (Spelk design failures,
@@ -221,26 +226,27 @@ tt_3v3_27c with other runs beside it, against 1030 to 1108 s on the
 first-cut schematic (run 1). The dac_glitch transient
 costs the same on the extracted and on the schematic array (73.9 against
 73.7 s alone at tt_3v3_27c, 1373 and 1366 time points), so the extracted
-capacitors cost little, and no solver option was changed. The whole
-`signoff run signoff/spelk.toml` took 23 min in run 13, and `.ci/run` took
-28 min 2 s in run 19 (27 min 45 s before the tests).
+capacitors cost little, and no solver option was changed. `.ci/run` took 26 min 48 s in run 13 and 28 min 27 s in run 19.
 
 ## 5. Runs
 
-Runs 13 to 19 were made on the present circuit. Runs 1 to 12 were made on
+Runs 13, 14 and 19 were made on the present circuit. Runs 15, 17, 18 and 20
+were made on the drawn array with the clock trunk estimate at a 20 um latch
+pitch, before it moved to the 12.5 um pitch of the drawn slices. Runs 1 to 12 were made on
 earlier circuits (the first cut and the single-finger unit with the slices of
 k-finger devices) and are kept because the design failures and the design
 review cite them.
 
 | Run | Command                                                                                                   | Scope and outcome                                                                                            |
 |-----|-----------------------------------------------------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------|
-| 13  | `signoff run signoff/spelk.toml`, beside run 14                                                           | every row at its corners on the extracted array, SIGNOFF OPEN with only the rows of signoff/pending open     |
-| 14  | `signoff run signoff/spelk_array.toml`, beside run 13                                                     | DRC, LVS, extraction, dnl and inl on the array alone, both faults caught; SIGNOFF FAIL on the two pending rows only |
+| 13  | `.ci/run` in a fresh clone with an empty HOME, eight cores, clock trunk at the 12.5 um pitch             | every row at its corners on the extracted array; glitch_mismatch met (1.91 pV s) while it still stood on signoff/pending, so spelk.toml read SIGNOFF FAIL for that row alone and the row was then taken off the list; 26 min 48 s |
+| 14  | `signoff run signoff/spelk_array.toml` within run 13                                                      | DRC, LVS, extraction, dnl and inl on the array alone, both faults caught, SIGNOFF OPEN with the two pending rows open |
 | 15  | `signoff sim signoff/spelk.toml dac_glitch dac_settling dac_fullscale --schematic --samples 0` at the three corners | the same benches on the schematic of the array                                                  |
 | 16  | `signoff sim signoff/spelk.toml dac_linearity --schematic --samples 20 --corner tt_3v3_27c`              | dnl 0.071 LSB, inl 0.087 LSB on the schematic                                                                |
 | 17  | `make crossings`                                                                                          | bench/crossings.toml, three crossings on the extracted array                                                 |
 | 18  | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | VB = 3.3 V on the extracted array                                                                            |
-| 19  | `.ci/run` in a fresh clone with an empty HOME, eight cores                                               | 28 min 2 s, exit 0, both configurations SIGNOFF OPEN with only the rows of signoff/pending open, the same figures as runs 13 and 14, tests 110 passed, 0 failed |
+| 20  | `signoff run signoff/spelk.toml` and `signoff/spelk_array.toml` side by side, clock trunk at a 20 um latch pitch | SIGNOFF OPEN; glitch 0.60 to 0.66 pV s, glitch_mismatch 2.08 pV s (missed), SFDR 58.92 dB at worst |
+| 19  | `.ci/run` in a fresh clone with an empty HOME, eight cores                                               | 28 min 27 s, exit 0, both configurations SIGNOFF OPEN with only the rows of signoff/pending open, the same figures as run 13, tests 110 passed, 0 failed |
 
 The earlier runs are listed below.
 
