@@ -11,12 +11,12 @@ export PDK := ihp-sg13g2
 BUILD     := build
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
-STIMULI   := $(addprefix $(BUILD)/stim/,function.spice sfdr.spice glitch.spice settling.spice power.spice)
+STIMULI   := $(addprefix $(BUILD)/stim/,function.spice sfdr.spice glitch.spice carries.spice settling.spice power.spice)
 DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings clean
+.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings carries clean
 
 all: xschem decoder stimuli generated layout extract
 
@@ -103,6 +103,10 @@ glitch-vb-avdd: all
 crossings: all
 	signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling \
 	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply --samples 0
+
+# glitch of every major carry both ways at the three corners, a record outside CI
+carries: all
+	signoff sim bench/records.toml dac_carries --corner tt_3v3_27c,ss_3v0_m20c,ff_3v6_85c --samples 0
 
 clean:
 	rm -rf $(BUILD)

@@ -114,6 +114,37 @@ proc post::glitch {path} {
     return $figures
 }
 
+# Each major carry both ways against the ideal step of the full-scale step
+proc post::carries {path} {
+    lassign [load $path carries] times values edges
+    set codes [stimulus::codes carries]
+    set full_index [lsearch -exact $codes 255]
+    set edge [lindex $edges [expr {$full_index + 1}]]
+    set zero [settled $times $values $edges [expr {$full_index - 1}]]
+    set full [settled $times $values $edges [expr {$full_index + 1}]]
+    lassign [measure::single_pole $times $values $edge $zero $full] tau delay
+    set lsb [measure::endpoint_lsb $zero $full 0 255]
+
+    set figures {}
+    set worst 0.0
+    for {set bit 1} {$bit < 8} {incr bit} {
+        set low [expr {(1 << $bit) - 1}]
+        set high [expr {1 << $bit}]
+        set rise [lsearch -exact $codes $high]
+        set fall [expr {$rise + 2}]
+        if {[lindex $codes [expr {$rise - 1}]] != $low || [lindex $codes $fall] != $low} {
+            error "post: the carries sequence does not hold $low around $high"
+        }
+        foreach index [list $rise $fall] from [list $low $high] to [list $high $low] {
+            lassign [transition $times $values $edges $index $tau $delay $lsb] area signed
+            lappend figures glitch_${from}_${to}_pvs $area glitch_${from}_${to}_signed_pvs $signed
+            set worst [expr {max($worst, $area)}]
+        }
+    }
+    lappend figures worst_carry_pvs $worst step_tau_ns [expr {$tau * 1e9}] step_delay_ns [expr {$delay * 1e9}]
+    return $figures
+}
+
 # Rising step at sample 2, falling step at sample 5, each to 0.5 LSB
 proc post::settling {path} {
     lassign [load $path settling] times values edges
@@ -128,7 +159,7 @@ proc post::settling {path} {
 }
 
 proc post::run {bench path} {
-    if {$bench ni {linearity function sfdr glitch settling}} {
+    if {$bench ni {linearity function sfdr glitch carries settling}} {
         error "post: no figures are defined for bench '$bench'"
     }
     set figures [$bench $path]

@@ -39,6 +39,19 @@ proc stimulus::glitch_codes {} {
     return {0 0 255 255 127 127 128 128 129 129}
 }
 
+# Full-scale step, then each major carry 2^n - 1 to 2^n and back. The code
+# before a step is held one sample and the code after it two, which is what a
+# transition's settled levels need.
+proc stimulus::carries_codes {} {
+    set codes {0 0 255 255}
+    for {set bit 1} {$bit < 8} {incr bit} {
+        set low [expr {(1 << $bit) - 1}]
+        set high [expr {1 << $bit}]
+        lappend codes $low $high $high $low $low
+    }
+    return $codes
+}
+
 proc stimulus::settling_codes {} {
     return {0 0 255 255 255 0 0 0}
 }

@@ -113,6 +113,23 @@ test glitch-outside-period {a doublet one period late is not counted} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Major carries
+# ------------------------------------------------------------------------------
+test carries-clean {clean steps leave no carry glitch} -body {
+    set figures [post::carries [wave carries_clean carries $lsb]]
+    list [expr {[figure $figures worst_carry_pvs] < 0.05}] [expr {[llength $figures] / 2}]
+} -result {1 31}
+
+# A doublet after the 64 to 63 edge (sample 32) belongs to that edge alone
+test carries-doublet {a planted doublet reads at its own carry} -body {
+    set start [expr {[stimulus::output_start 32] + 1.5e-9}]
+    set path [wave carries_doublet carries $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
+    set figures [post::carries $path]
+    list [near [figure $figures glitch_64_63_pvs] 1.0 0.05] [expr {[figure $figures glitch_63_64_pvs] < 0.05}] \
+         [near [figure $figures worst_carry_pvs] 1.0 0.05]
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
 proc tail {start amplitude tau time} {

@@ -22,6 +22,10 @@ test glitch-codes {full-scale step, then 127 to 128 and 128 to 129} -body {
     stimulus::glitch_codes
 } -result {0 0 255 255 127 127 128 128 129 129}
 
+test carries-codes {full-scale step, then each major carry up and back} -body {
+    stimulus::carries_codes
+} -result {0 0 255 255 1 2 2 1 1 3 4 4 3 3 7 8 8 7 7 15 16 16 15 15 31 32 32 31 31 63 64 64 63 63 127 128 128 127 127}
+
 test function-codes {34 distinct codes with both ends} -body {
     set codes [stimulus::function_codes]
     list [llength $codes] [llength [lsort -unique $codes]] [expr {0 in $codes && 255 in $codes}]
