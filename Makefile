@@ -16,7 +16,7 @@ DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings clean
+.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff plots glitch-vb-avdd crossings clean
 
 all: xschem decoder stimuli generated layout extract
 
@@ -94,6 +94,13 @@ main: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet plots of a finished run; MODEL names the model's dac_sfdr waveform
+SPEC  ?= $(BUILD)/signoff/spelk/spec
+MODEL ?=
+LABEL ?=
+plots:
+	tclsh scripts/plots.tcl $(if $(MODEL),--model $(MODEL)) $(if $(LABEL),--label '$(LABEL)') $(SPEC) doc
 
 # the glitch run with the switch gates swinging to AVDD, for comparison
 glitch-vb-avdd: all
