@@ -60,6 +60,7 @@ the Makefile.
 | `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
 | `make glitch-vb-avdd` | dac_glitch at tt_3v3_27c with the switch gates swinging to AVDD (VB = 3.3 V)                                                                   |
 | `make crossings`      | the short benches at the crossings of the corners (passives against transistors, fast and hot at low supply)                                                                  |
+| `make plots`          | the PNG plots of the datasheet in doc/ from a signoff run's spec folder (SPEC, default build/signoff/spelk/spec; MODEL names the model's dac_sfdr waveform, LABEL the run) |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS means that the
 design is signed off. SIGNOFF OPEN means that every check that failed is
