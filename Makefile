@@ -7,6 +7,8 @@ SHELL       := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 BUILD     := build
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -16,7 +18,7 @@ DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings clean
+.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings logic flow clean
 
 all: xschem decoder stimuli generated layout extract
 
@@ -37,8 +39,12 @@ $(BUILD)/rtl/spelk_decoder.v: rtl/spelk_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/synth.log -c scripts/synth_decoder.tcl
 
-$(DECODER): $(BUILD)/rtl/spelk_decoder.v scripts/verilog_to_spice.tcl
-	tclsh scripts/verilog_to_spice.tcl $< $@
+# The synthesised netlist serves the DAC: the routed one would put the stock
+# flow on the path of every build.
+$(DECODER): $(BUILD)/rtl/spelk_decoder.v scripts/decoder_spice.tcl
+	openroad -no_init -no_splash -exit scripts/decoder_spice.tcl > $(@D)/decoder_spice.log 2>&1 \
+	    || { cat $(@D)/decoder_spice.log; exit 1; }
+	@test -s $@ || { echo "openroad wrote no $@ (see $(@D)/decoder_spice.log)"; exit 1; }
 
 stimuli: $(STIMULI)
 
@@ -103,6 +109,13 @@ glitch-vb-avdd: all
 crossings: all
 	signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling \
 	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply --samples 0
+
+# decoder testbenches in Icarus and the decoder through the stock flow
+logic:
+	signoff sim $(CONFIG) logic_bench logic_reset --corner $(CORNER)
+
+flow:
+	signoff sim $(CONFIG) logic_flow --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -43,6 +43,7 @@ that runs CI.
 | xschem          | 3.4.7          | netlists of the leaf cells                                   |
 | Yosys           | 0.69           | synthesis of the decoder to kit cells (read_slang built in)  |
 | Icarus Verilog  | 13.0           | logic benches                                                |
+| OpenROAD, ORFS  | 26Q2, FLOW_HOME | stock flow of the decoder, its SPICE netlist (write_cdl)    |
 | Tcl with tcllib | 8.6.16, 2.0    | measurement scripts and their tests (math::fourier, tcltest) |
 | IHP SG13G2 PDK  | under PDK_ROOT | models, kit cells and rules                                  |
 | Magic, Netgen   | 8.3, 1.5       | drawing, extraction and LVS of the unit array                |
@@ -60,6 +61,8 @@ the Makefile.
 | `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
 | `make glitch-vb-avdd` | dac_glitch at tt_3v3_27c with the switch gates swinging to AVDD (VB = 3.3 V)                                                                   |
 | `make crossings`      | the short benches at the crossings of the corners (passives against transistors, fast and hot at low supply)                                                                  |
+| `make logic`          | the decoder testbenches logic_bench and logic_reset in Icarus                                                                                 |
+| `make flow`           | the decoder through the stock OpenROAD flow (flow/config.mk), then its slack at the slow and fast corners                                      |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS means that the
 design is signed off. SIGNOFF OPEN means that every check that failed is
@@ -128,11 +131,12 @@ corners tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless the row names fewer.
 | glitch_mismatch | 2.0 pV s at most   | 1.91 pV s, 8 samples, tt     | not run                 | met             |
 | model_agreement | 3.0 dB at most     | no model yet                 |                         | pending         |
 | model_sfdr_4096 | 56 dB (stretch)    | no model yet                 |                         | not measured    |
-| logic_bench     | 0 checks           | no bench yet                 |                         | pending         |
-| logic_reset     | 0 outputs          | no bench yet                 |                         | pending         |
-| flow_violations | 0                  | no flow yet                  |                         | pending         |
-| flow_slack_slow | 0 ns at least      | no flow yet                  |                         | pending         |
-| flow_slack_fast | 0 ns at least      | no flow yet                  |                         | pending         |
+| logic_bench     | 0 checks           | no model yet (run 21)        |                         | pending         |
+| logic_reset     | 0 outputs          | 0, RTL (run 21)              |                         | met             |
+| logic_reset_gates | 0 outputs        | 0, synthesised (run 21)      |                         | met             |
+| flow_violations | 0                  | 0, stock flow (run 21)       |                         | met             |
+| flow_slack_slow | 0 ns at least      | 0.227 ns, routed (run 21)    |                         | met             |
+| flow_slack_fast | 0 ns at least      | 0.356 ns, routed (run 21)    |                         | met             |
 
 glitch_mismatch is the project's own row: dac_glitch with 8 fixed-seed
 mismatch samples. The rows dnl, inl and full_scale come from dac_linearity and
@@ -142,6 +146,16 @@ of those figures. signoff/spelk_array.toml holds dnl and inl once more on the
 array alone (run 14: 0.066 and 0.081 LSB over 20 samples with signoff's own
 extraction), where they stay on the pending list because the bench's bias and
 load are not drawn.
+
+The decoder rows come from RTL and gate-level simulation in Icarus and from
+the stock OpenROAD flow, not from a corner of the DAC, so they run once.
+logic_reset_gates is the project's own row: the reset testbench on the
+synthesised netlist, with the kit's cell models stripped of their specify
+blocks, which Icarus 13 does not compile. The slacks are the worst of setup
+and hold (recovery and removal included) on the routed decoder with a 5 %
+derate, each corner timed in its own session. The DAC simulates the
+synthesised netlist, written as SPICE by OpenROAD's write_cdl, and not the
+routed one, so the flow stays off the path of every build.
 
 ### 4.2 Figures by corner
 
@@ -247,6 +261,7 @@ review cite them.
 | 18  | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | VB = 3.3 V on the extracted array                                                                            |
 | 20  | `signoff run signoff/spelk.toml` and `signoff/spelk_array.toml` side by side, clock trunk at a 20 um latch pitch | SIGNOFF OPEN; glitch 0.60 to 0.66 pV s, glitch_mismatch 2.08 pV s (missed), SFDR 58.92 dB at worst |
 | 19  | `.ci/run` in a fresh clone with an empty HOME, eight cores                                               | 28 min 27 s, exit 0, both configurations SIGNOFF OPEN with only the rows of signoff/pending open, the same figures as run 13, tests 110 passed, 0 failed |
+| 21  | `signoff sim signoff/spelk.toml logic_bench logic_reset logic_reset_gates logic_flow --corner tt_3v3_27c`, three cores | logic_bench fails to compile without the model; reset benches 0 unknown outputs; stock flow 0 router violations, slack 0.227 ns (slow) and 0.356 ns (fast) |
 
 The earlier runs are listed below.
 
