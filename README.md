@@ -261,7 +261,7 @@ review cite them.
 | 18  | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | VB = 3.3 V on the extracted array                                                                            |
 | 20  | `signoff run signoff/spelk.toml` and `signoff/spelk_array.toml` side by side, clock trunk at a 20 um latch pitch | SIGNOFF OPEN; glitch 0.60 to 0.66 pV s, glitch_mismatch 2.08 pV s (missed), SFDR 58.92 dB at worst |
 | 19  | `.ci/run` in a fresh clone with an empty HOME, eight cores                                               | 28 min 27 s, exit 0, both configurations SIGNOFF OPEN with only the rows of signoff/pending open, the same figures as run 13, tests 110 passed, 0 failed |
-| 21  | `signoff sim signoff/spelk.toml logic_bench logic_reset logic_reset_gates logic_flow --corner tt_3v3_27c`, three cores | logic_bench fails to compile without the model; reset benches 0 unknown outputs; stock flow 0 router violations, slack 0.227 ns (slow) and 0.356 ns (fast) |
+| 21  | `signoff sim signoff/spelk.toml logic_bench logic_reset logic_reset_gates logic_flow --corner tt_3v3_27c`, three cores | logic_bench stops, as model/spelk_dac.sv is missing; reset benches 0 unknown outputs; stock flow 0 router violations, slack 0.227 ns (slow) and 0.356 ns (fast) |
 
 The earlier runs are listed below.
 
