@@ -111,8 +111,8 @@ crossings: all
 	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply --samples 0
 
 # decoder testbenches in Icarus and the decoder through the stock flow
-logic:
-	signoff sim $(CONFIG) logic_bench logic_reset --corner $(CORNER)
+logic: decoder
+	signoff sim $(CONFIG) logic_bench logic_reset logic_reset_gates --corner $(CORNER)
 
 flow:
 	signoff sim $(CONFIG) logic_flow --corner $(CORNER)

@@ -61,7 +61,7 @@ the Makefile.
 | `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
 | `make glitch-vb-avdd` | dac_glitch at tt_3v3_27c with the switch gates swinging to AVDD (VB = 3.3 V)                                                                   |
 | `make crossings`      | the short benches at the crossings of the corners (passives against transistors, fast and hot at low supply)                                                                  |
-| `make logic`          | the decoder testbenches logic_bench and logic_reset in Icarus                                                                                 |
+| `make logic`          | the decoder testbenches in Icarus, logic_reset also on the synthesised netlist                                                                   |
 | `make flow`           | the decoder through the stock OpenROAD flow (flow/config.mk), then its slack at the slow and fast corners                                      |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS means that the
