@@ -275,6 +275,109 @@ proc measure::sfdr {samples bin} {
     return [expr {10 * log10($tone / $spur)}]
 }
 
+# Largest spur of what is left once the samples are fitted by least squares
+# to a + b code[n] + c code[n-1], in dBc of the tone in bin. The fit takes out
+# the rounding of the codes and a linear settling tail, so what is left is the
+# DAC's own error. Codes and previous codes hold one value for each sample.
+proc measure::own_spur {samples codes previous bin} {
+    set count [llength $samples]
+    if {[llength $codes] != $count || [llength $previous] != $count} {
+        error "measure: own spur needs one code and one previous code for each of $count samples"
+    }
+    if {$count < 8 || $bin < 1 || $bin >= $count / 2} {
+        error "measure: $count samples cannot hold a tone in bin $bin"
+    }
+
+    # normal equations of the three-term fit
+    set basis {}
+    foreach code $codes last $previous {
+        lappend basis [list 1.0 [expr {double($code)}] [expr {double($last)}]]
+    }
+    set matrix {{0 0 0} {0 0 0} {0 0 0}}
+    set vector {0 0 0}
+    foreach row $basis sample $samples {
+        for {set i 0} {$i < 3} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $sample}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    set weights [solve3 $matrix $vector]
+
+    set residual {}
+    foreach row $basis sample $samples {
+        set fit 0.0
+        foreach term $row weight $weights {
+            set fit [expr {$fit + $term * $weight}]
+        }
+        lappend residual [expr {$sample - $fit}]
+    }
+
+    set tone [bin_power [math::fourier::dft $samples] $bin $count]
+    if {$tone <= 0} {
+        error "measure: no tone in bin $bin"
+    }
+    set spectrum [math::fourier::dft $residual]
+    set spur 0.0
+    for {set index 1} {$index <= $count / 2} {incr index} {
+        if {$index != $bin} {
+            set spur [expr {max($spur, [bin_power $spectrum $index $count])}]
+        }
+    }
+    if {$spur <= 0} {
+        return -200.0
+    }
+    return [expr {10 * log10($spur / $tone)}]
+}
+
+# Power of one bin, the Nyquist bin counted half as in measure::sfdr
+proc measure::bin_power {spectrum index count} {
+    lassign [lindex $spectrum $index] real imaginary
+    set power [expr {$real * $real + $imaginary * $imaginary}]
+    if {$count % 2 == 0 && $index == $count / 2} {
+        set power [expr {0.5 * $power}]
+    }
+    return $power
+}
+
+# Gaussian elimination with partial pivoting of a 3 x 3 system
+proc measure::solve3 {matrix vector} {
+    set rows {}
+    foreach row $matrix value $vector {
+        lappend rows [concat $row $value]
+    }
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        set scale [expr {abs([lindex $rows $pivot $column])}]
+        if {$scale < 1e-12 * max(1.0, abs([lindex $rows 0 0]))} {
+            error "measure: the fit to code and previous code is singular"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
+            for {set k $column} {$k < 4} {incr k} {
+                lset rows $row $k [expr {[lindex $rows $row $k] - $factor * [lindex $rows $column $k]}]
+            }
+        }
+    }
+    set solution {}
+    for {set row 0} {$row < 3} {incr row} {
+        lappend solution [expr {[lindex $rows $row 3] / [lindex $rows $row $row]}]
+    }
+    return $solution
+}
+
 # ------------------------------------------------------------------------------
 # Step response
 # ------------------------------------------------------------------------------

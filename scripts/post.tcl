@@ -66,15 +66,35 @@ proc post::function {path} {
     return [list worst_error_lsb [measure::endpoint_error [stimulus::codes function] $levels]]
 }
 
-proc post::sfdr {path} {
-    lassign [load $path sfdr] times values edges
+# Sample of a period: the mean of the output over it
+proc post::period_means {times values edges first count} {
     set samples {}
-    for {set index 3} {$index < 131} {incr index} {
+    for {set index $first} {$index < $first + $count} {incr index} {
         set start [lindex $edges [expr {$index + 1}]]
         set stop [lindex $edges [expr {$index + 2}]]
         lappend samples [measure::mean $times $values $start $stop]
     }
-    return [list sfdr_db [measure::sfdr $samples 3]]
+    return $samples
+}
+
+# SFDR and own spur of a coherent record that follows three settling samples
+proc post::spectrum_figures {path bench bin} {
+    lassign [load $path $bench] times values edges
+    set codes [stimulus::codes $bench]
+    set count [expr {[llength $codes] - 3}]
+    set samples [period_means $times $values $edges 3 $count]
+    set record [lrange $codes 3 end]
+    set previous [lrange $codes 2 end-1]
+    return [list sfdr_db [measure::sfdr $samples $bin] \
+        own_spur_dbc [measure::own_spur $samples $record $previous $bin]]
+}
+
+proc post::sfdr {path} {
+    return [spectrum_figures $path sfdr 3]
+}
+
+proc post::spectrum {path} {
+    return [spectrum_figures $path spectrum 97]
 }
 
 # Step into sample index, whose code is held for two samples on either side:
@@ -128,7 +148,7 @@ proc post::settling {path} {
 }
 
 proc post::run {bench path} {
-    if {$bench ni {linearity function sfdr glitch settling}} {
+    if {$bench ni {linearity function sfdr spectrum glitch settling}} {
         error "post: no figures are defined for bench '$bench'"
     }
     set figures [$bench $path]

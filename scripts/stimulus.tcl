@@ -51,6 +51,32 @@ proc stimulus::power_codes {} {
     return $codes
 }
 
+# The glitch sequence, then 129 to 0, so that every slice switches both ways
+# once after the full-scale step
+proc stimulus::model_codes {} {
+    return [concat [glitch_codes] {0 0}]
+}
+
+# Every code once, in order
+proc stimulus::ramp_codes {} {
+    set codes {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Three settling samples, then 4096 samples of 97 cycles
+proc stimulus::spectrum_codes {} {
+    set pi [expr {acos(-1)}]
+    set codes {}
+    for {set index 0} {$index < 4099} {incr index} {
+        set phase [expr {(97 * $index) % 4096}]
+        lappend codes [expr {round(127.5 + 127.5 * sin(2 * $pi * $phase / 4096.0))}]
+    }
+    return $codes
+}
+
 proc stimulus::codes {bench} {
     if {[info procs ::stimulus::${bench}_codes] eq ""} {
         error "stimulus: no code sequence for bench '$bench'"

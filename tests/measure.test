@@ -238,4 +238,89 @@ test settling-unsettled {a step that never settles fails} -body {
     measure::settling $times $values 2e-9 6e-9 1.0 [expr {1.0 / 510}]
 } -returnCodes error -match glob -result {*not settled*}
 
+# ------------------------------------------------------------------------------
+# Own spur
+# ------------------------------------------------------------------------------
+proc tone_record {count cycles} {
+    set pi [expr {acos(-1)}]
+    set codes {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set phase [expr {($cycles * $index) % $count}]
+        lappend codes [expr {round(127.5 + 127.5 * sin(2 * $pi * $phase / double($count)))}]
+    }
+    return [list [lrange $codes 1 end] [lrange $codes 0 end-1]]
+}
+
+# Samples a + b code + c previous, with a cosine of amplitude spur in bin
+proc spur_samples {codes previous spur bin} {
+    set pi [expr {acos(-1)}]
+    set count [llength $codes]
+    set samples {}
+    set index 0
+    foreach code $codes last $previous {
+        lappend samples [expr {-0.5 + 0.9 * $code / 255.0 + 0.1 * $last / 255.0 \
+            + $spur * cos(2 * $pi * $bin * $index / double($count))}]
+        incr index
+    }
+    return $samples
+}
+
+test own-spur-clean {a record that is exactly the fit leaves no spur} -body {
+    lassign [tone_record 128 3] codes previous
+    expr {[measure::own_spur [spur_samples $codes $previous 0.0 10] $codes $previous 3] < -150}
+} -result 1
+
+# The tone of 0.5 V peak sits in 0.5 * count / 2 of the bin's magnitude, and
+# a spur of 0.5 mV is 60 dB under it
+test own-spur-known {a spur 60 dB under the tone reads -60 dBc} -body {
+    lassign [tone_record 128 3] codes previous
+    set value [measure::own_spur [spur_samples $codes $previous 0.5e-3 10] $codes $previous 3]
+    near $value -60.0 0.1
+} -result 1
+
+test own-spur-double {twice the spur reads 6 dB higher} -body {
+    lassign [tone_record 128 3] codes previous
+    set single [measure::own_spur [spur_samples $codes $previous 0.5e-3 10] $codes $previous 3]
+    set double [measure::own_spur [spur_samples $codes $previous 1.0e-3 10] $codes $previous 3]
+    near [expr {$double - $single}] 6.02 0.1
+} -result 1
+
+test own-spur-worst {of two spurs the larger counts, in either order} -body {
+    lassign [tone_record 128 3] codes previous
+    set pi [expr {acos(-1)}]
+    set results {}
+    foreach {first second} {0.5e-3 0.1e-3 0.1e-3 0.5e-3} {
+        set samples {}
+        foreach sample [spur_samples $codes $previous $first 10] index [lsort -integer [lsearch -all $codes *]] {
+            lappend samples [expr {$sample + $second * cos(2 * $pi * 21 * $index / 128.0)}]
+        }
+        lappend results [near [measure::own_spur $samples $codes $previous 3] -60.0 0.3]
+    }
+    set results
+} -result {1 1}
+
+test own-spur-fit-removed {a larger share of the previous code is fitted, not counted} -body {
+    lassign [tone_record 128 3] codes previous
+    set samples {}
+    foreach code $codes last $previous {
+        lappend samples [expr {0.4 * $code / 255.0 + 0.6 * $last / 255.0}]
+    }
+    expr {[measure::own_spur $samples $codes $previous 3] < -150}
+} -result 1
+
+test own-spur-4096 {the 4096-point record at 97 cycles} -body {
+    lassign [tone_record 4096 97] codes previous
+    near [measure::own_spur [spur_samples $codes $previous 0.5e-3 300] $codes $previous 97] -60.0 0.1
+} -result 1
+
+test own-spur-short-codes {a code list shorter than the samples fails} -body {
+    lassign [tone_record 128 3] codes previous
+    measure::own_spur [spur_samples $codes $previous 0.0 10] [lrange $codes 1 end] $previous 3
+} -returnCodes error -match glob -result {*one code and one previous code*}
+
+test own-spur-flat-codes {codes that never change cannot be fitted} -body {
+    set codes [lrepeat 128 100]
+    measure::own_spur [lrepeat 128 0.1] $codes $codes 3
+} -returnCodes error -match glob -result {*singular*}
+
 cleanupTests

@@ -221,6 +221,30 @@ test sfdr-record-window {the record runs from sample 3 to sample 130} -body {
     list [near $value [measure::sfdr $expected 3] 0.1] [format %.2f $value] [format %.2f [measure::sfdr $expected 3]]
 } -match glob -result {1 *}
 
+# The single pole's period means are exactly the fit, so nothing is left
+test own-spur-single-pole {a single pole leaves no own spur} -body {
+    set figures [post::sfdr [wave sfdr sfdr $lsb step 50e-12]]
+    expr {[figure $figures own_spur_dbc] < -90}
+} -result 1
+
+# Raising sample 130 by 1.9 LSB leaves a lone sample in the residual, whose
+# spectrum is flat
+test own-spur-bump {a level over the last sample reads as in the period means} -body {
+    set tau 1.4e-9
+    set delay 0.95e-9
+    set period $stimulus::period
+    set share [expr {($delay + $tau * (1 - exp(-($period - $delay) / $tau))) / $period}]
+    set codes [stimulus::sfdr_codes]
+    set expected {}
+    for {set index 3} {$index < 131} {incr index} {
+        lappend expected [expr {(1 - $share) * [lindex $codes $index] + $share * [lindex $codes [expr {$index - 1}]]}]
+    }
+    lset expected end [expr {[lindex $expected end] + 2.0 * 19 / 20}]
+    set known [measure::own_spur $expected [lrange $codes 3 end] [lrange $codes 2 end-1] 3]
+    set figures [post::sfdr [wave own_bump sfdr $lsb step 50e-12 extra [list bump 2 130 [expr {2 * $lsb}]]]]
+    list [near [figure $figures own_spur_dbc] $known 0.3] [expr {$known > -75 && $known < -65}]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
