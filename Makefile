@@ -16,7 +16,7 @@ DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main signoff glitch-vb-avdd crossings clean
+.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main model signoff glitch-vb-avdd crossings clean
 
 all: xschem decoder stimuli generated layout extract
 
@@ -91,6 +91,11 @@ test:
 # transfer and spectrum at the typical corner
 main: all
 	signoff sim $(CONFIG) dac_function dac_sfdr --corner $(CORNER)
+
+# the real-number model against the transistors, its transfer and its
+# 4096-point spectrum over the mismatch samples, at the typical corner
+model: all
+	signoff sim $(CONFIG) dac_model_static dac_model dac_model_spectrum --corner $(CORNER) -j 3
 
 signoff: all
 	signoff run $(CONFIG)

@@ -568,10 +568,10 @@ proc model::agreement {} {
         write_parameters [file join $model_folder first.par] $first
         set first_wave [run $binary $model_folder model [file join $model_folder first.par] 5e-12]
         set codes [stimulus::codes model]
+        set model_areas [transition_areas $first_wave $codes $tau $delay]
         set differences {}
-        foreach {index area} [transition_areas $block_wave $codes $tau $delay] \
-                {- model_area} [transition_areas $first_wave $codes $tau $delay] {
-            lappend differences $index [expr {$area - $model_area}]
+        dict for {index area} [transition_areas $block_wave $codes $tau $delay] {
+            lappend differences $index [expr {$area - [dict get $model_areas $index]}]
         }
         set parameters [dict merge $first [impulses $codes $differences]]
         write_parameters [file join $model_folder spelk.par] $parameters

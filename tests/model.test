@@ -188,6 +188,30 @@ test impulses-one-direction {transitions that all fall cannot give a rising impu
 } -returnCodes error -match glob -result {*cannot separate*}
 
 # ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+test expand-sfdr {the SFDR deck takes the frame inline and leaves the array to the netlist} -body {
+    set text [model::expand [file join $model::root bench dac_sfdr.sp] /run/sfdr_stimulus.spice]
+    list [regexp -line {^\.include /run/sfdr_stimulus\.spice$} $text] \
+        [regexp -line "^\\.include [file join $model::root spice spelk_dac.spice]\$" $text] \
+        [regexp -line {^\.include .*spelk_array\.spice} $text] \
+        [regexp -line {^xdut avdd} $text] [regexp -line {^wrdata sfdr\.dat clk vdiff} $text]
+} -result {1 1 0 1 1}
+
+test kit-cells-missing {kit cells that the netlist lacks are copied from the kit} -body {
+    set text [model::kit_cells ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n" {sg13g2_buf_1 sg13g2_buf_16}]
+    list [model::defined_subcircuits $text] [regexp -line {^\.ends} $text]
+} -result {sg13g2_buf_16 1}
+
+test kit-cells-unknown {a cell that the kit does not have fails} -body {
+    model::kit_cells "" {sg13g2_nocell_1}
+} -returnCodes error -match glob -result {*has no sg13g2_nocell_1*}
+
+test used-cells {kit cells are found at the end of instance lines} -body {
+    model::used_cells "xck2  CK   CKI  DVDD DVSS sg13g2_buf_16\nxbuffer_rst rst_n rst_drive bench_supply 0 sg13g2_buf_1\nxl0 a b spelk_latch k=1\n"
+} -result {sg13g2_buf_16 sg13g2_buf_1}
+
+# ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
 test parameters-written {a parameter file holds name and value lines} -body {

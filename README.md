@@ -56,6 +56,7 @@ the Makefile.
 | `make main`           | builds netlists, decoder, stimuli, layout and extraction, then runs dac_function and dac_sfdr (transfer and spectrum) at tt_3v3_27c                                |
 | `make test`           | runs the Tcl tests of the scripts (tests/all.tcl), which need no build                                                                         |
 | `.ci/run`             | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/, prints signoff/pending, then `make test` |
+| `make model`          | builds, then runs dac_model_static, dac_model (the model against the transistors) and dac_model_spectrum (20 samples) at tt_3v3_27c                |
 | `make signoff`        | builds, then `signoff run signoff/spelk.toml`                                                                                                  |
 | `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
 | `make glitch-vb-avdd` | dac_glitch at tt_3v3_27c with the switch gates swinging to AVDD (VB = 3.3 V)                                                                   |
