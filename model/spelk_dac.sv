@@ -171,6 +171,8 @@ module spelk_dac_model #(
     set_ideal();
     if (!$value$plusargs("spelk_parameters=%s", path)) path = PARAMETERS;
     if (path != "") read_parameters(path);
+
+    // reset code 128
     steered    = 12'b000111100000;
     target     = settled(steered);
     level      = target;
