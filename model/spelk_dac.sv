@@ -193,27 +193,31 @@ module spelk_dac_model #(
   end
 
   // ---------------------------------------------------------------------------
-  // Waveform table, as ngspice's wrdata writes time, clk and vdiff
+  // Output and waveform table, as ngspice's wrdata writes time, clk and vdiff
   // ---------------------------------------------------------------------------
-  // Rows lie half a step off every clock edge, so the clock column crosses
-  // its half level exactly at the edge once interpolated.
+  // VDIFF follows the pole at a fixed step between events, so a reader of
+  // the port sees the settling output. Rows lie half a step off every clock
+  // edge, so the clock column crosses its half level exactly at the edge once
+  // interpolated.
   initial begin
     string wave;
     real   step;
     int    stream;
+    stream = 0;
+    if (!$value$plusargs("spelk_step=%f", step)) step = 20.0e-12;
+    if (step <= 0.0) $fatal(1, "spelk_dac_model: the output step must be positive");
     if ($value$plusargs("spelk_wave=%s", wave)) begin
-      if (!$value$plusargs("spelk_step=%f", step)) step = 20.0e-12;
-      if (step <= 0.0) $fatal(1, "spelk_dac_model: the output step must be positive");
       stream = $fopen(wave, "w");
       if (stream == 0) $fatal(1, "spelk_dac_model: cannot write %s", wave);
       $fdisplay(stream, " %-17s %-17s %-17s", "time", "clk", "vdiff");
-      #(step * 0.5e9);
-      forever begin
-        VDIFF = level_at(now());
+    end
+    #(step * 0.5e9);
+    forever begin
+      VDIFF = level_at(now());
+      if (stream != 0)
         $fdisplay(stream, " %.10e %s%.10e %s%.10e", now(), " ", CLK === 1'b1 ? 1.0 : 0.0,
                   VDIFF < 0.0 ? "" : " ", VDIFF);
-        #(step * 1.0e9);
-      end
+      #(step * 1.0e9);
     end
   end
 
