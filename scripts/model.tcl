@@ -570,7 +570,12 @@ proc model::agreement {} {
         set codes [stimulus::codes model]
         set model_areas [transition_areas $first_wave $codes $tau $delay]
         set differences {}
+        # 127 to 128 stays out of the fit, so the model's glitch there is a
+        # prediction that the transistors' glitch can judge
         dict for {index area} [transition_areas $block_wave $codes $tau $delay] {
+            if {[lindex $codes $index] == 128 && [lindex $codes [expr {$index - 1}]] == 127} {
+                continue
+            }
             lappend differences $index [expr {$area - [dict get $model_areas $index]}]
         }
         set parameters [dict merge $first [impulses $codes $differences]]

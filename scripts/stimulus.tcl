@@ -65,9 +65,10 @@ proc stimulus::power_codes {} {
 }
 
 # The glitch sequence, then 129 to 0, so that every slice switches both ways
-# once after the full-scale step
+# once after the full-scale step, then 0 to 96, where thermometer slices
+# rise alone
 proc stimulus::model_codes {} {
-    return [concat [glitch_codes] {0 0}]
+    return [concat [glitch_codes] {0 0 96 96}]
 }
 
 # Every code once, in order

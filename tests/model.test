@@ -99,7 +99,7 @@ proc gate_waves {rise fall} {
         lappend edges [expr {10e-9 + $index * 20e-9}]
     }
     set times {}
-    for {set step 0} {$step <= 2800} {incr step} {
+    for {set step 0} {$step <= 3600} {incr step} {
         lappend times [expr {$step * 0.1e-9}]
     }
     set gates {}

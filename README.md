@@ -62,6 +62,7 @@ the Makefile.
 | `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
 | `make glitch-vb-avdd` | dac_glitch at tt_3v3_27c with the switch gates swinging to AVDD (VB = 3.3 V)                                                                   |
 | `make crossings`      | the short benches at the crossings of the corners (passives against transistors, fast and hot at low supply)                                                                  |
+| `make carries`        | the glitch of every major carry in both directions at the three corners (bench/records.toml, dac_carries), a record outside CI                  |
 | `make plots`          | the PNG plots of the datasheet in doc/ from a signoff run's spec folder (SPEC, default build/signoff/spelk/spec; MODEL names the model's dac_sfdr waveform, LABEL the run) |
 | `make logic`          | the decoder testbenches in Icarus, logic_reset also on the synthesised netlist                                                                   |
 | `make flow`           | the decoder through the stock OpenROAD flow (flow/config.mk), then its slack at the slow and fast corners                                      |
