@@ -202,3 +202,19 @@ design review, third table, F2). Every slice is now k copies of one tile of
 single-finger devices with no shared diffusion, each lane runs over its own
 slice's tiles only, the gate pins sit at the slice's outer end where its
 latch sits, and the schematic writes each slice device as ng=1 with m=k.
+
+11. Reduced swing that does not lower the 127 to 128 glitch
+-----------------------------------------------------------
+
+On the final circuit, dac_glitch at tt_3v3_27c reads 0.40 pV s at VB = 1.2 V
+and 0.19 pV s with the gates swinging to AVDD (VB = 3.3 V, run 22). The VB
+latch runs from VB, so at 1.2 V it is weak: QB of a weight-32 latch takes
+7.3 ns to reach 90 % of VB against 2.8 ns at 3.3 V, and the gate crossings of
+the slices spread by 10.4 ps against 2.7 ps. The 127 to 128 step, which moves
+31 binary units against one segment of 32, turns that skew into its glitch.
+Over all 14 major carries (dac_carries, runs 23 and 24) the reduced swing
+still gives less glitch on average, 0.43 against 0.57 pV s, and far less at
+the binary carries (1 to 2: 0.19 against 0.89 pV s), but not at 127 to 128.
+No fix is made here. The latch redraw of the Spelk design review, section 3
+(F9 and F10), with few private stages and a final edge retimed by the shared
+clock, is the planned repair, and it stays on signoff/pending.

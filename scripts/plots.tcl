@@ -14,7 +14,7 @@ namespace eval plots {
     # Waveform of the model's dac_sfdr stimulus, as bench folder, run folder
     # and file under the spec folder. The spectrum plot leaves the model out
     # and says so when this file does not exist.
-    variable model_wave {dac_model tt_3v3_27c model_sfdr.dat}
+    variable model_wave {dac_model tt_3v3_27c model sfdr.dat}
 }
 
 # ------------------------------------------------------------------------------

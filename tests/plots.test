@@ -91,7 +91,7 @@ test plots-spectrum-alone {the transistor spectrum alone when the model run is a
 test plots-spectrum-model {a model run in its default place is plotted beside the transistors} -body {
     set folder [run_folder model dac_sfdr tt_3v3_27c]
     file copy -force [file join [spec good] dac_sfdr tt_3v3_27c sfdr.dat] $folder
-    file mkdir [file join [spec model] dac_model tt_3v3_27c]
+    file mkdir [file dirname [file join [spec model] {*}$plots::model_wave]]
     file copy -force [file join $folder sfdr.dat] [file join [spec model] {*}$plots::model_wave]
     set figures [plots::spectrum_plot [spec model] [file join $scratch spectrum_model.png]]
     file tail [dict get $figures model]
