@@ -111,17 +111,22 @@ proc post::transition {times values edges index tau delay lsb} {
         [expr {$own_tau * 1e9}] [expr {($after - $before) / $lsb}]]
 }
 
-# The full-scale step sets tau and delay of the ideal steps of 127 to 128 and
-# 128 to 129
-proc post::glitch {path} {
-    lassign [load $path glitch] times values edges
-    set codes [stimulus::codes glitch]
+# Tau, delay and LSB of the run's first full-scale step
+proc post::full_scale_step {times values edges codes} {
     set full_index [lsearch -exact $codes 255]
     set edge [lindex $edges [expr {$full_index + 1}]]
     set zero [settled $times $values $edges [expr {$full_index - 1}]]
     set full [settled $times $values $edges [expr {$full_index + 1}]]
     lassign [measure::single_pole $times $values $edge $zero $full] tau delay
-    set lsb [measure::endpoint_lsb $zero $full 0 255]
+    return [list $tau $delay [measure::endpoint_lsb $zero $full 0 255]]
+}
+
+# The full-scale step sets tau and delay of the ideal steps of 127 to 128 and
+# 128 to 129
+proc post::glitch {path} {
+    lassign [load $path glitch] times values edges
+    set codes [stimulus::codes glitch]
+    lassign [full_scale_step $times $values $edges $codes] tau delay lsb
 
     set figures {}
     foreach code {128 129} glitch {glitch glitch_128_129} step {step_127_128 step_128_129} {
@@ -138,12 +143,7 @@ proc post::glitch {path} {
 proc post::carries {path} {
     lassign [load $path carries] times values edges
     set codes [stimulus::codes carries]
-    set full_index [lsearch -exact $codes 255]
-    set edge [lindex $edges [expr {$full_index + 1}]]
-    set zero [settled $times $values $edges [expr {$full_index - 1}]]
-    set full [settled $times $values $edges [expr {$full_index + 1}]]
-    lassign [measure::single_pole $times $values $edge $zero $full] tau delay
-    set lsb [measure::endpoint_lsb $zero $full 0 255]
+    lassign [full_scale_step $times $values $edges $codes] tau delay lsb
 
     set figures {}
     set worst 0.0

@@ -56,7 +56,7 @@ the Makefile.
 |-----------------------|------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make main`           | builds netlists, decoder, stimuli, layout and extraction, then runs dac_function and dac_sfdr (transfer and spectrum) at tt_3v3_27c                                |
 | `make test`           | runs the Tcl tests of the scripts (tests/all.tcl), which need no build                                                                         |
-| `.ci/run`             | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/, prints signoff/pending, then `make test` |
+| `.ci/run`             | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/ with `make test` beside it, and prints signoff/pending and the tests |
 | `make model`          | builds, then runs dac_model_static, dac_model (the model against the transistors) and dac_model_spectrum (20 samples) at tt_3v3_27c                |
 | `make signoff`        | builds, then `signoff run signoff/spelk.toml`                                                                                                  |
 | `make layout`         | draws the array with Magic (build/layout/spelk_array.gds); `make extract` writes the simulated netlist of the extracted array, and `make layout-png` the picture in doc/ |
@@ -108,148 +108,104 @@ the schematic (Spelk design failures, section 9).
 
 ## 4. Results
 
-Every figure below names its run from section 5 and its view. In the
-extracted view the array is the extracted netlist of section 3 and the other
-blocks (bias, load, latches, decoder) are their schematics, since only the
-array is drawn. signoff prints these rows as "met on the schematic" for that
-reason.
+The datasheet, doc/datasheet.rst, gives every figure with its run and view:
+the rows at each corner, the glitch of every major carry, the spectrum with
+the DAC's own spur, power by supply, the reduced-swing comparison, the corner
+crossings, the model and the decoder. The short table below repeats the rows
+from run 27. In the extracted view the array is the extracted netlist of
+section 3 and the bias, load, latches and decoder are their schematics, since
+only the array is drawn. signoff prints these rows as "met on the schematic"
+for that reason.
 
 ### 4.1 Rows
 
-The table gives every row of the specification with its worst figure over the
-corners tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless the row names fewer.
+The table gives every row of the specification and the project's own rows
+with the worst figure over the corners tt_3v3_27c, ss_3v0_m20c and
+ff_3v6_85c, unless the row names fewer. Every figure is from run 27.
 
-| Row             | Limit              | Extracted (run 13)           | Schematic (runs 15, 16) | Status          |
-|-----------------|--------------------|------------------------------|-------------------------|-----------------|
-| function_tt     | 1.0 LSB at most    | 0.031 LSB, tt_3v3_27c        | not run                 | met             |
-| function        | 1.0 LSB at most    | 0.037 LSB, ss_3v0_m20c       | not run                 | met             |
-| dnl             | 0.5 LSB at most    | 0.054 LSB, 20 samples, tt    | 0.071 LSB               | met             |
-| inl             | 0.75 LSB at most   | 0.060 LSB, 20 samples, tt    | 0.087 LSB               | met             |
-| sfdr            | 48 dB at least     | 58.88 dB, ff_3v6_85c         | not run                 | met             |
-| glitch          | 2.0 pV s at most   | 0.46 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
-| settling        | 15 ns at most      | 11.34 ns, ss_3v0_m20c        | 10.09 ns, ss_3v0_m20c   | met             |
-| full_scale      | 0.97 to 1.03 mA    | 0.9986 mA, ss_3v0_m20c       | 0.9986 mA, ss_3v0_m20c  | met             |
-| power           | 7.5 mW at most     | 5.26 mW, tt_3v3_27c          | not run                 | met             |
-| glitch_stretch  | 1.0 pV s (stretch) | 0.46 pV s, ss_3v0_m20c       | 0.52 pV s, ss_3v0_m20c  | met             |
-| glitch_mismatch | 2.0 pV s at most   | 1.91 pV s, 8 samples, tt     | not run                 | met             |
-| model_agreement | 3.0 dB at most     | no model yet                 |                         | pending         |
-| model_sfdr_4096 | 56 dB (stretch)    | no model yet                 |                         | not measured    |
-| logic_bench     | 0 checks           | no model yet (run 21)        |                         | pending         |
-| logic_reset     | 0 outputs          | 0, RTL (run 21)              |                         | met             |
-| logic_reset_gates | 0 outputs        | 0, synthesised (run 21)      |                         | met             |
-| flow_violations | 0                  | 0, stock flow (run 21)       |                         | met             |
-| flow_slack_slow | 0 ns at least      | 0.227 ns, routed (run 21)    |                         | met             |
-| flow_slack_fast | 0 ns at least      | 0.356 ns, routed (run 21)    |                         | met             |
+| Row                    | Limit              | Worst figure and view                           | Status        |
+|------------------------|--------------------|-------------------------------------------------|---------------|
+| function_tt, function  | 1.0 LSB at most    | 0.037 LSB, extracted                   | met           |
+| dnl                    | 0.5 LSB at most    | 0.054 LSB, 20 samples, extracted            | met           |
+| inl                    | 0.75 LSB at most   | 0.060 LSB, 20 samples, extracted            | met           |
+| sfdr                   | 48 dB at least     | 58.88 dB, extracted                        | met           |
+| glitch                 | 2.0 pV s at most   | 0.46 pV s, extracted                    | met           |
+| glitch_stretch         | 1.0 pV s (stretch) | 0.46 pV s, extracted                    | met           |
+| settling               | 15 ns at most      | 11.34 ns, extracted                    | met           |
+| full_scale             | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, extracted              | met           |
+| power                  | 7.5 mW at most     | 5.25 mW, tt_3v3_27c, extracted            | met           |
+| model_agreement        | 3.0 dB at most     | 0.015 dB, tt_3v3_27c, model and extracted | met           |
+| model_sfdr_4096        | 56 dB (stretch)    | 67.86 dB, 20 samples, model               | met           |
+| logic_bench            | 0 failed checks    | 0 of 84141, RTL and model        | met           |
+| logic_reset            | 0 outputs          | 0, RTL                              | met           |
+| flow_violations        | 0                  | 0, routed                            | met           |
+| flow_slack_slow        | 0 ns at least      | 0.227 ns, routed, 5 % derate             | met           |
+| flow_slack_fast        | 0 ns at least      | 0.356 ns, routed, 5 % derate             | met           |
+| glitch_mismatch (own)  | 2.0 pV s at most   | 1.91 pV s, 8 samples, extracted             | met           |
+| model_full_scale (own) | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model                | met           |
+| logic_reset_gates (own)| 0 outputs          | 0, synthesised netlist        | met           |
 
-glitch_mismatch is the project's own row: dac_glitch with 8 fixed-seed
-mismatch samples. The rows dnl, inl and full_scale come from dac_linearity and
-dac_fullscale, which drive the switch gates from ideal DC levels (AVSS and VB)
-in place of the latch outputs, so the latch and its output stage are not part
-of those figures. signoff/spelk_array.toml holds dnl and inl once more on the
-array alone (run 14: 0.066 and 0.081 LSB over 20 samples with signoff's own
-extraction), where they stay on the pending list because the bench's bias and
-load are not drawn.
-
-The decoder rows come from RTL and gate-level simulation in Icarus and from
-the stock OpenROAD flow, not from a corner of the DAC, so they run once.
-logic_reset_gates is the project's own row: the reset testbench on the
-synthesised netlist, with the kit's cell models stripped of their specify
-blocks, which Icarus 13 does not compile. The slacks are the worst of setup
-and hold (recovery and removal included) on the routed decoder with a 5 %
-derate, each corner timed in its own session. The DAC simulates the
-synthesised netlist, written as SPICE by OpenROAD's write_cdl, and not the
-routed one, so the flow stays off the path of every build.
+signoff/spelk_array.toml holds dnl and inl once more on the array alone
+(0.066 and 0.081 LSB over 20 samples with signoff's own extraction),
+where they stay on the pending list because the bias and load of that bench
+are not drawn. The model's own spur and its 127 to 128 glitch are printed
+beside the transistors' and held by no row (datasheet, section 10).
 
 ### 4.2 Figures by corner
 
-The figures of each corner are listed below, on the extracted array from
-run 13.
-
-| Bench figure                        | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c |
-|-------------------------------------|------------|-------------|------------|
-| function, worst error (LSB)         | 0.031      | 0.037       | 0.030      |
-| race margin in a slice (ps)         | 363        | 505         | 285        |
-| sfdr (dB)                           | 58.96      | 58.96       | 58.88      |
-| glitch (pV s)                       | 0.40       | 0.46        | 0.39       |
-| glitch, signed (pV s)               | -0.36      | -0.41       | -0.36      |
-| 127 to 128 delay against full scale | +108 ps    | +106 ps     | +86 ps     |
-| 128 to 129 delay against full scale | +3 ps      | -7 ps       | +3 ps      |
-| glitch 128 to 129 (pV s)            | 0.052      | 0.089       | 0.046      |
-| slice skew (ps)                     | 10.4       | 14.4        | 7.5        |
-| source-node excursion (mV)          | 88         | 91          | 98         |
-| keeper reference PB (mV)            | 33         | 30          | 38         |
-| latch settling, QB to 90 % (ns)     | 7.3        | 9.2         | 6.4        |
-| settling (ns)                       | 9.42       | 11.34       | 7.85       |
-| full scale (mA)                     | 0.9994     | 0.9986      | 1.0003     |
-
-The schematic (run 15, made with the clock trunk estimate at a 20 um latch
-pitch, before its move to the 12.5 um slice pitch) reads a glitch of 0.50,
-0.52 and 0.49 pV s, a slice skew of 7.8, 12.0 and 5.8 ps and settling of
-8.25, 10.09 and 6.78 ns at the three corners. The extraction adds about
-1.1 to 1.3 ns of settling, mostly through the segment wires, which carry 0.64
-to 0.76 pF on each thermometer segment.
-
-The 127 to 128 step arrives 86 to 108 ps after the full-scale step, while the
-128 to 129 step, which moves the LSB slice alone, arrives within 7 ps of
-it. The lag is therefore skew between the binary and thermometer slices (the
-weight-1 slice crosses last), not a delay offset of a 1-LSB step: 31 units
-moving about 3 ps late shift the step by 31 times as much. The fixed gate stub
-from each latch to its slice does not scale with the weight (Spelk error
-budget, section 3).
+The figures of each corner, among them the slice skew, the source-node
+excursion and the 128 to 129 glitch, are listed in the datasheet, section
+4.2. The 127 to 128 step lags the full-scale step by about 90 to 110 ps while
+the 128 to 129 step, which moves the LSB slice alone, arrives within 7 ps of
+it, so the lag is skew between the binary and thermometer slices.
 
 ### 4.3 Reduced swing and corner crossings
 
-With the switch gates swinging to AVDD in place of VB (run 18, tt_3v3_27c,
-VB = 3.3 V, extracted, clock trunk at the 20 um pitch) the glitch bench reads
-1.48 pV s with 7.1 ps of slice skew and 96 mV of source-node excursion,
-against 0.61 pV s, 8.7 ps and 91 mV at VB = 1.2 V in the same circuit
-(run 20). The reduced swing keeps
-the glitch to 41 % of the full-swing figure. The comparison has not been
-repeated with the trunk at the 12.5 um pitch, where VB = 1.2 V reads
-0.40 pV s (run 13).
-
-The specification's ranges also allow crossings of its corners, which were run
-once on the extracted array outside CI (run 17, `make crossings`, with the
-clock trunk at the 20 um pitch, before its move to the 12.5 um slice pitch).
-Slow and cold is the corner ss_3v0_m20c itself.
-
-| Crossing                                  | Glitch (pV s) | Settling (ns) | Full scale (mA) |
-|-------------------------------------------|---------------|---------------|-----------------|
-| ss transistors, bcs resistors and caps    | 0.66          | 8.48          | 0.9987          |
-| ff transistors, wcs resistors and caps    | 0.72          | 10.63         | 1.0003          |
-| ff, 85 C, AVDD 3.0 V and DVDD 1.08 V      | 0.63          | 8.04          | 0.9997          |
-
-Every one of these lies within its row.
+On the final circuit the reduced swing does not lower the 127 to 128 glitch:
+0.40 pV s at VB = 1.2 V (run 27) against 0.19 pV s with the gates
+swinging to AVDD (run 22), because the VB latch is slow at 1.2 V and the slices
+spread by about 10 ps. Over the 14 major carries it still gives less glitch on
+average, 0.43 against 0.57 pV s (runs 23 and 24), most at the binary carries
+(Spelk design failures, section 11). The crossings of the corners (run 21) all
+lie within their rows. Both are tabled in the datasheet, sections 8 and 9.
 
 ### 4.4 CPU time
 
-The time of one run of each bench is given below from run 13, where both
-configurations ran side by side on eight cores, with up to 16 runs at once
-at the start. Every run takes one thread.
+The time of one run of each bench is given below from run 26, where the
+whole-DAC configuration ran eight runs at once beside the array's. Every
+ngspice run takes one thread. dac_model runs its own dac_sfdr transient with
+its block runs beside it, and logic_flow gives the stock flow three cores.
 
-| Bench         | tt_3v3_27c   | ss_3v0_m20c | ff_3v6_85c |
-|---------------|--------------|-------------|------------|
-| dac_fullscale | 1 s          | 2 s         | 1 s        |
-| dac_settling  | 76 s         | 96 s        | 85 s       |
-| dac_glitch    | 157 s        | 160 s       | 92 s       |
-| dac_power     | 402 s        | not run     | not run    |
-| dac_function  | 468 s        | 492 s       | 449 s      |
-| dac_sfdr      | 1325 s       | 1377 s      | 1281 s     |
+| Bench              | tt_3v3_27c   | ss_3v0_m20c | ff_3v6_85c |
+|--------------------|--------------|-------------|------------|
+| dac_fullscale      | 2 s          | 2 s         | 1 s        |
+| dac_settling       | 86 s         | 95 s        | 88 s       |
+| dac_glitch         | 153 s        | 162 s       | 100 s      |
+| dac_power          | 439 s        | not run     | not run    |
+| dac_function       | 502 s        | 546 s       | 474 s      |
+| dac_sfdr           | 1360 s       | 1411 s      | 1302 s     |
+| dac_model          | 1308 s       | not run     | not run    |
+| dac_model_static   | 5 s          | 6 s         | 2 s        |
+| logic_flow         | 82 s         | no corner   | no corner  |
 
-One dac_linearity sample on the extracted array takes about 24 s alone at
-tt_3v3_27c. On the first drawing of the slices (Spelk design failures,
-section 10), dac_sfdr took 1291 s alone at ss_3v0_m20c and 1378 s at
-tt_3v3_27c with other runs beside it, against 1030 to 1108 s on the
-first-cut schematic (run 1). The dac_glitch transient
-costs the same on the extracted and on the schematic array (73.9 against
-73.7 s alone at tt_3v3_27c, 1373 and 1366 time points), so the extracted
-capacitors cost little, and no solver option was changed. `.ci/run` took 26 min 48 s in run 13 and 28 min 27 s in run 19.
+A dac_linearity sample takes 11 to 14 s, a dac_glitch sample 114 s on
+average, and a dac_model_spectrum sample about 5 s. The logic testbenches
+take a few seconds. signoff starts the runs in the order of the rows, so in
+run 26 dac_model, whose row follows the short benches, started 402 s into the
+run and ended the spec checks at 1711 s; the planted faults took 223 s more,
+and `.ci/run` took 33 min 48 s. From run 27 on, the whole-DAC configuration
+runs 16 runs at once, so that dac_model starts with the other long
+transients, and the tests run beside the sign-off. `.ci/run`
+took 26 min 48 s in run 13 and 28 min 27 s in run 19, before the model and
+the decoder benches.
 
 ## 5. Runs
 
-Runs 13, 14 and 19 were made on the present circuit. Runs 15, 17, 18 and 20
-were made on the drawn array with the clock trunk estimate at a 20 um latch
-pitch, before it moved to the 12.5 um pitch of the drawn slices. Runs 1 to 12 were made on
+Runs 21 to 27 were made on the final circuit, with the model and the decoder
+benches. Runs 13, 14 and 19 were made on the same analog circuit before the
+model and the decoder benches existed. Runs 15, 17, 18 and 20 were made on
+the drawn array with the clock trunk estimate at a 20 um latch pitch, before
+it moved to the 12.5 um pitch of the drawn slices. Runs 1 to 12 were made on
 earlier circuits (the first cut and the single-finger unit with the slices of
 k-finger devices) and are kept because the design failures and the design
 review cite them.
@@ -264,7 +220,13 @@ review cite them.
 | 18  | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | VB = 3.3 V on the extracted array                                                                            |
 | 20  | `signoff run signoff/spelk.toml` and `signoff/spelk_array.toml` side by side, clock trunk at a 20 um latch pitch | SIGNOFF OPEN; glitch 0.60 to 0.66 pV s, glitch_mismatch 2.08 pV s (missed), SFDR 58.92 dB at worst |
 | 19  | `.ci/run` in a fresh clone with an empty HOME, eight cores                                               | 28 min 27 s, exit 0, both configurations SIGNOFF OPEN with only the rows of signoff/pending open, the same figures as run 13, tests 110 passed, 0 failed |
-| 21  | `signoff sim signoff/spelk.toml logic_bench logic_reset logic_reset_gates logic_flow --corner tt_3v3_27c`, three cores | logic_bench stops, as model/spelk_dac.sv is missing; reset benches 0 unknown outputs; stock flow 0 router violations, slack 0.227 ns (slow) and 0.356 ns (fast) |
+| 21  | `signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply --samples 0 -j 2` | the three crossings on the final circuit, extracted array; every figure within its row |
+| 22  | `signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | VB = 3.3 V on the final circuit: glitch 0.19 pV s, slice skew 2.7 ps                                         |
+| 23  | `make carries` (tt_3v3_27c alone, then the other two corners with `-j 2`)                                 | dac_carries, every major carry both ways, extracted array; worst 1.11 pV s (32 to 31, ss_3v0_m20c)           |
+| 24  | `signoff sim bench/records.toml dac_carries --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | dac_carries at VB = 3.3 V; mean of the 14 carries 0.57 pV s against 0.43 pV s at VB = 1.2 V                |
+| 25  | `signoff sim signoff/spelk.toml dac_model --corner tt_3v3_27c`                                            | the model against the transistors, 20 min 37 s on two cores; the same figures as run 27                     |
+| 26  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests after the sign-off                    | exit 0 in 33 min 48 s, over the 30 minutes: dac_model started 402 s into the run, after the short benches; spelk.toml SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN, faults 3 of 3 and 2 of 2 caught, tests 182 passed |
+| 27  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests beside the sign-off and 16 runs at once in spelk.toml | see section 4.4 |
 
 The earlier runs are listed below.
 
