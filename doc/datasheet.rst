@@ -136,7 +136,7 @@ schematic. The rows run in configuration signoff/spelk.toml at its three
 corners: tt_3v3_27c, ss_3v0_m20c (AVDD 3.0 V, DVDD 1.08 V, -20 C, worst-case
 passives) and ff_3v6_85c (AVDD 3.6 V, DVDD 1.32 V, 85 C, best-case passives).
 Rows over mismatch take fixed-seed samples at tt_3v3_27c. Unless a row says
-otherwise, every figure of this section comes from run 27, the CI run of the
+otherwise, every figure of this section comes from run 28, the CI run of the
 final circuit.
 
 4.1 Rows of the specification
@@ -290,13 +290,13 @@ full scale come from dac_linearity and dac_fullscale, which drive the switch
 gates from ideal DC levels (AVSS and VB) in place of the latches, so the
 latches are not part of those figures. signoff/spelk_array.toml holds DNL and
 INL once more on the array alone with signoff's own extraction (0.066 and
-0.081 LSB over 20 samples, run 27), where they stay on the pending list
+0.081 LSB over 20 samples, run 28), where they stay on the pending list
 because the bias and load of that bench are not drawn.
 
 4.2 Figures by corner
 ~~~~~~~~~~~~~~~~~~~~~
 
-The figures of each corner are listed below, from run 27 on the extracted
+The figures of each corner are listed below, from run 28 on the extracted
 view.
 
 .. list-table::
@@ -362,7 +362,7 @@ give way to one segment of 32.
 
 .. figure:: spelk_transfer.png
 
-   Figure 1. Transfer, DNL and INL, run 27, configuration spelk,
+   Figure 1. Transfer, DNL and INL, run 28, configuration spelk,
    dac_linearity at tt_3v3_27c, the worst DNL of 20 samples, extracted view.
 
 6. Dynamic performance
@@ -382,7 +382,7 @@ of 0.5 V peak, with the model fed with the same codes.
 
 .. figure:: spelk_spectrum.png
 
-   Figure 2. Output spectrum, run 27, configuration spelk, dac_sfdr at
+   Figure 2. Output spectrum, run 28, configuration spelk, dac_sfdr at
    tt_3v3_27c, extracted view, and the model of dac_model at tt_3v3_27c.
 
 6.2 Glitch
@@ -397,7 +397,7 @@ late or early against the full-scale step counts as glitch. Figure 3 shows the
 
 .. figure:: spelk_glitch.png
 
-   Figure 3. The 127 to 128 step, run 27, configuration spelk, dac_glitch at
+   Figure 3. The 127 to 128 step, run 28, configuration spelk, dac_glitch at
    tt_3v3_27c, nominal, extracted view, with its ideal single-pole step.
 
 The 127 to 128 step turns one thermometer segment on and the five binary
@@ -493,13 +493,13 @@ band.
 
 .. figure:: spelk_settling.png
 
-   Figure 4. Full-scale settling, run 27, configuration spelk, dac_settling
+   Figure 4. Full-scale settling, run 28, configuration spelk, dac_settling
    at tt_3v3_27c, nominal, extracted view.
 
 7. Power
 --------
 
-The power drawn from each supply is listed below, from run 27, dac_power at
+The power drawn from each supply is listed below, from run 28, dac_power at
 tt_3v3_27c, extracted view. The bench alternates the codes 85 and 170 for 32
 clock cycles, so every bit toggles at every edge.
 
@@ -527,7 +527,7 @@ latch. The total stays within the specification's 7.5 mW.
 
 The glitch benches were run with the switch gates swinging to AVDD in place of
 VB, to show what the reduced swing gives, on the final circuit at tt_3v3_27c,
-extracted view. The figures at VB = 1.2 V are those of run 27 (dac_glitch)
+extracted view. The figures at VB = 1.2 V are those of run 28 (dac_glitch)
 and run 23 (dac_carries).
 
 .. list-table::
@@ -621,7 +621,7 @@ both. Its parameters come from block runs at the corner of the bench:
   each direction fitted to the other transitions. The 127 to 128 transition
   stays out of the fit, so the model's glitch there is a prediction.
 
-The model is compared with the transistors below, from run 27 (dac_model at
+The model is compared with the transistors below, from run 28 (dac_model at
 tt_3v3_27c, model against the extracted view).
 
 .. list-table::
@@ -660,14 +660,14 @@ currents, conductances and loads of each of 20 fixed-seed mismatch samples
 from its own static run, with ideal dynamics: a time constant of 546 ohm by
 2.5 pF, one delay, no skew and no impulse. The whole-DAC transient that would
 give the dynamics of each sample costs about 3 CPU minutes a sample. Its SFDR
-lies between 67.86 and 67.93 dB over the samples (run 27), which
+lies between 67.86 and 67.93 dB over the samples (run 28), which
 meets the stretch row of 56 dB for the static part of the DAC.
 
 11. Decoder logic
 -----------------
 
 The decoder is checked by three testbenches in Icarus Verilog and by the
-kit's stock OpenROAD flow, with the figures of section 4.1 (run 27).
+kit's stock OpenROAD flow, with the figures of section 4.1 (run 28).
 
 - logic_bench drives every code, each major carry both ways, 0 to 255 and
   back and 512 seeded random codes through the RTL into the model. It checks
@@ -696,7 +696,7 @@ every build.
 -------------------------------
 
 Every row of configuration signoff/spelk.toml is met, and its run ends in
-SIGNOFF PASS (run 27). Configuration signoff/spelk_array.toml ends in SIGNOFF
+SIGNOFF PASS (run 28). Configuration signoff/spelk_array.toml ends in SIGNOFF
 OPEN, because its two rows are judged on the schematic. The items below stay
 on signoff/pending, each with its best figure and reason.
 
@@ -709,16 +709,16 @@ on signoff/pending, each with its best figure and reason.
      - Reason
    * - dnl and inl of the array alone (configuration spelk_array)
      - 0.066 and 0.081 LSB over 20 samples at tt_3v3_27c, extracted
-       (run 27)
+       (run 28)
      - The bench feeds the drawn array from the bias and loads it with the
        load, which are not drawn, so signoff judges the rows on the
        schematic.
    * - Own spur of the model
-     - model -99.5 dBc, transistors -84.5 dBc (run 27)
+     - model -99.5 dBc, transistors -84.5 dBc (run 28)
      - The model makes no second harmonic, having one time constant and one
        delay for every step, so no row is held on the gap.
    * - Glitch of the model
-     - model 0.20 pV s, transistors 0.40 pV s (run 27)
+     - model 0.20 pV s, transistors 0.40 pV s (run 28)
      - The skews of the model come from gate crossings, which do not time
        the current of each slice.
    * - Dynamics of the 4096-sample model
@@ -748,7 +748,7 @@ budget, which wait for the latch redraw:
 --------
 
 The runs cited here are listed below with the README's numbers. Figures 1 to
-4 are generated from the run folders of run 27 by scripts/plots.tcl
+4 are generated from the run folders of run 28 by scripts/plots.tcl
 (``make plots``), which takes its measurements from the same procedures as
 the bench figures.
 
@@ -777,7 +777,7 @@ the bench figures.
      - ``signoff sim bench/records.toml dac_carries --corner tt_3v3_27c
        --samples 0 --at vb_level=3.3``
      - dac_carries at VB = AVDD, extracted view
-   * - 27
+   * - 28
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores
      - Every row of both configurations on the final circuit, the model and
        the decoder

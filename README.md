@@ -112,7 +112,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its run and view:
 the rows at each corner, the glitch of every major carry, the spectrum with
 the DAC's own spur, power by supply, the reduced-swing comparison, the corner
 crossings, the model and the decoder. The short table below repeats the rows
-from run 27. In the extracted view the array is the extracted netlist of
+from run 28. In the extracted view the array is the extracted netlist of
 section 3 and the bias, load, latches and decoder are their schematics, since
 only the array is drawn. signoff prints these rows as "met on the schematic"
 for that reason.
@@ -121,7 +121,7 @@ for that reason.
 
 The table gives every row of the specification and the project's own rows
 with the worst figure over the corners tt_3v3_27c, ss_3v0_m20c and
-ff_3v6_85c, unless the row names fewer. Every figure is from run 27.
+ff_3v6_85c, unless the row names fewer. Every figure is from run 28.
 
 | Row                    | Limit              | Worst figure and view                           | Status        |
 |------------------------|--------------------|-------------------------------------------------|---------------|
@@ -162,7 +162,7 @@ it, so the lag is skew between the binary and thermometer slices.
 ### 4.3 Reduced swing and corner crossings
 
 On the final circuit the reduced swing does not lower the 127 to 128 glitch:
-0.40 pV s at VB = 1.2 V (run 27) against 0.19 pV s with the gates
+0.40 pV s at VB = 1.2 V (run 28) against 0.19 pV s with the gates
 swinging to AVDD (run 22), because the VB latch is slow at 1.2 V and the slices
 spread by about 10 ps. Over the 14 major carries it still gives less glitch on
 average, 0.43 against 0.57 pV s (runs 23 and 24), most at the binary carries
@@ -193,9 +193,12 @@ average, and a dac_model_spectrum sample about 5 s. The logic testbenches
 take a few seconds. signoff starts the runs in the order of the rows, so in
 run 26 dac_model, whose row follows the short benches, started 402 s into the
 run and ended the spec checks at 1711 s; the planted faults took 223 s more,
-and `.ci/run` took 33 min 48 s. From run 27 on, the whole-DAC configuration
-runs 16 runs at once, so that dac_model starts with the other long
-transients, and the tests run beside the sign-off. `.ci/run`
+and `.ci/run` took 33 min 48 s. In run 27 the whole-DAC configuration ran 16 runs
+at once, so that dac_model started with the other long transients, and the
+tests ran beside the sign-off, but the long transients shared their cores
+with the short ones and the job took 30 min 25 s. From run 28 on, `.ci/run`
+lowers the priority of every other ngspice run, so that each of the four
+long transients keeps a core (run 28: 26 min 2 s). `.ci/run`
 took 26 min 48 s in run 13 and 28 min 27 s in run 19, before the model and
 the decoder benches.
 
@@ -226,7 +229,8 @@ review cite them.
 | 24  | `signoff sim bench/records.toml dac_carries --corner tt_3v3_27c --samples 0 --at vb_level=3.3`            | dac_carries at VB = 3.3 V; mean of the 14 carries 0.57 pV s against 0.43 pV s at VB = 1.2 V                |
 | 25  | `signoff sim signoff/spelk.toml dac_model --corner tt_3v3_27c`                                            | the model against the transistors, 20 min 37 s on two cores; the same figures as run 27                     |
 | 26  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests after the sign-off                    | exit 0 in 33 min 48 s, over the 30 minutes: dac_model started 402 s into the run, after the short benches; spelk.toml SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN, faults 3 of 3 and 2 of 2 caught, tests 182 passed |
-| 27  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests beside the sign-off and 16 runs at once in spelk.toml | see section 4.4 |
+| 27  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests beside the sign-off and 16 runs at once in spelk.toml | exit 0 in 30 min 25 s: dac_model started 35 s into the run, but 16 runs on eight cores slowed the long transients, which ended 1587 to 1678 s in; faults 109 s; the same figures as run 26 but for one own-spur figure (-84.7 against -84.8 dBc at ss_3v0_m20c) |
+| 28  | `.ci/run` in a fresh clone with an empty HOME, eight cores, as run 27 with every ngspice run but dac_sfdr and dac_model at a lower priority | exit 0 in 26 min 2 s; the long transients ended 1276 to 1409 s in and the spec checks at 1410 s, faults 117 s; spelk.toml SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN with its two pending rows, faults 3 of 3 and 2 of 2 caught, tests 182 passed, 0 failed; the figures of the datasheet and of section 4 |
 
 The earlier runs are listed below.
 
