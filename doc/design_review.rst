@@ -311,4 +311,8 @@ Runs are named as in Spelk, section 5.
      - medium
      - The model is also compared on the residual spur after the code fit and
        on the 127 to 128 glitch area.
-     - None yet. The model is not built, and it stands on the pending list.
+     - Run 28 (dac_model, tt_3v3_27c): SFDR 58.95 against 58.96 dB, own spur
+       -99.5 against -84.5 dBc, glitch 0.20 against 0.40 pV s. Neither of the
+       last two agrees, so the model's own spur and glitch are printed, held
+       by no row, and listed on signoff/pending (Spelk datasheet, section
+       10).
