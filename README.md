@@ -198,7 +198,9 @@ at once, so that dac_model started with the other long transients, and the
 tests ran beside the sign-off, but the long transients shared their cores
 with the short ones and the job took 30 min 25 s. From run 28 on, `.ci/run`
 lowers the priority of every other ngspice run, so that each of the four
-long transients keeps a core (run 28: 26 min 2 s). `.ci/run`
+long transients keeps a core (run 28: 26 min 2 s). The same job took 30 min
+42 s in run 29, so from run 30 on every other run of the job, the tests and
+the array's run take the least priority (run 30: 25 min 32 s). `.ci/run`
 took 26 min 48 s in run 13 and 28 min 27 s in run 19, before the model and
 the decoder benches.
 
@@ -231,6 +233,8 @@ review cite them.
 | 26  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests after the sign-off                    | exit 0 in 33 min 48 s, over the 30 minutes: dac_model started 402 s into the run, after the short benches; spelk.toml SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN, faults 3 of 3 and 2 of 2 caught, tests 182 passed |
 | 27  | `.ci/run` in a fresh clone with an empty HOME, eight cores, the tests beside the sign-off and 16 runs at once in spelk.toml | exit 0 in 30 min 25 s: dac_model started 35 s into the run, but 16 runs on eight cores slowed the long transients, which ended 1587 to 1678 s in; faults 109 s; the same figures as run 26 but for one own-spur figure (-84.7 against -84.8 dBc at ss_3v0_m20c) |
 | 28  | `.ci/run` in a fresh clone with an empty HOME, eight cores, as run 27 with every ngspice run but dac_sfdr and dac_model at a lower priority | exit 0 in 26 min 2 s; the long transients ended 1276 to 1409 s in and the spec checks at 1410 s, faults 117 s; spelk.toml SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN with its two pending rows, faults 3 of 3 and 2 of 2 caught, tests 182 passed, 0 failed; the figures of the datasheet and of section 4 |
+| 29  | `.ci/run` in a fresh clone with an empty HOME, eight cores, as run 28 (commit 02ca45d, documents only changed) | exit 0 in 30 min 42 s: the same runs took about a fifth longer (dac_sfdr 1527 to 1636 s against 1251 to 1384 s in run 28), with the short runs at nice 10 beside them; faults 133 s |
+| 30  | `.ci/run` in a fresh clone with an empty HOME, eight cores, every run but dac_sfdr and dac_model, the tests and the array's run at nice 19 | exit 0 in 25 min 32 s; dac_sfdr 1294 to 1367 s, dac_model 1328 s, spec checks 1393 s, faults 103 s; spelk.toml SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN with its two pending rows, faults 3 of 3 and 2 of 2 caught, tests 182 passed, 0 failed |
 
 The earlier runs are listed below.
 
