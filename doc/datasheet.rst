@@ -684,7 +684,7 @@ kit's stock OpenROAD flow, with the figures of section 4.1 (run 28).
   does not compile them.
 - logic_flow runs the stock flow (flow/config.mk, flow/spelk_decoder.sdc at
   50 MHz) on a 100 um core, then times the routed design with the slow
-  (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each in its own session,
+  (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each corner loaded alone,
   with a 5 % derate. The slacks are the worst of setup and hold, recovery and
   removal included.
 

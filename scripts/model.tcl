@@ -620,13 +620,20 @@ proc model::agreement {} {
     print $figures
 }
 
-# Model transfer over every code from the static block run alone
-proc model::static {} {
+# The model on the static block run alone, with ideal dynamics, over the
+# codes of bench
+proc model::static_model {bench step} {
     set folder [dict get [environment] SIGNOFF_DIR]
     set parameters [dict merge [ideal_dynamics] [static_run [file join $folder static]]]
     set model_folder [file join $folder model]
     write_parameters [file join $model_folder spelk.par] $parameters
-    set wave [run [compile $model_folder] $model_folder ramp [file join $model_folder spelk.par] 100e-12]
+    set wave [run [compile $model_folder] $model_folder $bench [file join $model_folder spelk.par] $step]
+    return [list $parameters $wave]
+}
+
+# Model transfer over every code from the static block run alone
+proc model::static {} {
+    lassign [static_model ramp 100e-12] parameters wave
     lassign [post::load $wave ramp] times values edges
     set levels {}
     for {set code 0} {$code < 256} {incr code} {
@@ -642,11 +649,7 @@ proc model::static {} {
 
 # 4096-point spectrum on the static block run of this mismatch sample
 proc model::spectrum {} {
-    set folder [dict get [environment] SIGNOFF_DIR]
-    set parameters [dict merge [ideal_dynamics] [static_run [file join $folder static]]]
-    set model_folder [file join $folder model]
-    write_parameters [file join $model_folder spelk.par] $parameters
-    set wave [run [compile $model_folder] $model_folder spectrum [file join $model_folder spelk.par] 1e-9]
+    lassign [static_model spectrum 1e-9] parameters wave
     set figures [post::spectrum $wave]
     file delete $wave
     puts "Model: 4096 points at 97 cycles, segment currents, conductances and loads of this sample from the static block run, array [array_source]"

@@ -117,19 +117,7 @@ proc plots::render {path script} {
 # ------------------------------------------------------------------------------
 
 proc plots::levels {path} {
-    set table [measure::read_table $path {code vdiff}]
-    set codes [dict get $table code]
-    if {[llength $codes] != 256} {
-        error "plots: $path holds [llength $codes] codes, not 256"
-    }
-    set index 0
-    foreach code $codes {
-        if {$code != $index} {
-            error "plots: $path has code [format %g $code] in place of $index"
-        }
-        incr index
-    }
-    return [dict get $table vdiff]
+    return [post::levels $path]
 }
 
 # The sample of worst DNL is plotted, the earlier one on a tie

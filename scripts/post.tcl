@@ -38,7 +38,8 @@ proc post::settled {times values edges index} {
 # Benches
 # ------------------------------------------------------------------------------
 
-proc post::linearity {path} {
+# The 256 levels of a DC transfer, in code order
+proc post::levels {path} {
     set table [measure::read_table $path {code vdiff}]
     set codes [dict get $table code]
     if {[llength $codes] != 256} {
@@ -51,7 +52,11 @@ proc post::linearity {path} {
         }
         incr index
     }
-    lassign [measure::dnl_inl [dict get $table vdiff]] dnl inl
+    return [dict get $table vdiff]
+}
+
+proc post::linearity {path} {
+    lassign [measure::dnl_inl [levels $path]] dnl inl
     return [list dnl_lsb $dnl inl_lsb $inl]
 }
 

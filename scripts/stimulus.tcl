@@ -20,17 +20,21 @@ proc stimulus::function_codes {} {
             127 128 159 160 191 192 223 224 85 170 51 204 15 240 7 248}
 }
 
-# Three settling samples, then 128 samples of 3 cycles. The phase is taken
-# modulo one record, so the sequence repeats exactly and rounding at 127.5
-# does not drift.
-proc stimulus::sfdr_codes {} {
+# Settling samples, then a record of the given cycles and points. The phase
+# is taken modulo one record, so the sequence repeats exactly and rounding at
+# 127.5 does not drift.
+proc stimulus::tone_codes {cycles points settle} {
     set pi [expr {acos(-1)}]
     set codes {}
-    for {set index 0} {$index < 131} {incr index} {
-        set phase [expr {(3 * $index) % 128}]
-        lappend codes [expr {round(127.5 + 127.5 * sin(2 * $pi * $phase / 128.0))}]
+    for {set index 0} {$index < $points + $settle} {incr index} {
+        set phase [expr {($cycles * $index) % $points}]
+        lappend codes [expr {round(127.5 + 127.5 * sin(2 * $pi * $phase / double($points)))}]
     }
     return $codes
+}
+
+proc stimulus::sfdr_codes {} {
+    return [tone_codes 3 128 3]
 }
 
 # Full-scale step, then 127 to 128, then 128 to 129, which moves the LSB
@@ -82,13 +86,7 @@ proc stimulus::ramp_codes {} {
 
 # Three settling samples, then 4096 samples of 97 cycles
 proc stimulus::spectrum_codes {} {
-    set pi [expr {acos(-1)}]
-    set codes {}
-    for {set index 0} {$index < 4099} {incr index} {
-        set phase [expr {(97 * $index) % 4096}]
-        lappend codes [expr {round(127.5 + 127.5 * sin(2 * $pi * $phase / 4096.0))}]
-    }
-    return $codes
+    return [tone_codes 97 4096 3]
 }
 
 proc stimulus::codes {bench} {
