@@ -613,8 +613,9 @@ time, clock and output table as ngspice, so the same Tcl measurements read
 both. Its parameters come from block runs at the corner of the bench:
 
 - a static run of bias, array and load, each segment steered to OUTP alone
-  with the outputs held at 0 V and 0.5 V, for the segment currents,
-  conductances and loads;
+  with the outputs held at 0 V and 0.5 V and the switch gates at ideal DC
+  levels as in dac_fullscale, for the segment currents, conductances and
+  loads;
 - a transient of the whole DAC on the glitch codes, then 129 to 0 and 0 to
   96, for the time constant and delay of the full-scale step, the skew of
   each slice from its gate crossing in each direction, and a unit impulse in
