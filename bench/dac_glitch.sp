@@ -8,6 +8,7 @@
 save clk outp outn xdut.xarray.xs8.vs xdut.xarray.xs4.vs xdut.gp0 xdut.gn0 xdut.gp1 xdut.gn1
 save xdut.gp2 xdut.gn2 xdut.gp3 xdut.gn3 xdut.gp4 xdut.gn4 xdut.gp8 xdut.gn8
 save vb xdut.xdrivers.xl5.pb xdut.xdrivers.xl8.qb
+save lvb_pin#branch
 tran 1n $&tran_stop
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
@@ -44,5 +45,16 @@ meas tran clk_edge when v(clk)=$&clk_half rise=1 td=$&glitch_from
 meas tran qb_settled when v(xdut.xdrivers.xl8.qb)=$&qb_level rise=1 td=$&glitch_from
 let latch_settle_ns = (qb_settled - clk_edge) * 1e9
 print pb_v latch_settle_ns
+
+* VB pin at the full-scale step
+let vb_idle_from = fullscale_from - 8n
+meas tran vb_idle   avg v(vb)          from=$&vb_idle_from to=$&fullscale_from
+meas tran vb_high   max v(vb)          from=$&fullscale_from to=$&fullscale_to
+meas tran vb_low    min v(vb)          from=$&fullscale_from to=$&fullscale_to
+meas tran pin_idle  avg i(lvb_pin)     from=$&vb_idle_from to=$&fullscale_from
+meas tran pin_total integ i(lvb_pin)   from=$&fullscale_from to=$&fullscale_to
+let vb_excursion_mv = max(vb_high - vb_idle, vb_idle - vb_low) * 1e3
+let vb_charge_pc = (pin_total - pin_idle * (fullscale_to - fullscale_from)) * 1e12
+print vb_excursion_mv vb_charge_pc
 .endc
 .end
