@@ -11,7 +11,7 @@ rtap_bottom dvdd_tenth 0         1meg
 
 .control
 save clk outp outn dvdd_half dvdd_tenth
-save xdut.xdrivers.xl0.ckl xdut.xdrivers.xl0.m xdut.xdrivers.xl8.ckl xdut.xdrivers.xl8.m
+save xdut.xdrivers.ck0 xdut.xdrivers.xl0.m xdut.xdrivers.ck8 xdut.xdrivers.xl8.m
 tran 1n $&tran_stop
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
@@ -19,10 +19,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata function.dat clk vdiff
 
-* race in slices 0 and 8: the master output moves after the VB latch closes
-meas tran close0 when v(xdut.xdrivers.xl0.ckl)=v(dvdd_tenth) fall=1 td=$&race0_from
+* race in slices 0 and 8: the master output moves after the write tail closes
+meas tran close0 when v(xdut.xdrivers.ck0)=v(dvdd_tenth) fall=1 td=$&race0_from
 meas tran move0 when v(xdut.xdrivers.xl0.m)=v(dvdd_half) cross=1 td=$&race0_from
-meas tran close8 when v(xdut.xdrivers.xl8.ckl)=v(dvdd_tenth) fall=1 td=$&race8_from
+meas tran close8 when v(xdut.xdrivers.ck8)=v(dvdd_tenth) fall=1 td=$&race8_from
 meas tran move8 when v(xdut.xdrivers.xl8.m)=v(dvdd_half) cross=1 td=$&race8_from
 let race_margin_ps = min(move0 - close0, move8 - close8) * 1e12
 print race_margin_ps

@@ -134,14 +134,25 @@ proc extracted::merge {devices} {
     return $merged
 }
 
+# A switch is named after its gate (xsw_gp8 steers slice 8 to OUTP), so that
+# a bench can probe its drain current; every other device is numbered.
+proc extracted::device_name {index device} {
+    set gate [dict get $device gate]
+    if {[regexp {^G[PN][0-9]+$} $gate]
+            && ([string match *.VS [dict get $device drain]] || [string match *.VS [dict get $device source]])} {
+        return xsw_[string tolower $gate]
+    }
+    return xm$index
+}
+
 # Magic gives the junction area of a shared node to one of its devices, which
 # leaves nodes with no junction at all. The kit model computes the areas of a
 # single finger from w as it does in the schematic, so no area or perimeter
 # is written.
 proc extracted::device_line {index device} {
     set sizes [dict get $device sizes]
-    return [format "xm%d %s %s %s %s %s w=%.6gu l=%.6gu ng=1 m=%d" \
-        $index [dict get $device drain] [dict get $device gate] [dict get $device source] \
+    return [format "%s %s %s %s %s %s w=%.6gu l=%.6gu ng=1 m=%d" \
+        [device_name $index $device] [dict get $device drain] [dict get $device gate] [dict get $device source] \
         [dict get $device bulk] [dict get $device model] \
         [expr {[dict get $sizes w] * 1e6}] [expr {[dict get $sizes l] * 1e6}] [dict get $sizes copies]]
 }

@@ -461,6 +461,30 @@ proc measure::settling {times values edge stop level_end tolerance} {
     return [expr {max($entry - $edge, 0.0)}]
 }
 
+# Time from edge at which a current steps through the middle of its step: the
+# level before is the mean over the 2 ns before edge, the level after the mean
+# over the 2 ns before stop, and the first crossing after edge is
+# interpolated. A step smaller than floor is no step.
+proc measure::steering_time {times values edge stop floor} {
+    set first [locate $times [expr {$edge - 2e-9}]]
+    set last [expr {[locate $times $stop] + 1}]
+    set times [lrange $times $first $last]
+    set values [lrange $values $first $last]
+    set before [mean $times $values [expr {$edge - 2e-9}] $edge]
+    set after [mean $times $values [expr {$stop - 2e-9}] $stop]
+    if {abs($after - $before) < $floor} {
+        error "measure: no step of at least $floor between $edge and $stop"
+    }
+    set middle [expr {($before + $after) / 2.0}]
+    set direction [expr {$after > $before ? "rise" : "fall"}]
+    foreach time [crossings $times $values $middle $direction] {
+        if {$time >= $edge && $time <= $stop} {
+            return [expr {$time - $edge}]
+        }
+    }
+    error "measure: the step does not cross its middle between $edge and $stop"
+}
+
 # Rising edges of a clock column at half its swing
 proc measure::clock_edges {times clock} {
     set low [tcl::mathfunc::min {*}$clock]

@@ -19,16 +19,9 @@ namespace eval model {
 # Segments and codes
 # ------------------------------------------------------------------------------
 
-# SEL of a code, bit s for segment s: five binary bits, seven thermometer
+# SEL of a code, bit s for segment s
 proc model::selects {code} {
-    set bits {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend bits [expr {($code >> $bit) & 1}]
-    }
-    for {set level 0} {$level < 7} {incr level} {
-        lappend bits [expr {($code >> 5) > $level}]
-    }
-    return $bits
+    return [post::selects $code]
 }
 
 # ------------------------------------------------------------------------------

@@ -144,14 +144,18 @@ proc post::glitch {path} {
     return $figures
 }
 
-# Each major carry both ways against the ideal step of the full-scale step
+# Each major carry both ways against the ideal step of the full-scale step,
+# and the skew of the slices that switch at it, from their switch currents in
+# carries_currents.dat beside the waveform
 proc post::carries {path} {
     lassign [load $path carries] times values edges
     set codes [stimulus::codes carries]
     lassign [full_scale_step $times $values $edges $codes] tau delay lsb
+    set currents [slice_currents [file join [file dirname $path] carries_currents.dat]]
 
     set figures {}
     set worst 0.0
+    set worst_skew 0.0
     for {set bit 1} {$bit < 8} {incr bit} {
         set low [expr {(1 << $bit) - 1}]
         set high [expr {1 << $bit}]
@@ -162,12 +166,59 @@ proc post::carries {path} {
         }
         foreach index [list $rise $fall] from [list $low $high] to [list $high $low] {
             lassign [transition $times $values $edges $index $tau $delay $lsb] area signed
-            lappend figures glitch_${from}_${to}_pvs $area glitch_${from}_${to}_signed_pvs $signed
+            set skew [skew $currents $edges $index $from $to]
+            lappend figures glitch_${from}_${to}_pvs $area glitch_${from}_${to}_signed_pvs $signed \
+                skew_${from}_${to}_ps $skew
             set worst [expr {max($worst, $area)}]
+            set worst_skew [expr {max($worst_skew, $skew)}]
         }
     }
-    lappend figures worst_carry_pvs $worst step_tau_ns [expr {$tau * 1e9}] step_delay_ns [expr {$delay * 1e9}]
+    lappend figures worst_carry_pvs $worst worst_carry_skew_ps $worst_skew \
+        step_tau_ns [expr {$tau * 1e9}] step_delay_ns [expr {$delay * 1e9}]
     return $figures
+}
+
+# Difference of the two switch currents of each slice, columns slice0 to
+# slice11
+proc post::slice_currents {path} {
+    set columns {time}
+    for {set slice 0} {$slice < 12} {incr slice} {
+        lappend columns slice$slice
+    }
+    set table [measure::read_table $path $columns]
+    measure::check_times [dict get $table time]
+    return $table
+}
+
+# Spread in ps of the steering times of the slices that switch from code from
+# to code to, at the output edge of sample index. The smallest slice steps by
+# two unit currents, 7.8 uA, so a quarter of a unit current is no step.
+proc post::skew {currents edges index from to} {
+    set edge [lindex $edges [expr {$index + 1}]]
+    set stop [lindex $edges [expr {$index + 2}]]
+    set times [dict get $currents time]
+    set steered {}
+    foreach old [selects $from] new [selects $to] slice {0 1 2 3 4 5 6 7 8 9 10 11} {
+        if {$old != $new} {
+            lappend steered [measure::steering_time $times [dict get $currents slice$slice] $edge $stop 1e-6]
+        }
+    }
+    if {[llength $steered] < 2} {
+        error "post: fewer than two slices switch from $from to $to"
+    }
+    return [expr {([tcl::mathfunc::max {*}$steered] - [tcl::mathfunc::min {*}$steered]) * 1e12}]
+}
+
+# SEL of a code, one bit a slice: five binary bits, then seven thermometer
+proc post::selects {code} {
+    set bits {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend bits [expr {($code >> $bit) & 1}]
+    }
+    for {set level 0} {$level < 7} {incr level} {
+        lappend bits [expr {($code >> 5) > $level}]
+    }
+    return $bits
 }
 
 # Rising step at sample 2, falling step at sample 5, each to 0.5 LSB

@@ -57,10 +57,10 @@ test copies-merged {slice copies in either orientation become one device with m}
     lsearch -all -inline [elements] {* l=0.5u *}
 } -result {{xm3 xs1.VS VBC xs1.MC.S1 AVDD sg13_hv_pmos w=2u l=0.5u ng=1 m=2}}
 
-test switch-copies-merged {the two switch copies count as two} -body {
+test switch-copies-merged {the two switch copies count as two and take the gate's name} -body {
     convert $small
     lsearch -all -inline [elements] {* w=0.7u *}
-} -result {{xm4 OUTP GP1 xs1.VS AVDD sg13_hv_pmos w=0.7u l=0.4u ng=1 m=2}}
+} -result {{xsw_gp1 OUTP GP1 xs1.VS AVDD sg13_hv_pmos w=0.7u l=0.4u ng=1 m=2}}
 
 test units-apart {parallel units keep one device each} -body {
     convert $small

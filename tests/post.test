@@ -115,19 +115,71 @@ test glitch-outside-period {a doublet one period late is not counted} -body {
 # ------------------------------------------------------------------------------
 # Major carries
 # ------------------------------------------------------------------------------
-test carries-clean {clean steps leave no carry glitch} -body {
-    set figures [post::carries [wave carries_clean carries $lsb]]
-    list [expr {[figure $figures worst_carry_pvs] < 0.05}] [expr {[llength $figures] / 2}]
-} -result {1 31}
+# The carries bench reads the slice currents from a file beside its waveform
+proc carries_run {name args} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set codes [stimulus::codes carries]
+    set wave_options [dict filter $args key tau delay step extra]
+    set current_options [dict filter $args key skews]
+    signals::write_wave [file join $folder carries.dat] $codes [signals::ideal_levels $codes $::lsb] {*}$wave_options
+    set skews [expr {[dict exists $args skews] ? [dict get $args skews] : {}}]
+    signals::write_currents [file join $folder carries_currents.dat] $codes extra $skews
+    return [file join $folder carries.dat]
+}
+
+test carries-clean {clean steps leave no carry glitch and no skew} -body {
+    set figures [post::carries [carries_run clean]]
+    list [expr {[figure $figures worst_carry_pvs] < 0.05}] [expr {[figure $figures worst_carry_skew_ps] < 0.5}] \
+        [expr {[llength $figures] / 2}]
+} -result {1 1 46}
 
 # A doublet after the 64 to 63 edge (sample 32) belongs to that edge alone
 test carries-doublet {a planted doublet reads at its own carry} -body {
     set start [expr {[stimulus::output_start 32] + 1.5e-9}]
-    set path [wave carries_doublet carries $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
-    set figures [post::carries $path]
+    set figures [post::carries [carries_run doublet extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]]
     list [near [figure $figures glitch_64_63_pvs] 1.0 0.05] [expr {[figure $figures glitch_63_64_pvs] < 0.05}] \
          [near [figure $figures worst_carry_pvs] 1.0 0.05]
 } -result {1 1 1}
+
+# Slice 5 switches at 31 to 32 and back, not at 63 to 64; slice 0 at every carry
+test carries-skew-thermometer {a late thermometer slice reads at its carries only} -body {
+    set figures [post::carries [carries_run late5 skews {5 20e-12}]]
+    list [near [figure $figures skew_31_32_ps] 20 1] [near [figure $figures skew_32_31_ps] 20 1] \
+        [expr {[figure $figures skew_63_64_ps] < 1}] [near [figure $figures worst_carry_skew_ps] 20 1]
+} -result {1 1 1 1}
+
+test carries-skew-worst {the worst skew is the largest in either order} -body {
+    set early [post::carries [carries_run late6 skews {6 30e-12 0 10e-12}]]
+    set late [post::carries [carries_run late0 skews {6 10e-12 0 30e-12}]]
+    list [near [figure $early skew_63_64_ps] 30 1] [near [figure $early worst_carry_skew_ps] 30 1] \
+        [near [figure $late skew_1_2_ps] 30 1] [near [figure $late worst_carry_skew_ps] 30 1]
+} -result {1 1 1 1}
+
+test carries-currents-missing {a carries run without its currents fails} -body {
+    set folder [file join $::scratch missing]
+    file mkdir $folder
+    set codes [stimulus::codes carries]
+    signals::write_wave [file join $folder carries.dat] $codes [signals::ideal_levels $codes $::lsb]
+    post::carries [file join $folder carries.dat]
+} -returnCodes error -match glob -result {*no readable file*carries_currents.dat}
+
+test carries-currents-garbled {a garbled current fails} -body {
+    set path [file join $::scratch garbled_currents.dat]
+    set stream [open $path w]
+    puts $stream "time slice0 slice1 slice2 slice3 slice4 slice5 slice6 slice7 slice8 slice9 slice10 slice11"
+    puts $stream "0 1 2 3 4 5 6 7 8 9 10 11 12"
+    puts $stream "1e-9 1 2 3 x 5 6 7 8 9 10 11 12"
+    close $stream
+    post::slice_currents $path
+} -returnCodes error -match glob -result {*'x' is not a number}
+
+test steering-time {a ramp reads at its middle, a flat line is no step} -body {
+    set times {0 1e-9 2e-9 2.1e-9 4e-9 6e-9}
+    set values {0 0 0 1e-5 1e-5 1e-5}
+    list [near [expr {[measure::steering_time $times $values 2e-9 6e-9 1e-6] * 1e12}] 50 0.5] \
+        [catch {measure::steering_time $times {0 0 0 0 0 0} 2e-9 6e-9 1e-6}]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Settling

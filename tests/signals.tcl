@@ -60,3 +60,56 @@ proc signals::doublet {start width height time} {
     }
     return [expr {$time < $start + $width ? $height : -$height}]
 }
+
+# Writes the difference of the two switch currents of each slice, columns
+# slice0 to slice11, as dac_carries does: each slice steps between -k and +k
+# unit currents in a 100 ps ramp that starts delay after the clock edge that
+# moves the output, plus the slice's own entry of extra (a dict of slice to
+# seconds).
+proc signals::write_currents {path codes args} {
+    set options [dict merge {delay 0.5e-9 step 50e-12 extra {} unit 3.92e-6} $args]
+    dict with options {}
+    set weights {1 2 4 8 16 32 32 32 32 32 32 32}
+    set period $::stimulus::period
+    set first $::stimulus::first_edge
+    set stop [expr {$first + ([llength $codes] + 1) * $period + 1e-9}]
+
+    # steps of each slice: start time, level before, level after
+    for {set slice 0} {$slice < 12} {incr slice} {
+        set own [expr {[dict exists $extra $slice] ? [dict get $extra $slice] : 0.0}]
+        set level [expr {[lindex [post::selects [lindex $codes 0]] $slice] ? 1.0 : -1.0}]
+        set steps($slice) {}
+        for {set sample 1} {$sample < [llength $codes]} {incr sample} {
+            set target [expr {[lindex [post::selects [lindex $codes $sample]] $slice] ? 1.0 : -1.0}]
+            if {$target != $level} {
+                lappend steps($slice) [expr {$first + ($sample + 1) * $period + $delay + $own}] $level $target
+                set level $target
+            }
+        }
+        set initial($slice) [expr {[lindex [post::selects [lindex $codes 0]] $slice] ? 1.0 : -1.0}]
+    }
+
+    set stream [open $path w]
+    set header time
+    for {set slice 0} {$slice < 12} {incr slice} {
+        append header " slice$slice"
+    }
+    puts $stream $header
+    set count [expr {int(round($stop / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set row [format %.6e $time]
+        for {set slice 0} {$slice < 12} {incr slice} {
+            set value $initial($slice)
+            foreach {start from to} $steps($slice) {
+                if {$time <= $start} {
+                    break
+                }
+                set value [expr {$from + ($to - $from) * min(1.0, ($time - $start) / 100e-12)}]
+            }
+            append row [format " %.9e" [expr {$value * [lindex $weights $slice] * $unit}]]
+        }
+        puts $stream $row
+    }
+    close $stream
+}
