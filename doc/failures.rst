@@ -218,3 +218,88 @@ the binary carries (1 to 2: 0.19 against 0.89 pV s), but not at 127 to 128.
 No fix is made here. The latch redraw of the Spelk design review, section 3
 (F9 and F10), with few private stages and a final edge retimed by the shared
 clock, is the planned repair, and it stays on signoff/pending.
+
+12. Shared master output sinking under the write
+------------------------------------------------
+
+The first cut of the redrawn latch drove the k write stacks of a slice from
+the master latch's own nodes M and MB, held by a weak keeper. When CK rose,
+the stacks' sources and drains fell and pulled M down through the gate
+capacitance of k devices, so the heavy slices wrote slower than the light
+ones. dac_glitch at tt_3v3_27c (extracted array) read gate crossings 700 ps
+apart, the weight-32 slice last, and 46 pV s. The master now drives M and MB
+through inverters of k copies, so the drive scales with the load, and the
+crossings came within 3 ps.
+
+13. Both switches on while the pair PMOS lifts the off gate
+-----------------------------------------------------------
+
+With the stack pulling one gate down in 100 ps and only the minimum-width
+pair PMOS lifting the other, both switches of a slice stayed on for about a
+nanosecond. The source node dipped by 118 mV at 127 to 128 and the glitch
+read 0.88 pV s (dac_glitch, tt_3v3_27c, extracted). The PMOS cannot be made
+stronger, because the write must still win with VB at 3.6 V. Source
+followers from VB, gated at DVDD level, now lift the other gate to DVDD less
+a threshold while the first one falls, so that lift does not depend on VB.
+The source-node excursion fell to 23 mV and the glitch to 0.62 pV s.
+
+14. A new code reaching the gates before the clock edge
+-------------------------------------------------------
+
+The stacks first shared one tail node between the two write devices. While
+CK was low the tail floated at AVSS, and when the master took a new code the
+write device of the high gate turned on and shared its charge with the tail.
+dac_settling at tt_3v3_27c read 52.7 ns, because the output moved by 14 mV
+half a period before the edge that was to move it. The slave now sets its
+levels YP and YN from M and MB while CK is low, through a thin-oxide
+pull-down and a follower a side, and clocked pass devices connect them to
+the pair only while CK is high.
+
+15. Charge of the pass devices kicking the on switches
+------------------------------------------------------
+
+When CK falls, the pass device of the low gate sends half its channel charge
+into that gate, which is the gate of the conducting switch. A kick of 10 mV
+on every on switch moves the output by about 1 LSB at full scale, and
+dac_settling read 50 ns at tt_3v3_27c and ff_3v6_85c (the kick at every
+falling edge left the 0.5 LSB band). Narrower pass devices could not write
+the pair at VB = 3.3 V (1.2 um failed, 1.6 um wrote with a 1.08 pV s
+glitch), so the pair NMOS that hold the low gate were widened from 0.5 to
+3 um. The kick now stays within 1.3 mV at ff_3v6_85c, where the tolerance is
+1.8 mV, and dac_settling reads 6.9 ns there.
+
+16. Clock delay that depended on the code
+-----------------------------------------
+
+The write devices' drains pull on CK through their overlap, more when more
+slices switch, so CK reached slice 8 13 ps later at the full-scale step than
+at 127 to 128 with one buf_16 (tt_3v3_27c, extracted). The full-scale step
+sets the delay of the ideal step, so that offset counts as glitch. Two
+buf_16 in parallel after a buf_8 bring it to 4 ps.
+
+17. Glitch left by the drawn array's gate wiring
+------------------------------------------------
+
+After sections 12 to 16, the slices steer within 3 ps of each other, yet the
+127 to 128 glitch at tt_3v3_27c reads 0.62 to 0.67 pV s on the extracted
+array and 0.18 pV s with the schematic array and its estimated wire loads
+(same latch, same deck). The drawn slices give GN about 4 % more wiring
+capacitance than GP (34.9 against 33.5 fF on a weight-32 slice, most of it
+to VBC and the substrate), and the gate that sets the end of the steering is
+the rising one, lifted by the weak pair PMOS. At 127 to 128 the thermometer
+slice's rising gate is GN and the binary slices' is GP, so the thermometer
+slice finishes about 0.4 % behind and the 32 units against 31 turn that into
+a lag of the 1 LSB step. No fix is made here: the gate lanes of the slice
+tile are to be balanced when the latch column is drawn beside them, and the
+figure stays on signoff/pending.
+
+18. Switch well at the source node
+----------------------------------
+
+The paper lowers the switch well to cut the body effect of the switches. A
+run of dac_glitch at tt_3v3_27c with the switch bodies on their own source
+node, on the schematic array, read 0.165 pV s against 0.183 pV s with the
+wells at AVDD. In the drawing each slice would need a well of its own, and
+its junction to the substrate would land on the source node, whose charge
+the glitch budget counts; the schematic run does not hold that capacitance.
+A gain of 0.02 pV s does not pay for it, so the wells stay at AVDD.

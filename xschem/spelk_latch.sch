@@ -244,7 +244,7 @@ DVDD, not VB, so they lift alike at
 VB = 1.2 V and at AVDD} 640 340 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 510 0 0 {name=MHP
 l=0.45u
-w=2u
+w=3u
 ng=1
 m=\{k\}
 model=sg13_hv_nmos
@@ -256,7 +256,7 @@ C {lab_pin.sym} 620 540 0 1 {name=l_MHP_S lab=AVSS}
 C {lab_pin.sym} 620 510 0 1 {name=l_MHP_B lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 620 0 0 {name=MHN
 l=0.45u
-w=2u
+w=3u
 ng=1
 m=\{k\}
 model=sg13_hv_nmos
@@ -266,8 +266,11 @@ C {lab_pin.sym} 620 590 0 1 {name=l_MHN_D lab=GN}
 C {lab_pin.sym} 580 620 0 0 {name=l_MHN_G lab=GP}
 C {lab_pin.sym} 620 650 0 1 {name=l_MHN_S lab=AVSS}
 C {lab_pin.sym} 620 620 0 1 {name=l_MHN_B lab=AVSS}
-T {pair NMOS, hold the low gate
-through the opposite edge} 640 560 0 0 0.22 0.22 {}
+T {pair NMOS, hold the low gate through
+the opposite edge. 3u: the pass devices
+inject charge into the low gate as CK
+falls, and a 10 mV kick on every on
+switch moves full scale by 1 LSB} 640 560 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 730 0 0 {name=MLP
 l=0.4u
 w=0.3u
