@@ -120,7 +120,7 @@ glitch-vb-avdd: all
 # short benches at the crossings: passives against transistors, fast and hot at low supply
 crossings: all
 	signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling \
-	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply,ss_3v0_m20c_vb_high --samples 0
+	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply,ss_3v0_m20c_vb_high,ss_3v0_m20c_vb_low --samples 0
 
 # glitch of every major carry both ways at the three corners, a record outside CI
 carries: all
