@@ -327,3 +327,12 @@ The project's SPICE options now place 1e13 ohm from every node to ground
 shunt moves the full scale of dac_fullscale at tt_3v3_27c by 5.5 nA of
 1 mA (0.0014 LSB). A shunt of 1e12 ohm moved it by 55 nA, and one of 1e15 ohm
 did not start sample 1.
+
+With the redrawn latch and the shunt, dac_glitch finds its operating point at
+ss_3v0_m20c in the nominal run and in 4 samples (glitch 0.87 to 1.70 pV s),
+dac_function, dac_sfdr, dac_settling, dac_glitch and dac_power find theirs at
+the three corners, and dac_powerup, which starts from zero supplies with no
+.ic, runs at the three corners. A draft of the redrawn latch with 2 um pair
+NMOS also started its nominal run and 2 samples at ss_3v0_m20c without the
+shunt, with the same figures to 0.1 %. The shunt is kept all the same, because
+nodes of the same kind sit in the kit cells of the decoder.
