@@ -103,8 +103,8 @@ proc model::kit_cells {netlist_text names} {
     return [join $lines \n]\n
 }
 
-# A bench file with its includes resolved: the frame inline, the array left
-# to the sign-off netlist, the stimulus from the run folder
+# A bench file with its includes resolved: the frame and harness inline, the
+# array left to the sign-off netlist, the stimulus from the run folder
 proc model::expand {path stimulus_path} {
     variable root
     set folder [file dirname $path]
@@ -117,7 +117,7 @@ proc model::expand {path stimulus_path} {
         set target [file normalize [file join $folder $name]]
         if {[file tail $target] eq "spelk_array.spice"} {
             continue
-        } elseif {[file tail $target] eq "dac_frame.spice"} {
+        } elseif {[file tail $target] in {dac_frame.spice dac_harness.spice}} {
             lappend lines [string trimright [expand $target $stimulus_path] \n]
         } elseif {[file dirname $target] eq [file join $root build stim]} {
             lappend lines ".include $stimulus_path"
