@@ -30,6 +30,11 @@ xarray    AVDD VBP VBC
 
 xload     OUTP OUTN AVSS spelk_load
 
+* ------------------------------------------------------------------------------
+* VB decoupling
+* ------------------------------------------------------------------------------
+xvbdecap  VB AVSS spelk_vbdecap
+
 * output routing to the pins
 xwire_outp OUTP AVSS cparasitic C=100f
 xwire_outn OUTN AVSS cparasitic C=100f
