@@ -15,6 +15,7 @@ save @n.xdut.xarray.xsw_gp3.nsg13_hv_pmos[ids] @n.xdut.xarray.xsw_gn3.nsg13_hv_p
 save @n.xdut.xarray.xsw_gp4.nsg13_hv_pmos[ids] @n.xdut.xarray.xsw_gn4.nsg13_hv_pmos[ids]
 save @n.xdut.xarray.xsw_gp8.nsg13_hv_pmos[ids] @n.xdut.xarray.xsw_gn8.nsg13_hv_pmos[ids]
 save @n.xdut.xarray.xsw_gp5.nsg13_hv_pmos[vth]
+save lvb_pin#branch
 tran 1n $&tran_stop
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
@@ -111,5 +112,16 @@ meas tran clk_edge when v(clk)=$&clk_half rise=1 td=$&glitch_from
 meas tran gate_settled when v(xdut.gn8)=$&gate_level rise=1 td=$&glitch_from
 let latch_settle_ns = (gate_settled - clk_edge) * 1e9
 print latch_settle_ns
+
+* VB pin at the full-scale step
+let vb_idle_from = fullscale_from - 8n
+meas tran vb_idle   avg v(vb)          from=$&vb_idle_from to=$&fullscale_from
+meas tran vb_high   max v(vb)          from=$&fullscale_from to=$&fullscale_to
+meas tran vb_low    min v(vb)          from=$&fullscale_from to=$&fullscale_to
+meas tran pin_idle  avg i(lvb_pin)     from=$&vb_idle_from to=$&fullscale_from
+meas tran pin_total integ i(lvb_pin)   from=$&fullscale_from to=$&fullscale_to
+let vb_excursion_mv = max(vb_high - vb_idle, vb_idle - vb_low) * 1e3
+let vb_charge_pc = (pin_total - pin_idle * (fullscale_to - fullscale_from)) * 1e12
+print vb_excursion_mv vb_charge_pc
 .endc
 .end

@@ -126,6 +126,12 @@ proc stimulus::marks {bench} {
         glitch {
             set edge [output_start [lsearch -exact $codes 128]]
             lappend marks glitch_edge $edge glitch_from [expr {$edge - 1e-9}] glitch_to [expr {$edge + 10e-9}]
+
+            # VB pin charge at the full-scale step, taken over the whole
+            # cycle so that the pin's ringing has died out
+            set edge [output_start [lsearch -exact $codes 255]]
+            lappend marks fullscale_edge $edge fullscale_from [expr {$edge - 1e-9}] \
+                fullscale_to [expr {$edge + $period - 1e-9}]
         }
         function {
             # SEL is registered on the falling edge half a period before the

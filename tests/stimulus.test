@@ -51,9 +51,9 @@ proc marks {bench} {
     return $list
 }
 
-test marks-glitch {stop after the last code, windows around the 127 to 128 edge} -body {
+test marks-glitch {stop after the last code, windows around the 127 to 128 edge and the full-scale step} -body {
     marks glitch
-} -result {tran_stop 231000 glitch_edge 150000 glitch_from 149000 glitch_to 160000}
+} -result {tran_stop 231000 glitch_edge 150000 glitch_from 149000 glitch_to 160000 fullscale_edge 70000 fullscale_from 69000 fullscale_to 89000}
 
 test marks-function {race windows 1 ns before the falling edges that register 255 and 128} -body {
     marks function
