@@ -303,3 +303,26 @@ wells at AVDD. In the drawing each slice would need a well of its own, and
 its junction to the substrate would land on the source node, whose charge
 the glitch budget counts; the schematic run does not hold that capacitance.
 A gain of 0.02 pV s does not pay for it, so the wells stay at AVDD.
+19. Operating point of mismatch samples at the slow corner
+----------------------------------------------------------
+
+With the first-cut latch, every mismatch sample of dac_glitch at ss_3v0_m20c
+failed its operating point (`signoff sim` with 2 samples, extracted array).
+Dynamic gmin stepping, true gmin stepping and source stepping failed, and the
+transient operating point that ngspice then tries stopped with "timestep too
+small" at the inner node of the bench's clock buffer. The nominal run at that
+corner needed gmin stepping, and tt_3v3_27c and ff_3v6_85c ran.
+
+The operating point exists. Started from the nominal solution as .nodeset,
+sample 1 converged at once, and it failed as before without the .ic of the
+latches and with the sparse solver in place of KLU. At -20 C on ss the devices
+that are off leak far less than the 1e-12 S of gmin, so a node between two
+off devices is held by almost nothing. The nominal solution has many such
+nodes in the kit cells and the latch stacks, at 0.05 to 0.9 V, and the
+per-instance offsets of a sample were enough to make gmin stepping lose them.
+
+The project's SPICE options now place 1e13 ohm from every node to ground
+(rshunt), and both samples find their operating point by gmin stepping. The
+shunt moves the full scale of dac_fullscale at tt_3v3_27c by 5.5 nA of
+1 mA (0.0014 LSB). A shunt of 1e12 ohm moved it by 55 nA, and one of 1e15 ohm
+did not start sample 1.
