@@ -83,7 +83,8 @@ let powerup_gate_code_avdd_last = gates_avdd_last
 let powerup_vbp_avdd_first = $vbp_first
 let powerup_vbp_avdd_last = vbp_avdd_last
 print powerup_error_lsb powerup_code_avdd_first powerup_code_avdd_last
-print powerup_gate_code_avdd_first powerup_gate_code_avdd_last
+let powerup_gate_error = max(abs(powerup_gate_code_avdd_first - 128), abs(powerup_gate_code_avdd_last - 128))
+print powerup_gate_code_avdd_first powerup_gate_code_avdd_last powerup_gate_error
 print powerup_vbp_avdd_first powerup_vbp_avdd_last
 .endc
 .end

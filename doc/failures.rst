@@ -265,8 +265,9 @@ dac_settling read 50 ns at tt_3v3_27c and ff_3v6_85c (the kick at every
 falling edge left the 0.5 LSB band). Narrower pass devices could not write
 the pair at VB = 3.3 V (1.2 um failed, 1.6 um wrote with a 1.08 pV s
 glitch), so the pair NMOS that hold the low gate were widened from 0.5 to
-3 um. The kick now stays within 1.3 mV at ff_3v6_85c, where the tolerance is
-1.8 mV, and dac_settling reads 6.9 ns there.
+2 um, which met the settling row at tt_3v3_27c, and then to 3 um for
+ff_3v6_85c. The kick now stays within 1.3 mV there, where the tolerance is
+1.8 mV, and dac_settling reads 6.9 ns.
 
 16. Clock delay that depended on the code
 -----------------------------------------

@@ -18,6 +18,12 @@ if {[file exists $listed]} {
     close $stream
 }
 
+# The tests make their scratch folders in the working directory, so they
+# run in build/tests rather than beside the sources.
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+cd $scratch
+
 set passed 0
 set failed 0
 set missed {}
