@@ -18,7 +18,8 @@ DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
 
-.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main model signoff plots glitch-vb-avdd crossings carries logic flow clean
+.PHONY: all xschem decoder stimuli generated array layout extract layout-png test main sfdr model signoff \
+        plots plots-doc glitch-vb-avdd vb-range crossings carries glitch-mismatch-record logic flow clean
 
 all: xschem decoder stimuli generated layout extract
 
@@ -94,9 +95,15 @@ layout-png: $(BUILD)/layout/spelk_array.gds layout/plot.py
 test:
 	tclsh tests/all.tcl
 
-# transfer and spectrum at the typical corner
+# transfer, full scale and glitch at the typical corner, side by side
+JOBS ?= 3
 main: all
-	signoff sim $(CONFIG) dac_function dac_sfdr --corner $(CORNER)
+	signoff sim $(CONFIG) dac_function dac_fullscale dac_glitch --corner $(CORNER) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/signoff/main
+
+# the spectrum at the typical corner, a transient of about 23 minutes
+sfdr: all
+	signoff sim $(CONFIG) dac_sfdr --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sfdr
 
 # the real-number model against the transistors, its transfer and its
 # 4096-point spectrum over the mismatch samples, at the typical corner
@@ -106,12 +113,23 @@ model: all
 signoff: all
 	signoff run $(CONFIG)
 
-# datasheet plots of a finished run; MODEL names the model's dac_sfdr waveform
-SPEC  ?= $(BUILD)/signoff/spelk/spec
+# Plots of the runs present, each from the first spec folder that holds its
+# bench, into build/plots. MODEL names the model's dac_sfdr waveform, LABEL
+# the run.
+SPEC  ?= $(BUILD)/signoff/spelk/spec $(BUILD)/signoff/main/spec $(BUILD)/signoff/sfdr/spec
 MODEL ?=
 LABEL ?=
+PLOT_OPTIONS = $(if $(MODEL),--model $(MODEL)) $(if $(LABEL),--label '$(LABEL)')
 plots:
-	tclsh scripts/plots.tcl $(if $(MODEL),--model $(MODEL)) $(if $(LABEL),--label '$(LABEL)') $(SPEC) doc
+	tclsh scripts/plots.tcl $(PLOT_OPTIONS) --output $(BUILD)/plots $(SPEC)
+
+# The committed plots of the datasheet come from one full sign-off run, so
+# every figure must be there before doc/ is touched.
+DOC_SPEC ?= $(BUILD)/signoff/spelk/spec
+plots-doc:
+	rm -rf $(BUILD)/plots-doc
+	tclsh scripts/plots.tcl $(PLOT_OPTIONS) --complete --output $(BUILD)/plots-doc $(DOC_SPEC)
+	cp $(BUILD)/plots-doc/spelk_*.png doc/
 
 # the glitch run with the switch gates swinging to AVDD, for comparison
 glitch-vb-avdd: all
@@ -122,9 +140,32 @@ crossings: all
 	signoff sim bench/crossings.toml dac_fullscale dac_glitch dac_settling \
 	    --corner ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply --samples 0
 
-# glitch of every major carry both ways at the three corners, a record outside CI
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+RECORDS        := $(BUILD)/records
+CORNERS        := tt_3v3_27c,ss_3v0_m20c,ff_3v6_85c
+VB_LEVELS      := 1.08 1.2 1.32
+RECORD_SAMPLES := 30
+
+# glitch of every major carry both ways at the three corners
 carries: all
-	signoff sim bench/records.toml dac_carries --corner tt_3v3_27c,ss_3v0_m20c,ff_3v6_85c --samples 0
+	signoff sim bench/records.toml dac_carries --corner $(CORNERS) --samples 0
+
+# glitch and spectrum across the VB range, a run folder for each level
+vb-range: all
+	for level in $(VB_LEVELS); do \
+	    signoff sim $(CONFIG) dac_glitch dac_sfdr --corner $(CORNER) --samples 0 --at vb_level=$$level \
+	        --out $(RECORDS)/vb_range/vb_$$level || exit 1; \
+	done
+
+# fixed-seed mismatch samples of dac_glitch at the three corners, then their
+# statistics from the figures that each sample printed
+glitch-mismatch-record: all
+	signoff sim $(CONFIG) dac_glitch --corner $(CORNERS) --samples $(RECORD_SAMPLES) \
+	    --out $(RECORDS)/glitch_mismatch
+	tclsh scripts/glitch_record.tcl --samples $(RECORD_SAMPLES) --corners $(CORNERS) \
+	    $(RECORDS)/glitch_mismatch/spec | tee $(RECORDS)/glitch_mismatch/record.txt
 
 # decoder testbenches in Icarus and the decoder through the stock flow
 logic: decoder

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plots.tcl  datasheet plots of a sign-off run
+# plots.tcl  datasheet plots from the runs present
 # ------------------------------------------------------------------------------
 package require Tcl 8.6
 source [file join [file dirname [info script]] post.tcl]
@@ -21,13 +21,19 @@ namespace eval plots {
 # Run folders
 # ------------------------------------------------------------------------------
 
+# A run or file that is not there raises error code PLOTS MISSING, which
+# leaves the figure out. Any other error fails the plot.
+proc plots::missing {message} {
+    return -code error -errorcode {PLOTS MISSING} $message
+}
+
 # Run folders of a bench at the plotted corner: the nominal run, then the
 # samples in order of their number
 proc plots::run_folders {spec bench} {
     variable corner
     set folder [file join $spec $bench]
     if {![file isdirectory $folder]} {
-        error "plots: $spec holds no run of bench $bench"
+        missing "no run folder of bench $bench in $spec"
     }
     set found {}
     if {[file isdirectory [file join $folder $corner]]} {
@@ -39,13 +45,22 @@ proc plots::run_folders {spec bench} {
         }
     }
     if {![llength $found]} {
-        error "plots: bench $bench has no run at $corner in $spec"
+        missing "no run folder of bench $bench at $corner in $spec"
     }
     set folders {}
     foreach item [lsort -integer -index 0 $found] {
         lappend folders [lindex $item 1]
     }
     return $folders
+}
+
+# The waveform file of a run folder
+proc plots::wave {folder name} {
+    set path [file join $folder $name]
+    if {![file exists $path]} {
+        missing "no file $name in $folder"
+    }
+    return $path
 }
 
 # The array's view from the cells file that signoff writes beside the deck
@@ -125,7 +140,7 @@ proc plots::transfer {spec output} {
     set worst -1
     set count 0
     foreach folder [run_folders $spec dac_linearity] {
-        set levels [levels [file join $folder linearity.dat]]
+        set levels [levels [wave $folder linearity.dat]]
         lassign [measure::dnl_inl $levels] dnl inl
         incr count
         if {$dnl > $worst} {
@@ -222,7 +237,7 @@ proc plots::spectrum_plot {spec output {model {}}} {
     variable model_wave
     variable floor_dbfs
     set folder [lindex [run_folders $spec dac_sfdr] 0]
-    set samples [sfdr_samples [file join $folder sfdr.dat]]
+    set samples [sfdr_samples [wave $folder sfdr.dat]]
     set sfdr [measure::sfdr $samples 3]
     set run [describe $spec $folder]
 
@@ -281,7 +296,7 @@ set label 1 '0 dBFS is a sine of 0.5 V peak differential' at graph 0.98, graph 0
 # run's full-scale step as the glitch figure takes it
 proc plots::glitch {spec output} {
     set folder [lindex [run_folders $spec dac_glitch] 0]
-    lassign [post::load [file join $folder glitch.dat] glitch] times values edges
+    lassign [post::load [wave $folder glitch.dat] glitch] times values edges
     set codes [stimulus::codes glitch]
     set full_index [lsearch -exact $codes 255]
     set full_edge [lindex $edges [expr {$full_index + 1}]]
@@ -338,7 +353,7 @@ plot $glitch using 1:4 with filledcurves y=0 fs transparent solid 0.35 noborder 
 # 0.5 LSB band
 proc plots::settling {spec output} {
     set folder [lindex [run_folders $spec dac_settling] 0]
-    lassign [post::load [file join $folder settling.dat] settling] times values edges
+    lassign [post::load [wave $folder settling.dat] settling] times values edges
     set zero [post::settled $times $values $edges 1]
     set full [post::settled $times $values $edges 4]
     set back [post::settled $times $values $edges 7]
@@ -400,48 +415,69 @@ unset multiplot} [expr {$rise * 1e9}] [expr {$fall * 1e9}] $run \
 # Command line
 # ------------------------------------------------------------------------------
 
-proc plots::all {spec directory {model {}}} {
-    if {![file isdirectory $spec]} {
-        error "plots: no spec folder $spec"
-    }
+# Each figure comes from the first spec folder that holds its run. A figure
+# with no run is listed as missing; with complete set, a missing figure fails.
+proc plots::all {specs directory {model {}} {complete 0}} {
     file mkdir $directory
-    set results {}
+    set written {}
+    set absent {}
     foreach name {transfer spectrum glitch settling} command {transfer spectrum_plot glitch settling} {
         set path [file join $directory spelk_$name.png]
-        set arguments [list $spec $path]
-        if {$name eq "spectrum"} {
-            lappend arguments $model
+        set reasons {}
+        set figures {}
+        foreach spec $specs {
+            set arguments [list $spec $path]
+            if {$name eq "spectrum"} {
+                lappend arguments $model
+            }
+            try {
+                set figures [$command {*}$arguments]
+                break
+            } trap {PLOTS MISSING} message {
+                lappend reasons $message
+            }
         }
-        set figures [$command {*}$arguments]
-        puts [format "%-40s %6d bytes  %s" $path [file size $path] [dict get $figures folder]]
-        lappend results $path
+        if {[llength $figures]} {
+            puts [format "%-36s %6d bytes  %s" $path [file size $path] [dict get $figures folder]]
+            lappend written $path
+        } else {
+            if {![llength $specs]} {
+                lappend reasons "no spec folder given"
+            }
+            file delete $path
+            puts [format "%-36s missing: %s" $path [join $reasons {, }]]
+            lappend absent $path
+        }
     }
-    return $results
+    if {$complete && [llength $absent]} {
+        error "plots: [llength $absent] of 4 figures have no run: [join $absent {, }]"
+    }
+    return [list written $written missing $absent]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "plots.tcl"} {
     set model {}
-    set positional {}
+    set complete 0
+    set directory build/plots
+    set specs {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set argument [lindex $argv $index]
-        switch -- $argument {
-            --model { set model [lindex $argv [incr index]] }
-            --label { set plots::label [lindex $argv [incr index]] }
-            default { lappend positional $argument }
+        switch -glob -- $argument {
+            --model    { set model [lindex $argv [incr index]] }
+            --label    { set plots::label [lindex $argv [incr index]] }
+            --output   { set directory [lindex $argv [incr index]] }
+            --complete { set complete 1 }
+            -*         {
+                puts stderr "usage: tclsh plots.tcl ?--model WAVEFILE? ?--label TEXT? ?--output FOLDER? ?--complete? SPEC_FOLDER ..."
+                exit 2
+            }
+            default    { lappend specs $argument }
         }
     }
-    if {[llength $positional] > 2} {
-        puts stderr "usage: tclsh plots.tcl ?--model WAVEFILE? ?--label TEXT? ?SPEC_FOLDER? ?OUTPUT_FOLDER?"
-        exit 2
+    if {![llength $specs]} {
+        set specs [list build/signoff/spelk/spec]
     }
-    lassign $positional spec directory
-    if {$spec eq ""} {
-        set spec build/signoff/spelk/spec
-    }
-    if {$directory eq ""} {
-        set directory doc
-    }
-    if {[catch {plots::all $spec $directory $model} message]} {
+    if {[catch {plots::all $specs $directory $model $complete} message]} {
         puts stderr "Error: $message"
         exit 1
     }

@@ -134,19 +134,22 @@ test plots-view {the view comes from the cells file} -body {
 # ------------------------------------------------------------------------------
 # Bad runs
 # ------------------------------------------------------------------------------
-test plots-missing-wave {a run folder without its waveform fails} -body {
+test plots-missing-wave {a run folder without its waveform leaves the figure missing} -body {
     run_folder missing dac_glitch tt_3v3_27c
-    plots::glitch [spec missing] [file join $scratch missing.png]
-} -returnCodes error -match glob -result {*no readable file*glitch.dat*}
+    catch {plots::glitch [spec missing] [file join $scratch missing.png]} message options
+    list [dict get $options -errorcode] [string match {no file glitch.dat in *} $message]
+} -result {{PLOTS MISSING} 1}
 
-test plots-missing-bench {a spec folder without the bench fails} -body {
-    plots::settling [spec missing] [file join $scratch missing.png]
-} -returnCodes error -match glob -result {*no run of bench dac_settling*}
+test plots-missing-bench {a spec folder without the bench leaves the figure missing} -body {
+    catch {plots::settling [spec missing] [file join $scratch missing.png]} message options
+    list [dict get $options -errorcode] [string match {no run folder of bench dac_settling in *} $message]
+} -result {{PLOTS MISSING} 1}
 
-test plots-missing-corner {a bench without a typical run fails} -body {
+test plots-missing-corner {a bench without a typical run leaves the figure missing} -body {
     run_folder corner dac_settling ss_3v0_m20c
-    plots::settling [spec corner] [file join $scratch corner.png]
-} -returnCodes error -match glob -result {*no run at tt_3v3_27c*}
+    catch {plots::settling [spec corner] [file join $scratch corner.png]} message options
+    list [dict get $options -errorcode] [string match {no run folder of bench dac_settling at tt_3v3_27c in *} $message]
+} -result {{PLOTS MISSING} 1}
 
 test plots-missing-cells {a run folder that does not tell its view fails} -body {
     set folder [run_folder cells dac_glitch tt_3v3_27c]
@@ -181,21 +184,65 @@ set script [file join $here .. scripts plots.tcl]
 
 test plots-command-line {the command writes the four plots of a good run} -body {
     set output [file join $scratch doc]
-    exec tclsh $script [spec good] $output
+    exec tclsh $script --output $output [spec good]
     lsort [lmap path [glob -directory $output *.png] {file tail $path}]
 } -result {spelk_glitch.png spelk_settling.png spelk_spectrum.png spelk_transfer.png}
 
-test plots-command-line-missing {the command exits 1 on a missing spec folder} -body {
-    set code [catch {exec tclsh $script [file join $scratch no_spec] [file join $scratch doc_missing]} message]
-    list $code [string match *Error:* $message]
+test plots-command-line-missing {a missing spec folder lists every figure as missing and exits 0} -body {
+    set output [file join $scratch doc_missing]
+    set text [exec tclsh $script --output $output [file join $scratch no_spec]]
+    list [regexp -all -line {missing: no run folder of bench} $text] [llength [glob -nocomplain -directory $output *.png]]
+} -result {4 0}
+
+test plots-command-line-partial {the figures of a short run are drawn and the others listed} -body {
+    file mkdir [file join $scratch partial spec]
+    foreach bench {dac_glitch dac_settling} {
+        file copy [file join [spec good] $bench] [file join $scratch partial spec $bench]
+    }
+    set output [file join $scratch doc_partial]
+    set text [exec tclsh $script --output $output [file join $scratch no_spec] [spec partial]]
+    list [lsort [lmap path [glob -directory $output *.png] {file tail $path}]] \
+        [regexp -line {spelk_transfer.png\s+missing: no run folder of bench dac_linearity in .*no_spec, no run folder of bench dac_linearity in } $text] \
+        [regexp -line {spelk_spectrum.png\s+missing: } $text]
+} -result {{spelk_glitch.png spelk_settling.png} 1 1}
+
+test plots-command-line-next-spec {a figure missing from the first spec folder comes from the next} -body {
+    set output [file join $scratch doc_next]
+    exec tclsh $script --output $output [spec partial] [spec good]
+    lsort [lmap path [glob -directory $output *.png] {file tail $path}]
+} -result {spelk_glitch.png spelk_settling.png spelk_spectrum.png spelk_transfer.png}
+
+test plots-command-line-stale {a figure that has gone missing loses its old plot} -body {
+    set output [file join $scratch doc_stale]
+    exec tclsh $script --output $output [spec good]
+    exec tclsh $script --output $output [spec partial]
+    lsort [lmap path [glob -directory $output *.png] {file tail $path}]
+} -result {spelk_glitch.png spelk_settling.png}
+
+test plots-command-line-complete {with --complete a missing figure exits 1} -body {
+    set code [catch {exec tclsh $script --complete --output [file join $scratch doc_complete] [spec partial]} message]
+    list $code [string match {*Error:*2 of 4 figures have no run*} $message]
 } -result {1 1}
 
 test plots-command-line-garbled {the command exits 1 on a garbled waveform in a full run} -body {
     file mkdir [file join $scratch garbled_full]
     file copy [spec good] [file join $scratch garbled_full spec]
     file copy -force [file join $cases wave_garbled.txt] [file join $scratch garbled_full spec dac_glitch tt_3v3_27c glitch.dat]
-    set code [catch {exec tclsh $script [file join $scratch garbled_full spec] [file join $scratch doc_garbled]} message]
+    set code [catch {exec tclsh $script --output [file join $scratch doc_garbled] [file join $scratch garbled_full spec]} message]
     list $code [string match {*Error:*not a number*} $message]
 } -result {1 1}
+
+test plots-command-line-garbled-after-missing {a garbled waveform fails even when another figure is missing} -body {
+    file mkdir [file join $scratch garbled_partial spec]
+    file copy [file join [spec good] dac_settling] [file join $scratch garbled_partial spec dac_settling]
+    file copy -force [file join $cases wave_garbled.txt] [file join $scratch garbled_partial spec dac_settling tt_3v3_27c settling.dat]
+    set code [catch {exec tclsh $script --output [file join $scratch doc_garbled_partial] [file join $scratch garbled_partial spec]} message]
+    list $code [string match {*missing: *Error:*not a number*} $message]
+} -result {1 1}
+
+test plots-command-line-option {an unknown option exits 2} -body {
+    catch {exec tclsh $script --colour [spec good]} message options
+    lindex [dict get $options -errorcode] 2
+} -result 2
 
 cleanupTests
