@@ -63,7 +63,7 @@ to the architecture and the test or run that shows the change at work.
      - medium
      - The VB latch is written without a ratio against its keepers, and the
        same sizes serve VB = 1.2 V and VB = AVDD.
-     - make glitch-vb-avdd, recorded in Spelk, section 4.3.
+     - make glitch-vb-avdd, recorded in Spelk datasheet, section 8.
    * - R6
      - Gate pads of one fixed size do not track the switch channel
        capacitance over Vs and corner (about 6 pV s at typical).
@@ -138,7 +138,7 @@ measured again by scripts outside the project, and it was set up from its
 README. The findings F1 to F10 concern the circuit and its documents. The
 items P1 to P4 came from a further review of the revised architecture. F9 and
 F10 wait for the latch to be redrawn, once the whole specification stands.
-Runs are named as in Spelk, section 5.
+Runs are named as in Spelk runs.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ Runs are named as in Spelk, section 5.
        slices of k
        single-finger copies and the extracted array (run 13) the 127 to 128
        step lags by 86 to 108 ps, the 128 to 129 step does not, and the lag
-       is skew of the weight-1 slice (Spelk, section 4.2).
+       is skew of the weight-1 slice (Spelk datasheet, section 6.2).
    * - F3
      - Node PB of spelk_latch sits within 50 mV of AVSS at tt and ss, so the
        keeper strength follows VB and the claim of item S1 does not hold. QB
@@ -244,7 +244,7 @@ Runs are named as in Spelk, section 5.
      - dac_linearity and dac_fullscale drive the switch gates from ideal DC
        levels, which their rows do not say.
      - low
-     - The decks and Spelk, section 4.1, say so. The rows' descriptions are
+     - The decks and Spelk, section 4, say so. The rows' descriptions are
        fixed by the locked limits, and the gates are not yet driven from the
        latch's output stage.
      - No run. A statement only.
@@ -279,8 +279,8 @@ Runs are named as in Spelk, section 5.
        its CI line is kept.
      - The array extracts to 1531 devices, and the simulated netlist holds
        316 (run 14). One extracted SFDR run took 1291 s alone at
-       ss_3v0_m20c, and run 13 took 1281 to 1377 s a corner (Spelk,
-       section 4.4).
+       ss_3v0_m20c, and run 13 took 1281 to 1377 s a corner (Spelk runs,
+       section 4.1).
    * - P2
      - The glitch lines summed to exactly 2.0 pV s, and the worst sample of
        the first cut (2.46 pV s) implies 17 to 23 ps of skew. Latches of
@@ -316,3 +316,193 @@ Runs are named as in Spelk, section 5.
        last two agrees, so the model's own spur and glitch are printed, held
        by no row, and listed on signoff/pending (Spelk datasheet, section
        10).
+
+4. Review of the drawn array and the revised latch
+--------------------------------------------------
+
+The drawn array, the model and the datasheet were reviewed three ways: as a
+designer reads netlists, layout and waveforms, with one run that fed VB
+through a pin, by measuring every figure again from the files of a
+clean-clone CI run, and as a new user and customer. Every figure of the
+README and the datasheet was reproduced. A further review read the revised
+latch architecture. Items G1 to G9 come from the first review and L1 to L5
+from the second. The circuit fixes of G1 to G5 and L1 to L5 are made by the
+latch redraw, and no run of the redrawn latch exists yet, so the last column
+names the bench, row or make target that will show each fix. G8, G9 and the
+power-down part of L4 wait for a later change that adds the power-down mode
+and the design-in sections of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - spelk_latch has 84 devices a slice, 1008 of the simulated devices of
+       the DAC. VB and DVDD draw 0.96 and 0.94 mW, and QB reaches 90 % 6.4 to
+       9.2 ns after CK. The reduced swing gives 0.40 pV s at 127 to 128
+       against 0.19 pV s at VB = AVDD, with 10.4 against 2.7 ps of slice
+       skew (Spelk design failures, section 11).
+     - high
+     - The latch is redrawn as a clocked cross-coupled pair. A DVDD master
+       latch is transparent while CK is low. The VB slave has two NMOS write
+       stacks, gated by CK and the master's outputs, and a cross-coupled
+       pair whose PMOS sources sit at VB, about 18 devices a latch in all.
+     - dac_power (power row) for the VB and DVDD power, dac_glitch (glitch
+       row, slice_skew_ps) at every corner, make glitch-vb-avdd and make
+       vb-range for the reduced swing against the full swing.
+   * - G2
+     - At ss_3v0_m20c every mismatch sample of dac_glitch fails its
+       operating point (20 of 20, and 2 of 2 in a second run), in gmin and
+       source stepping and then with "timestep too small" at the bench's
+       clock buffer. At tt_3v3_27c the 8 signed areas spread with a sigma
+       near 1.2 pV s, so about one die in ten would exceed 2.0 pV s.
+     - high
+     - Every bench starts every latch from a defined state at every corner
+       and mismatch sample. glitch_mismatch takes 16 samples at tt_3v3_27c
+       and ss_3v0_m20c, and a record of 30 samples at each corner gives the
+       mean, sigma and worst of the signed area.
+     - Row glitch_mismatch, and make glitch-mismatch-record, whose statistics
+       come from scripts/glitch_record.tcl (tests in glitch_record.test).
+   * - G3
+     - VB is an ideal source and the IP has no decoupling. Fed through 1 nH
+       and 0.5 ohm, VB moves from 1.095 to 1.309 V at the full-scale edge
+       (29.5 pC, 30 mA peak), and the 127 to 128 glitch moves from 0.40 to
+       0.25 pV s, so the row's figure depends on a pin that no bench models.
+     - high
+     - VB is a pin fed through 1 nH and 1 ohm in the benches, and the new
+       leaf cell spelk_vbdecap decouples it on chip with sg13_hv MOS
+       capacitors of about 67 pF. The VB charge of a full-scale edge is held
+       to 2 pC, which keeps VB within 30 mV.
+     - Every whole-DAC bench through the pin model, dac_glitch and dac_power
+       among them, and make vb-range.
+   * - G4
+     - The printed skew comes from gate crossings and says that the binary
+       slices are last, the opposite sign to the lag of the output. The
+       clock trunk feeds the binary latches first. The carries 31 to 32 and
+       32 to 31 read 0.83 to 1.11 pV s against 0.43 to 0.48 pV s at 127 to
+       128, the same kind of step on another thermometer slice.
+     - medium
+     - Skew is read from the switch currents, as the time at which the OUTP
+       current of each slice crosses half its step. The clock buffer feeds
+       the middle of the latch column, so that the thermometer and binary
+       latches see the same clock delay. dac_carries prints the skew of the
+       carries.
+     - dac_glitch (slice_skew_ps) at every corner, and make carries.
+   * - G5
+     - The source-node charge cancels only through scaling. Over mismatch the
+       thermometer and binary excursions differ by up to 11 mV (about
+       0.3 pV s), a budget line that is never measured. The switch wells at
+       AVDD add about 0.3 V of body effect.
+     - medium
+     - The difference of the two excursions is printed for every sample. A
+       switch well tied to the source node is weighed and kept only if it
+       lowers the glitch. It has not been weighed yet.
+     - dac_glitch (vs_therm_mv and vs_binary_mv), and make
+       glitch-mismatch-record for the mean, sigma and worst of their
+       difference at each corner.
+   * - G6
+     - make main runs for 25 min 47 s and prints nothing until both of its
+       benches end. The last 80 lines of the README are a story of CI
+       priorities and a log of 30 runs, and it says that the design stands
+       at SIGNOFF OPEN while spelk.toml reads SIGNOFF PASS.
+     - medium
+     - make main runs dac_function, dac_fullscale and dac_glitch at
+       tt_3v3_27c side by side and prints their figures, and make sfdr runs
+       the spectrum alone. The README is a product page with the blocks and
+       their files, the set-up, the results and the verdicts, and the runs
+       and the CI time have a page of their own (Spelk runs).
+     - make main, timed in Spelk, section 2. The README was read against the
+       finding, and a set-up from it on a clean machine has not been made.
+   * - G7
+     - make plots fails unless a full sign-off has run, and it writes over
+       the committed plots.
+     - low
+     - make plots draws each figure from the runs present into build/plots
+       and names every figure that has no run folder or file. A file that
+       exists and is garbled still fails it. make plots-doc renews the plots
+       in doc/ from one full sign-off run, and only when all four figures
+       are there.
+     - The plots tests plots-command-line-missing, plots-command-line-partial,
+       plots-command-line-next-spec, plots-command-line-complete and
+       plots-command-line-garbled-after-missing.
+   * - G8
+     - The model has SEL[11:0] ports only, its module name differs from its
+       file, its parameters come from a file that only a 22-minute run
+       writes, and its ideal constants disagree with the circuit (a 500 ohm
+       load, and a tau of 546 ohm by 2.5 pF).
+     - medium
+     - None yet. A wrapper with the pins of the IP and parameter files for
+       each corner, committed with their generator, wait for a later change.
+     - None until that change.
+   * - G9
+     - The datasheet has no absolute maximum ratings, recommended operating
+       conditions, DIN setup and hold, CLK duty cycle, RST_N timing, input
+       capacitance, VB requirements, IREF compliance, output load limits,
+       timing diagram, outline or pin placement, and says nothing on
+       instantiating the model or the netlist. There is no top-level symbol
+       or include list.
+     - medium
+     - None yet. The design-in sections, a top-level symbol and an include
+       list wait for a later change. That reset needs CLK running is stated
+       now (Spelk datasheet, section 3.2).
+     - None until that change.
+   * - L1
+     - Write stacks of a fixed size cannot write a pair that scales with k
+       at k = 32. A fixed pair before an inverter scaled with k sees 2C to
+       33C, so a 30 ps edge becomes 0.5 ns, and 0.3 ns of thermometer lag is
+       about 36 pV s.
+     - high
+     - The whole slave, stacks and pair, scales with k: k copies in the
+       drawing, m = k in the schematic and the merged extraction. Only CK and
+       the master's outputs, settled half a period before the edge, are
+       shared. The slave's devices are long, because m = k draws the kit's
+       width and length offsets once and would overstate the skew of the
+       heavy slices.
+     - dac_glitch (slice_skew_ps) at every corner, row glitch_mismatch, and
+       make glitch-mismatch-record.
+   * - L2
+     - An inverter between the pair and the gate turns the CK-timed fall into
+       a rising gate, so the switch that turns off moves first, and the gates
+       cross near 0.6 V against a half-current level of 0.10 V.
+     - high
+     - The two nodes of the pair are the switch gates, with no inverter
+       between. The node that the write stack pulls down is the gate of the
+       switch that turns on, so it falls first, and long pair PMOS let the
+       other gate rise only once the falling one is below the half-current
+       level.
+     - dac_glitch, which prints the gate crossing beside the half-current
+       level at every corner, and dac_glitch at ss_3v0_m20c (DVDD 1.08 V)
+       with ``--at vb_level=1.32``, the weakest write.
+   * - L3
+     - The plan had dropped the specification's record at VB = AVDD, and a
+       VB stage in thin oxide would see 3.6 V there.
+     - high
+     - The record is restored. Every device on VB is sg13_hv, and the write
+       is sized against the pair at VB = 3.6 V.
+     - make glitch-vb-avdd.
+   * - L4
+     - RST_N resets only the decoder, so with CLK stopped the pairs start
+       from their mismatch and the output can sit at any code. A power-down
+       that parks the reference diode leaves 10 uA flowing.
+     - medium
+     - The datasheet states that reset needs CLK running (Spelk datasheet,
+       sections 2 and 3.2). A bench ramps the supplies in both orders with no
+       .ic, RST_N held low and CLK running, and must read code 128 within
+       two clock cycles of the supplies settling at every corner. The
+       power-down current, reference included, waits for the change that
+       adds the power-down mode.
+     - dac_powerup (own row) at every corner. The power-down part has none
+       until that change.
+   * - L5
+     - 67 pF of MIM for 30 mV at 2 pC would cover 97 % of the array, and the
+       bottom plate of MIM is the Metal5 of the AVDD mesh.
+     - medium
+     - VB is decoupled by sg13_hv MOS capacitors beside the latch column,
+       about 0.015 mm2, which the area line of the budget counts.
+     - The whole-DAC benches through the VB pin model, dac_glitch and
+       dac_power among them.
