@@ -92,7 +92,9 @@ The pins of the IP are listed below.
 | CLK        | input  | DVDD CMOS          | Sample clock of 50 MHz, the output moves on  |
 |            |        |                    | its rising edge                              |
 +------------+--------+--------------------+----------------------------------------------+
-| RST_N      | input  | DVDD CMOS          | Asynchronous reset to code 128, asserted low |
+| RST_N      | input  | DVDD CMOS          | Asynchronous reset of the decoder to code    |
+|            |        |                    | 128, asserted low. The output follows within |
+|            |        |                    | one cycle of CLK, which must run             |
 +------------+--------+--------------------+----------------------------------------------+
 | DIN[7:0]   | input  | DVDD CMOS          | Input code in offset binary, sampled on the  |
 |            |        |                    | rising edge of CLK                           |
@@ -122,8 +124,10 @@ switch moves on the next rising edge and the latency is one clock cycle. The
 only same-edge race lies inside a slice, where the master latch must outlast
 the closing of the VB latch. Its margin is given in section 4.2.
 
-RST_N forces the decoder registers to code 128 and the latches follow within
-one cycle. The reset is checked in section 11.
+RST_N resets the decoder registers to code 128. The latches are not reset
+by it. They follow the decoder through the clock within one cycle, so reset
+needs CLK running, and with CLK stopped the output keeps whatever code the
+latches hold. The reset of the decoder is checked in section 11.
 
 4. Specifications
 -----------------
@@ -748,10 +752,10 @@ budget, which wait for the latch redraw:
 13. Runs
 --------
 
-The runs cited here are listed below with the README's numbers. Figures 1 to
-4 are generated from the run folders of run 28 by scripts/plots.tcl
-(``make plots``), which takes its measurements from the same procedures as
-the bench figures.
+The runs cited here are listed below with their numbers in Spelk runs.
+Figures 1 to 4 are generated from the run folders of run 28 by
+scripts/plots.tcl (``make plots-doc``), which takes its measurements from the
+same procedures as the bench figures.
 
 .. list-table::
    :header-rows: 1
