@@ -95,13 +95,15 @@ layout-png: $(BUILD)/layout/spelk_array.gds layout/plot.py
 test:
 	tclsh tests/all.tcl
 
+# JOBS caps the cores of the main job and of the records
+JOBS ?=
+
 # transfer, full scale and glitch at the typical corner, side by side
-JOBS ?= 3
 main: all
-	signoff sim $(CONFIG) dac_function dac_fullscale dac_glitch --corner $(CORNER) --samples 0 -j $(JOBS) \
+	signoff sim $(CONFIG) dac_function dac_fullscale dac_glitch --corner $(CORNER) --samples 0 -j $(or $(JOBS),3) \
 	    --out $(BUILD)/signoff/main
 
-# the spectrum at the typical corner, a transient of about 23 minutes
+# the spectrum at the typical corner, the longest transient of the benches
 sfdr: all
 	signoff sim $(CONFIG) dac_sfdr --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sfdr
 
@@ -150,20 +152,20 @@ RECORD_SAMPLES := 30
 
 # glitch of every major carry both ways at the three corners
 carries: all
-	signoff sim bench/records.toml dac_carries --corner $(CORNERS) --samples 0
+	signoff sim bench/records.toml dac_carries --corner $(CORNERS) --samples 0 $(if $(JOBS),-j $(JOBS))
 
 # glitch and spectrum across the VB range, a run folder for each level
 vb-range: all
 	for level in $(VB_LEVELS); do \
 	    signoff sim $(CONFIG) dac_glitch dac_sfdr --corner $(CORNER) --samples 0 --at vb_level=$$level \
-	        --out $(RECORDS)/vb_range/vb_$$level || exit 1; \
+	        $(if $(JOBS),-j $(JOBS)) --out $(RECORDS)/vb_range/vb_$$level || exit 1; \
 	done
 
 # fixed-seed mismatch samples of dac_glitch at the three corners, then their
 # statistics from the figures that each sample printed
 glitch-mismatch-record: all
 	signoff sim $(CONFIG) dac_glitch --corner $(CORNERS) --samples $(RECORD_SAMPLES) \
-	    --out $(RECORDS)/glitch_mismatch
+	    $(if $(JOBS),-j $(JOBS)) --out $(RECORDS)/glitch_mismatch
 	tclsh scripts/glitch_record.tcl --samples $(RECORD_SAMPLES) --corners $(CORNERS) \
 	    $(RECORDS)/glitch_mismatch/spec | tee $(RECORDS)/glitch_mismatch/record.txt
 
