@@ -6,7 +6,7 @@ Spelk error budget
 ==================
 
 Each design figure below names its view, the extracted array (run 13) or the
-schematic, and its corner. Runs are named as in Spelk, section 5. In the
+schematic, and its corner. Runs are named as in Spelk runs. In the
 extracted view the array is extracted and the other blocks are schematics.
 
 1. Linearity
