@@ -280,7 +280,7 @@ Runs are named as in Spelk runs.
      - The array extracts to 1531 devices, and the simulated netlist holds
        316 (run 14). One extracted SFDR run took 1291 s alone at
        ss_3v0_m20c, and run 13 took 1281 to 1377 s a corner (Spelk runs,
-       section 4.1).
+       section 5.1).
    * - P2
      - The glitch lines summed to exactly 2.0 pV s, and the worst sample of
        the first cut (2.46 pV s) implies 17 to 23 ps of skew. Latches of

@@ -1,0 +1,312 @@
+.. ----------------------------------------------------------------------------
+.. runs.rst  runs of the Spelk DAC and their CI time
+.. ----------------------------------------------------------------------------
+
+Spelk runs
+==========
+
+1. Circuits
+-----------
+
+Every figure in the Spelk documents names one of the runs below. Runs 13 to
+34 were made with the drawn array and the first cut of the latch (84 devices
+a slice, the VB latch with keeper references and pulse drivers), and runs 21
+to 34 also with the model and the decoder benches. Runs 15, 17, 18 and 20
+were made with the clock trunk estimate at a 20 um latch pitch, before it
+moved to the 12.5 um pitch of the drawn slices. Runs 1 to 12 were made on
+earlier circuits (the first cut on the schematic, and the single-finger unit
+with slices of k-finger devices) and are kept because the design failures
+and the design review cite them. No run has yet been made with the redrawn
+latch, its VB pin model and its VB decoupling.
+
+2. Runs with the drawn array
+----------------------------
+
+The runs with the drawn array are listed below in the order in which they
+were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Run
+     - Command
+     - Scope and outcome
+   * - 13
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, clock
+       trunk at the 12.5 um pitch
+     - Every row at its corners on the extracted array in 26 min 48 s.
+       glitch_mismatch was met (1.91 pV s) while it still stood on
+       signoff/pending, so spelk.toml read SIGNOFF FAIL for that row alone,
+       and the row was then taken off the list.
+   * - 14
+     - ``signoff run signoff/spelk_array.toml`` within run 13
+     - DRC, LVS, extraction, dnl and inl on the array alone, both faults
+       caught, SIGNOFF OPEN with the two pending rows open
+   * - 15
+     - ``signoff sim signoff/spelk.toml dac_glitch dac_settling
+       dac_fullscale --schematic --samples 0`` at the three corners
+     - The same benches on the schematic of the array
+   * - 16
+     - ``signoff sim signoff/spelk.toml dac_linearity --schematic --samples
+       20 --corner tt_3v3_27c``
+     - dnl 0.071 LSB and inl 0.087 LSB on the schematic
+   * - 17
+     - ``make crossings``
+     - bench/crossings.toml, three crossings on the extracted array
+   * - 18
+     - ``signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c
+       --samples 0 --at vb_level=3.3``
+     - VB = 3.3 V on the extracted array
+   * - 19
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores
+     - Exit 0 in 28 min 27 s, both configurations SIGNOFF OPEN with only
+       the rows of signoff/pending open, the same figures as run 13, tests
+       110 passed and 0 failed
+   * - 20
+     - ``signoff run signoff/spelk.toml`` and ``signoff/spelk_array.toml``
+       side by side, clock trunk at a 20 um latch pitch
+     - SIGNOFF OPEN with glitch 0.60 to 0.66 pV s, glitch_mismatch
+       2.08 pV s (missed) and SFDR 58.92 dB at worst
+   * - 21
+     - ``signoff sim bench/crossings.toml dac_fullscale dac_glitch
+       dac_settling --corner
+       ss_3v0_m20c_passive_bcs,ff_3v6_85c_passive_wcs,ff_3v0_85c_low_supply
+       --samples 0 -j 2``
+     - The three crossings on the extracted array, every figure within its
+       row
+   * - 22
+     - ``signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c
+       --samples 0 --at vb_level=3.3``
+     - VB = 3.3 V, glitch 0.19 pV s and slice skew 2.7 ps
+   * - 23
+     - ``make carries`` (tt_3v3_27c alone, then the other two corners with
+       ``-j 2``)
+     - dac_carries, every major carry both ways on the extracted array, worst
+       1.11 pV s (32 to 31, ss_3v0_m20c)
+   * - 24
+     - ``signoff sim bench/records.toml dac_carries --corner tt_3v3_27c
+       --samples 0 --at vb_level=3.3``
+     - dac_carries at VB = 3.3 V, mean of the 14 carries 0.57 pV s against
+       0.43 pV s at VB = 1.2 V
+   * - 25
+     - ``signoff sim signoff/spelk.toml dac_model --corner tt_3v3_27c``
+     - The model against the transistors in 20 min 37 s on two cores, the
+       same figures as run 27
+   * - 26
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, the
+       tests after the sign-off
+     - Exit 0 in 33 min 48 s, over the 30 minutes, because dac_model started
+       402 s into the run after the short benches. spelk.toml SIGNOFF PASS,
+       spelk_array.toml SIGNOFF OPEN, faults 3 of 3 and 2 of 2 caught, tests
+       182 passed.
+   * - 27
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, the
+       tests beside the sign-off and 16 runs at once in spelk.toml
+     - Exit 0 in 30 min 25 s. dac_model started 35 s into the run, but 16
+       runs on eight cores slowed the long transients, which ended 1587 to
+       1678 s in. Faults took 109 s. The figures are those of run 26 but for
+       one own-spur figure (-84.7 against -84.8 dBc at ss_3v0_m20c).
+   * - 28
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, as run
+       27 with every ngspice run but dac_sfdr and dac_model at a lower
+       priority
+     - Exit 0 in 26 min 2 s. The long transients ended 1276 to 1409 s in,
+       the spec checks at 1410 s, and the faults took 117 s. spelk.toml
+       SIGNOFF PASS, spelk_array.toml SIGNOFF OPEN with its two pending rows,
+       faults 3 of 3 and 2 of 2 caught, tests 182 passed and 0 failed. The
+       figures of the datasheet and of the README come from this run.
+   * - 29
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, as run
+       28 (commit 02ca45d, documents only changed)
+     - Exit 0 in 30 min 42 s. The same runs took about a fifth longer
+       (dac_sfdr 1527 to 1636 s against 1251 to 1384 s in run 28) with the
+       short runs at nice 10 beside them. Faults took 133 s.
+   * - 30
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, every
+       run but dac_sfdr and dac_model, the tests and the array's run at
+       nice 19
+     - Exit 0 in 25 min 32 s, dac_sfdr 1294 to 1367 s, dac_model 1328 s,
+       spec checks at 1393 s and faults 103 s. spelk.toml SIGNOFF PASS,
+       spelk_array.toml SIGNOFF OPEN with its two pending rows, faults 3 of 3
+       and 2 of 2 caught, tests 182 passed and 0 failed.
+   * - 31
+     - ``make main JOBS=2``, the build present, restricted to two cores
+     - 10 min 37 s, of which dac_function took about 10 min and dac_glitch
+       about 2.5 min beside it. Worst transfer error 0.031 LSB, full scale
+       0.9994 mA and glitch 0.40 pV s (signed -0.36 pV s) at tt_3v3_27c, the
+       figures of run 28.
+   * - 32
+     - ``signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c
+       --samples 2 -j 1``, then scripts/glitch_record.tcl on its run folders
+     - 8 min 39 s for the nominal run and two samples. Glitch 0.31 and
+       1.91 pV s, signed 0.23 and -1.90 pV s, and a source-node excursion
+       difference of 1.55 and -0.46 mV (thermometer minus binary). The
+       script's statistics agree with these values.
+   * - 33
+     - ``make test``
+     - 1 min 56 s, 211 tests passed and 0 failed
+   * - 34
+     - ``make glitch-mismatch-record JOBS=2 RECORD_SAMPLES=2``, restricted
+       to two cores, then scripts/glitch_record.tcl on its run folders by
+       hand
+     - The target exited with an error after 14 min 16 s. Both samples at
+       ss_3v0_m20c failed their operating point ("timestep too small"), so
+       signoff failed the run and the statistics were not made. By hand the
+       script failed on the same folders for want of the samples' post.log.
+       With tt_3v3_27c and ff_3v6_85c alone it gave the figures of section
+       3.1.
+
+3. Records
+----------
+
+3.1 Glitch over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The statistics of the two samples at tt_3v3_27c and ff_3v6_85c from run 34
+are listed below, made with the first-cut latch on the extracted array. The
+difference is that of the source-node excursions of a thermometer slice and a
+binary slice. Two samples are far too few for a sigma that means much, and
+the record of 30 samples at each corner has not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt_3v3_27c
+     - ff_3v6_85c
+   * - Glitch area, mean, sigma and worst (pV s)
+     - 1.11, 1.14, 1.91
+     - 0.87, 1.03, 1.59
+   * - Signed area, mean, sigma and worst (pV s)
+     - -0.83, 1.51, -1.90
+     - -0.77, 1.15, -1.58
+   * - Excursion difference, mean, sigma and worst (mV)
+     - 0.54, 1.42, 1.55
+     - 0.10, 4.71, 3.43
+
+4. Earlier runs
+---------------
+
+The runs on earlier circuits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Run
+     - Command
+     - Scope
+   * - 1
+     - ``.ci/run`` in a fresh clone, eight cores
+     - The first cut on the schematic, every row at its corners
+   * - 2
+     - ``make glitch-vb-avdd``
+     - First cut, dac_glitch at VB = 3.3 V
+   * - 3
+     - ``signoff sim`` at ff_3v6_85c with AVDD 3.0 V and DVDD 1.08 V
+     - First cut, fast and hot at low supply
+   * - 4
+     - ``make crossings``
+     - First cut, two passive crossings
+   * - 5
+     - ``signoff sim`` of each bench at tt_3v3_27c, four side by side
+     - First cut, CPU time
+   * - 6, 7
+     - ``.ci/run`` in a fresh clone, eight cores
+     - First cut, 18 min 39 s and 21 min 30 s
+   * - 8
+     - ``signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c``
+     - Single-finger unit, k-finger slices, schematic, nominal and 8 samples
+   * - 9
+     - ``signoff sim signoff/spelk.toml dac_settling --corner tt_3v3_27c``
+     - As run 8, settling 8.13 ns
+   * - 10
+     - ``signoff sim ... dac_glitch --corner tt_3v3_27c --at vb_level=3.3``
+     - As run 8, VB = 3.3 V
+   * - 11
+     - ``signoff sim ... dac_glitch --corner ss_3v0_m20c``
+     - As run 8, slow corner
+   * - 12
+     - ``signoff sim ... dac_glitch --corner ff_3v6_85c``
+     - As run 8, fast corner
+
+5. CPU time
+-----------
+
+5.1 Time of each bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+The time of one run of each bench is given below from run 26, with the
+first-cut latch, where the whole-DAC configuration ran eight runs at once
+beside the array's. Every ngspice run takes one thread. dac_model runs its
+own dac_sfdr transient with its block runs beside it, and logic_flow gives
+the stock flow three cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench
+     - tt_3v3_27c
+     - ss_3v0_m20c
+     - ff_3v6_85c
+   * - dac_fullscale
+     - 2 s
+     - 2 s
+     - 1 s
+   * - dac_settling
+     - 86 s
+     - 95 s
+     - 88 s
+   * - dac_glitch
+     - 153 s
+     - 162 s
+     - 100 s
+   * - dac_power
+     - 439 s
+     - not run
+     - not run
+   * - dac_function
+     - 502 s
+     - 546 s
+     - 474 s
+   * - dac_sfdr
+     - 1360 s
+     - 1411 s
+     - 1302 s
+   * - dac_model
+     - 1308 s
+     - not run
+     - not run
+   * - dac_model_static
+     - 5 s
+     - 6 s
+     - 2 s
+   * - logic_flow
+     - 82 s
+     - no corner
+     - no corner
+
+A dac_linearity sample takes 11 to 14 s, a dac_glitch sample 114 s on
+average, and a dac_model_spectrum sample about 5 s. The logic testbenches
+take a few seconds.
+
+5.2 CI time
+~~~~~~~~~~~
+
+``.ci/run`` took 26 min 48 s in run 13 and 28 min 27 s in run 19, before the
+model and the decoder benches existed. signoff starts the runs in the order
+of the rows, so in run 26 dac_model, whose row follows the short benches,
+started 402 s into the run and ended the spec checks at 1711 s. The planted
+faults took 223 s more, and the job took 33 min 48 s.
+
+In run 27 the whole-DAC configuration ran 16 runs at once, so that dac_model
+started with the other long transients, and the tests ran beside the
+sign-off. The long transients then shared their cores with the short ones
+and the job took 30 min 25 s. From run 28 on, ``.ci/run`` lowers the
+priority of every other ngspice run, so that each of the four long
+transients keeps a core (run 28, 26 min 2 s). The same job took 30 min 42 s
+in run 29, so from run 30 on every other run of the job, the tests and the
+array's run take the least priority (run 30, 25 min 32 s).
