@@ -9,9 +9,9 @@ Spelk runs
 -----------
 
 Every figure in the Spelk documents names one of the runs below. Runs 13 to
-34 were made with the drawn array and the first cut of the latch (84 devices
+35 were made with the drawn array and the first cut of the latch (84 devices
 a slice, the VB latch with keeper references and pulse drivers), and runs 21
-to 34 also with the model and the decoder benches. Runs 15, 17, 18 and 20
+to 35 also with the model and the decoder benches. Runs 15, 17, 18 and 20
 were made with the clock trunk estimate at a 20 um latch pitch, before it
 moved to the 12.5 um pitch of the drawn slices. Runs 1 to 12 were made on
 earlier circuits (the first cut on the schematic, and the single-finger unit
@@ -156,6 +156,11 @@ were made.
        script failed on the same folders for want of the samples' post.log.
        With tt_3v3_27c and ff_3v6_85c alone it gave the figures of section
        3.1.
+   * - 35
+     - ``make vb-range JOBS=2``, restricted to two cores
+     - dac_glitch and dac_sfdr at tt_3v3_27c with VB at 1.08, 1.2 and 1.32 V,
+       a run folder for each level, about 29 min a level, most of it
+       dac_sfdr. The figures are given in section 3.2.
 
 3. Records
 ----------
@@ -185,6 +190,54 @@ the record of 30 samples at each corner has not been run.
    * - Excursion difference, mean, sigma and worst (mV)
      - 0.54, 1.42, 1.55
      - 0.10, 4.71, 3.43
+
+3.2 Range of VB
+~~~~~~~~~~~~~~~
+
+The glitch and the spectrum across the range of VB are listed below from run
+35, made with the first-cut latch on the extracted array at tt_3v3_27c. The
+VB stages of that latch run from VB, so it slows as VB falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - VB = 1.08 V
+     - VB = 1.2 V
+     - VB = 1.32 V
+   * - Glitch 127 to 128 (pV s)
+     - 0.44
+     - not yet run
+     - not yet run
+   * - Glitch 127 to 128, signed (pV s)
+     - -0.38
+     - not yet run
+     - not yet run
+   * - Slice skew (ps)
+     - 13.9
+     - not yet run
+     - not yet run
+   * - Source-node excursion, thermometer (mV)
+     - 86
+     - not yet run
+     - not yet run
+   * - Source-node excursion, binary (mV)
+     - 86
+     - not yet run
+     - not yet run
+   * - QB of a weight-32 latch to 90 % of VB (ns)
+     - 9.5
+     - not yet run
+     - not yet run
+   * - SFDR (dB)
+     - 58.99
+     - not yet run
+     - not yet run
+   * - Own spur after the code fit (dBc)
+     - -86.7
+     - not yet run
+     - not yet run
 
 4. Earlier runs
 ---------------
@@ -266,8 +319,8 @@ the stock flow three cores.
      - 100 s
    * - dac_power
      - 439 s
-     - not run
-     - not run
+     - not yet run
+     - not yet run
    * - dac_function
      - 502 s
      - 546 s
@@ -278,8 +331,8 @@ the stock flow three cores.
      - 1302 s
    * - dac_model
      - 1308 s
-     - not run
-     - not run
+     - not yet run
+     - not yet run
    * - dac_model_static
      - 5 s
      - 6 s
