@@ -416,7 +416,7 @@ unset multiplot} [expr {$rise * 1e9}] [expr {$fall * 1e9}] $run \
 # ------------------------------------------------------------------------------
 
 # Each figure comes from the first spec folder that holds its run. A figure
-# with no run is listed as missing; with complete set, a missing figure fails.
+# with no run is listed as missing, and fails the command when complete is set.
 proc plots::all {specs directory {model {}} {complete 0}} {
     file mkdir $directory
     set written {}
