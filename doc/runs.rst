@@ -208,35 +208,35 @@ VB stages of that latch run from VB, so it slows as VB falls.
      - VB = 1.32 V
    * - Glitch 127 to 128 (pV s)
      - 0.44
-     - not yet run
+     - 0.40
      - not yet run
    * - Glitch 127 to 128, signed (pV s)
      - -0.38
-     - not yet run
+     - -0.36
      - not yet run
    * - Slice skew (ps)
      - 13.9
-     - not yet run
+     - 10.4
      - not yet run
    * - Source-node excursion, thermometer (mV)
      - 86
-     - not yet run
+     - 88
      - not yet run
    * - Source-node excursion, binary (mV)
      - 86
-     - not yet run
+     - 89
      - not yet run
    * - QB of a weight-32 latch to 90 % of VB (ns)
      - 9.5
-     - not yet run
+     - 7.3
      - not yet run
    * - SFDR (dB)
      - 58.99
-     - not yet run
+     - 58.96
      - not yet run
    * - Own spur after the code fit (dBc)
      - -86.7
-     - not yet run
+     - -84.5
      - not yet run
 
 4. Earlier runs
