@@ -158,9 +158,9 @@ were made.
        3.1.
    * - 35
      - ``make vb-range JOBS=2``, restricted to two cores
-     - dac_glitch and dac_sfdr at tt_3v3_27c with VB at 1.08, 1.2 and 1.32 V,
-       a run folder for each level, about 29 min a level, most of it
-       dac_sfdr. The figures are given in section 3.2.
+     - Exit 0 in 94 min 7 s. dac_glitch and dac_sfdr at tt_3v3_27c with VB
+       at 1.08, 1.2 and 1.32 V, a run folder for each level, 29 to 32 min a
+       level, most of it dac_sfdr. The figures are given in section 3.2.
 
 3. Records
 ----------
@@ -209,35 +209,38 @@ VB stages of that latch run from VB, so it slows as VB falls.
    * - Glitch 127 to 128 (pV s)
      - 0.44
      - 0.40
-     - not yet run
+     - 0.35
    * - Glitch 127 to 128, signed (pV s)
      - -0.38
      - -0.36
-     - not yet run
+     - -0.33
    * - Slice skew (ps)
      - 13.9
      - 10.4
-     - not yet run
+     - 7.9
    * - Source-node excursion, thermometer (mV)
      - 86
      - 88
-     - not yet run
+     - 99
    * - Source-node excursion, binary (mV)
      - 86
      - 89
-     - not yet run
+     - 99
    * - QB of a weight-32 latch to 90 % of VB (ns)
      - 9.5
      - 7.3
-     - not yet run
+     - 6.0
    * - SFDR (dB)
      - 58.99
      - 58.96
-     - not yet run
+     - 58.94
    * - Own spur after the code fit (dBc)
      - -86.7
      - -84.5
-     - not yet run
+     - -83.1
+
+The glitch falls as VB rises, with the slice skew, because the VB stages of
+the first-cut latch get faster, and the SFDR stays within 0.05 dB.
 
 4. Earlier runs
 ---------------
