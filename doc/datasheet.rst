@@ -20,11 +20,15 @@ The unit sources stand in a 16 by 16 common-centroid array with a spare and a
 ring of dummies. The cascode, switch pair and half-size dummies of a segment
 of weight k form a slice of k copies of one tile, and the latch that drives
 it is built at the same weight, so every slice node scales with its current.
-The switch gates swing from AVSS to the pin voltage VB (1.2 V) and cross near
-the point where both switches carry half the current, which keeps the switch
-source node still. The dummies, gated by the opposite phase, cancel the gate
-to drain feedthrough of the switches. There is no trim, so every figure in
-this datasheet is untrimmed.
+The switch gates are the two nodes of a clocked cross-coupled latch whose
+PMOS sources sit at the pin voltage VB (1.2 V), so they swing from AVSS to VB.
+A DVDD master latch sets the latch's pull-downs and lifts while CLK is low,
+and clocked pass devices write the pair on the rising edge: one gate falls
+while the other is lifted, and the gates cross near the point where both
+switches carry half the current, which keeps the switch source node still.
+VB is decoupled on chip by 72 pF of sg13_hv MOS capacitance. The dummies,
+gated by the opposite phase, cancel the gate to drain feedthrough of the
+switches. There is no trim, so every figure in this datasheet is untrimmed.
 
 The main characteristics are listed below.
 
@@ -59,7 +63,7 @@ The blocks and their signals are shown below.
                     |         spelk_decoder (kit cells)                    v   v
     IREF -> [spelk_bias] -> VBP -> [255 spelk_unit, common centroid]   [12 spelk_latch:
                             VBC ------------------------------------>   DVDD master,
-                                          12 segment wires ---------->   VB latch, drivers]
+                                          12 segment wires ---------->   VB pair of weight k]
                                                                            |  GP, GN
                                                  [12 spelk_slice: cascode, switch pair, dummies]
                                                            |                  |
@@ -119,10 +123,11 @@ of 3.92 mV.
 
 DIN is sampled on the rising edge of CLK and decoded, and the decoder
 outputs are registered on the following falling edge. The master latches are
-transparent while CLK is low and the VB latches while CLK is high, so every
-switch moves on the next rising edge and the latency is one clock cycle. The
-only same-edge race lies inside a slice, where the master latch must outlast
-the closing of the VB latch. Its margin is given in section 4.2.
+transparent while CLK is low and the pass devices of the VB pairs conduct
+while CLK is high, so every switch moves on the next rising edge and the
+latency is one clock cycle. The only same-edge race lies inside a slice,
+where the master's output must move only after the pass devices have closed.
+Its margin is given in section 4.2.
 
 RST_N resets the decoder registers to code 128. The latches are not reset
 by it. They follow the decoder through the clock within one cycle, so reset
