@@ -327,10 +327,10 @@ clean-clone CI run, and as a new user and customer. Every figure of the
 README and the datasheet was reproduced. A further review read the revised
 latch architecture. Items G1 to G9 come from the first review and L1 to L5
 from the second. The circuit fixes of G1 to G5 and L1 to L5 are made by the
-latch redraw, and no run of the redrawn latch exists yet, so the last column
-names the bench, row or make target that will show each fix. G8, G9 and the
-power-down part of L4 wait for a later change that adds the power-down mode
-and the design-in sections of the datasheet.
+latch redraw, and the last column names the bench, row or make target that
+shows each fix, with its figure from the runs of Spelk runs, section 6, on the
+extracted array. G8, G9 and the power-down part of L4 wait for a later change
+that adds the power-down mode and the design-in sections of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -348,13 +348,15 @@ and the design-in sections of the datasheet.
        against 0.19 pV s at VB = AVDD, with 10.4 against 2.7 ps of slice
        skew (Spelk design failures, section 11).
      - high
-     - The latch is redrawn as a clocked cross-coupled pair. A DVDD master
-       latch is transparent while CK is low. The VB slave has two NMOS write
-       stacks, gated by CK and the master's outputs, and a cross-coupled
-       pair whose PMOS sources sit at VB, about 18 devices a latch in all.
-     - dac_power (power row) for the VB and DVDD power, dac_glitch (glitch
-       row, slice_skew_ps) at every corner, make glitch-vb-avdd and make
-       vb-range for the reduced swing against the full swing.
+     - The latch is redrawn as a clocked cross-coupled pair of 20 devices. A
+       DVDD master latch, transparent while CK is low, sets a pull-down and a
+       lift on each side of the VB slave, and CK-gated pass devices write
+       the pair, whose PMOS sources sit at VB (Spelk design failures,
+       sections 12 to 16).
+     - dac_power: VB and DVDD 0.19 and 0.28 mW, 3.83 mW in all (budget line
+       latch_power). dac_glitch: slice skew 2.6 to 3.3 ps, glitch 0.58 to
+       0.82 pV s. make glitch-vb-avdd: 0.81 pV s at VB = AVDD against
+       0.64 pV s at 1.2 V.
    * - G2
      - At ss_3v0_m20c every mismatch sample of dac_glitch fails its
        operating point (20 of 20, and 2 of 2 in a second run), in gmin and
@@ -362,12 +364,15 @@ and the design-in sections of the datasheet.
        clock buffer. At tt_3v3_27c the 8 signed areas spread with a sigma
        near 1.2 pV s, so about one die in ten would exceed 2.0 pV s.
      - high
-     - Every bench starts every latch from a defined state at every corner
-       and mismatch sample. glitch_mismatch takes 16 samples at tt_3v3_27c
-       and ss_3v0_m20c, and a record of 30 samples at each corner gives the
-       mean, sigma and worst of the signed area.
-     - Row glitch_mismatch, and make glitch-mismatch-record, whose statistics
-       come from scripts/glitch_record.tcl (tests in glitch_record.test).
+     - A shunt of 1e13 ohm on every node holds the nodes between two off
+       devices, so every sample starts (Spelk design failures, section 19).
+       glitch_mismatch takes 16 samples at tt_3v3_27c and
+       glitch_mismatch_slow 16 at ss_3v0_m20c, and a record of 30 samples at
+       each corner gives the mean, sigma and worst of the signed area.
+     - Row glitch_mismatch (1.30 pV s at worst), row glitch_mismatch_slow
+       (2.19 pV s, pending with three attempts), and make
+       glitch-mismatch-record, whose statistics come from
+       scripts/glitch_record.tcl (tests in glitch_record.test).
    * - G3
      - VB is an ideal source and the IP has no decoupling. Fed through 1 nH
        and 0.5 ohm, VB moves from 1.095 to 1.309 V at the full-scale edge
@@ -375,11 +380,11 @@ and the design-in sections of the datasheet.
        0.25 pV s, so the row's figure depends on a pin that no bench models.
      - high
      - VB is a pin fed through 1 nH and 1 ohm in the benches, and the new
-       leaf cell spelk_vbdecap decouples it on chip with sg13_hv MOS
-       capacitors of about 67 pF. The VB charge of a full-scale edge is held
-       to 2 pC, which keeps VB within 30 mV.
-     - Every whole-DAC bench through the pin model, dac_glitch and dac_power
-       among them, and make vb-range.
+       leaf cell spelk_vbdecap decouples it on chip with 72 pF of sg13_hv
+       NMOS capacitance, in inversion from 1.0 V up.
+     - dac_glitch: VB moves 13.7 to 25.4 mV at the full-scale edge, within
+       30 mV, with 4.1 to 4.2 pC drawn (budget line vb_charge, against
+       2 pC).
    * - G4
      - The printed skew comes from gate crossings and says that the binary
        slices are last, the opposite sign to the lag of the output. The
@@ -387,12 +392,14 @@ and the design-in sections of the datasheet.
        32 to 31 read 0.83 to 1.11 pV s against 0.43 to 0.48 pV s at 127 to
        128, the same kind of step on another thermometer slice.
      - medium
-     - Skew is read from the switch currents, as the time at which the OUTP
-       current of each slice crosses half its step. The clock buffer feeds
-       the middle of the latch column, so that the thermometer and binary
-       latches see the same clock delay. dac_carries prints the skew of the
-       carries.
-     - dac_glitch (slice_skew_ps) at every corner, and make carries.
+     - Skew is read from the switch currents, as the time at which the
+       difference of the two switch currents of each slice crosses the
+       middle of its step; the OUTP current alone also carries the
+       source-node charge that both switches share. The clock buffer feeds
+       the middle of the latch column, and dac_carries prints the skew of
+       each carry.
+     - dac_glitch (slice_skew_ps, 2.6 to 3.3 ps) at every corner, and make
+       carries (2.7 to 16.9 ps; budget line major_carries).
    * - G5
      - The source-node charge cancels only through scaling. Over mismatch the
        thermometer and binary excursions differ by up to 11 mV (about
@@ -400,8 +407,9 @@ and the design-in sections of the datasheet.
        AVDD add about 0.3 V of body effect.
      - medium
      - The difference of the two excursions is printed for every sample. A
-       switch well tied to the source node is weighed and kept only if it
-       lowers the glitch. It has not been weighed yet.
+       switch well tied to the source node read 0.165 against 0.183 pV s on
+       the schematic array and is not kept, because its well would add its
+       junction to the source node (Spelk design failures, section 18).
      - dac_glitch (vs_therm_mv and vs_binary_mv), and make
        glitch-mismatch-record for the mean, sigma and worst of their
        difference at each corner.
@@ -460,11 +468,11 @@ and the design-in sections of the datasheet.
      - The whole slave, stacks and pair, scales with k: k copies in the
        drawing, m = k in the schematic and the merged extraction. Only CK and
        the master's outputs, settled half a period before the edge, are
-       shared. The slave's devices are long, because m = k draws the kit's
-       width and length offsets once and would overstate the skew of the
-       heavy slices.
-     - dac_glitch (slice_skew_ps) at every corner, row glitch_mismatch, and
-       make glitch-mismatch-record.
+       shared, and the master's output inverters scale with k too. The
+       pair PMOS stay at minimum size, since wider and longer ones raised the
+       worst glitch over mismatch (budget line glitch_mismatch_slow).
+     - dac_glitch (slice_skew_ps) at every corner, rows glitch_mismatch and
+       glitch_mismatch_slow, and make glitch-mismatch-record.
    * - L2
      - An inverter between the pair and the gate turns the CK-timed fall into
        a rising gate, so the switch that turns off moves first, and the gates
@@ -472,19 +480,21 @@ and the design-in sections of the datasheet.
      - high
      - The two nodes of the pair are the switch gates, with no inverter
        between. The node that the write stack pulls down is the gate of the
-       switch that turns on, so it falls first, and long pair PMOS let the
-       other gate rise only once the falling one is below the half-current
-       level.
+       switch that turns on, so it falls first, while a follower from VB
+       lifts the other gate to DVDD less a threshold and the pair PMOS finish
+       its rise.
      - dac_glitch, which prints the gate crossing beside the half-current
-       level at every corner, and dac_glitch at ss_3v0_m20c (DVDD 1.08 V)
-       with ``--at vb_level=1.32``, the weakest write.
+       level at every corner (0.107 to 0.191 V against 0.099 to 0.107 V,
+       budget line gate_crossing), and make crossings with DVDD 1.08 V and
+       VB 1.32 V at the slow corner, the weakest write.
    * - L3
      - The plan had dropped the specification's record at VB = AVDD, and a
        VB stage in thin oxide would see 3.6 V there.
      - high
      - The record is restored. Every device on VB is sg13_hv, and the write
-       is sized against the pair at VB = 3.6 V.
-     - make glitch-vb-avdd.
+       is sized against the pair at VB = 3.6 V; pass devices of 1.2 um could
+       not write at 3.3 V.
+     - make glitch-vb-avdd (0.81 pV s).
    * - L4
      - RST_N resets only the decoder, so with CLK stopped the pairs start
        from their mismatch and the output can sit at any code. A power-down
@@ -496,13 +506,16 @@ and the design-in sections of the datasheet.
        two clock cycles of the supplies settling at every corner. The
        power-down current, reference included, waits for the change that
        adds the power-down mode.
-     - dac_powerup (own row) at every corner. The power-down part has none
+     - Row powerup_gates: the gates steer code 128 in both orders at every
+       corner. Row powerup on the output stays pending, because the 10 uA
+       reference starts the bias in about 5 us. The power-down part has none
        until that change.
    * - L5
      - 67 pF of MIM for 30 mV at 2 pC would cover 97 % of the array, and the
        bottom plate of MIM is the Metal5 of the AVDD mesh.
      - medium
      - VB is decoupled by sg13_hv MOS capacitors beside the latch column,
-       about 0.015 mm2, which the area line of the budget counts.
+       17,600 um2 of gate and about 0.024 mm2 drawn, more than the
+       0.015 mm2 of the plan, which counted gate area only.
      - The whole-DAC benches through the VB pin model, dac_glitch and
        dac_power among them.

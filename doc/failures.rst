@@ -337,3 +337,14 @@ the three corners, and dac_powerup, which starts from zero supplies with no
 NMOS also started its nominal run and 2 samples at ss_3v0_m20c without the
 shunt, with the same figures to 0.1 %. The shunt is kept all the same, because
 nodes of the same kind sit in the kit cells of the decoder.
+
+20. Time step lost at the VB pin
+--------------------------------
+
+In the record of 30 mismatch samples a corner (run 40), sample 23 at
+ss_3v0_m20c and sample 17 at ff_3v6_85c stopped with "timestep too small" at
+the nodes of the VB pin model, whose 1 nH rings with the 72 pF of the
+decoupling cell at about 590 MHz. Both ran with gear integration in place of
+the trapezoidal rule (0.85 and 0.33 pV s), and the nominal glitch at
+tt_3v3_27c moved from 0.637 to 0.634 pV s. The project's SPICE options now
+select gear integration.

@@ -16,8 +16,8 @@ were made with the clock trunk estimate at a 20 um latch pitch, before it
 moved to the 12.5 um pitch of the drawn slices. Runs 1 to 12 were made on
 earlier circuits (the first cut on the schematic, and the single-finger unit
 with slices of k-finger devices) and are kept because the design failures
-and the design review cite them. No run has yet been made with the redrawn
-latch, its VB pin model and its VB decoupling.
+and the design review cite them. Runs 36 and later were made with the
+redrawn latch (section 6).
 
 2. Runs with the drawn array
 ----------------------------
@@ -366,3 +366,110 @@ priority of every other ngspice run, so that each of the four long
 transients keeps a core (run 28, 26 min 2 s). The same job took 30 min 42 s
 in run 29, so from run 30 on every other run of the job, the tests and the
 array's run take the least priority (run 30, 25 min 32 s).
+
+6. Runs with the redrawn latch
+------------------------------
+
+The runs below were made with the redrawn latch of 20 devices, on the
+extracted array with the other blocks as schematics. Runs 36 to 39 fed VB
+from an ideal source, before the VB pin model of 1 nH and 1 ohm and the
+decoupling cell were added; runs 40 and later have both. The latch's sizes
+are the same in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Run
+     - Command
+     - Scope and result
+   * - 36
+     - ``make crossings`` (five crossings, eight runs at once)
+     - dac_fullscale, dac_glitch and dac_settling at the passive crossings,
+       fast and hot at low supply, and the slow corner with DVDD 1.08 V and
+       VB at 1.32 V and at 1.08 V. Every figure within its row: glitch 0.62
+       to 0.93 pV s, settling 7.13 to 10.82 ns, full scale 0.9986 to
+       1.0003 mA; the gates settle within 5.5 ns at VB = 1.08 V
+   * - 37
+     - ``make carries``
+     - every major carry both ways at the three corners: worst 2.14 pV s
+       (tt_3v3_27c), 3.56 pV s (ss_3v0_m20c) and 1.67 pV s (ff_3v6_85c),
+       all at 31 to 32; 127 to 128 reads 0.62 to 0.85 pV s; carry skews
+       2.7 to 16.9 ps
+   * - 38
+     - ``make glitch-vb-avdd``
+     - 0.81 pV s with the gates swinging to AVDD, source node 139 mV
+   * - 39
+     - ``signoff sim signoff/spelk.toml dac_sfdr dac_model --corner tt_3v3_27c -j 2``
+     - SFDR 58.91 dB, own spur -83.7 dBc; model 58.92 dB (agreement
+       0.012 dB), model own spur -87.6 dBc, model glitch 1.10 against
+       0.67 pV s
+   * - 40
+     - ``make glitch-mismatch-record`` (its two commands, ``-j 4``)
+     - 30 fixed-seed samples of dac_glitch at each corner (section 6.1)
+   * - 41
+     - ``make vb-range`` at VB = 1.08 V
+     - glitch 0.65 pV s, SFDR 58.89 dB; the levels 1.2 and 1.32 V are in
+       run 43
+
+6.1 Glitch over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run 40 took 30 fixed-seed samples of dac_glitch at each corner, and
+scripts/glitch_record.tcl gave the statistics below from the figures that
+each sample printed. Two samples stopped with "timestep too small" at the VB
+pin model's nodes and printed no figure: sample 23 at ss_3v0_m20c and sample
+17 at ff_3v6_85c (Spelk design failures, section 20, which also gives their
+figures with gear integration). The script takes a corner's samples only
+whole, so those two corners were summed over their other 29 samples, read
+from a folder of links that skips the stopped sample. Run 40 used the
+trapezoidal rule, before the project's options selected gear integration. The excursion is that of the thermometer slice
+less that of the binary slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 10 10 12 10 10 12
+
+   * - Corner
+     - Samples
+     - Area mean (pV s)
+     - Area sigma
+     - Area worst
+     - Signed mean (pV s)
+     - Signed sigma
+     - Signed worst
+     - Excursion difference worst (mV)
+   * - tt_3v3_27c
+     - 30
+     - 0.760
+     - 0.235
+     - 1.302
+     - -0.116
+     - 0.503
+     - -1.048
+     - -9.10
+   * - ss_3v0_m20c
+     - 29
+     - 1.204
+     - 0.431
+     - 2.426
+     - 0.236
+     - 0.943
+     - 2.337
+     - -6.49
+   * - ff_3v6_85c
+     - 29
+     - 0.638
+     - 0.238
+     - 1.156
+     - -0.273
+     - 0.381
+     - -0.997
+     - -6.73
+
+The typical corner stays within the 2 pV s of row glitch_mismatch, but not
+within the 1.0 pV s aimed at, and the slow corner exceeds 2 pV s in samples
+13 (2.19 pV s, one of the 16 of row glitch_mismatch_slow) and 21
+(2.43 pV s). The mean of the excursion difference is below 1 mV at
+every corner, and its sigma of 2.4 to 3.7 mV is of the size that the design
+review's G5 expected.
