@@ -145,8 +145,11 @@ schematic. The rows run in configuration signoff/spelk.toml at its three
 corners: tt_3v3_27c, ss_3v0_m20c (AVDD 3.0 V, DVDD 1.08 V, -20 C, worst-case
 passives) and ff_3v6_85c (AVDD 3.6 V, DVDD 1.32 V, 85 C, best-case passives).
 Rows over mismatch take fixed-seed samples at tt_3v3_27c. Unless a row says
-otherwise, every figure of this section comes from run 28, the CI run of the
-final circuit.
+otherwise, every figure of sections 4 to 12 comes from run 28, the CI run of
+the first cut of the latch (84 devices a slice, VB from an ideal source),
+and the circuit of sections 1 to 3 has since replaced that latch. The rows of
+the redrawn latch, from run 43 of Spelk runs, are listed in the README,
+section 4, and its records in Spelk runs, section 6.
 
 4.1 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

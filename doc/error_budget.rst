@@ -105,44 +105,47 @@ corner and mismatch sample, and the skew line includes mismatch, because a
 latch of weight k written with m = k scatters as much as the weight-1 latch
 under the kit's per-instance width and length offsets.
 
-The table below gives the lines and the design, on the extracted array
-(run 13: the three corners, and 8 samples at tt_3v3_27c) and on the schematic
-(run 15, made with the clock trunk estimate at a 20 um latch pitch). On the
-extracted array the 127 to 128 step lags the full-scale step by 86 to 108 ps
-while the 128 to 129 step arrives within 7 ps of it, so the signed area of
-the 127 to 128 step (-0.36 to -0.41 pV s) belongs to the skew line, and the
-delay-offset line is met. The gate stubs from the latches do not scale with
-the weight, which leaves the binary slices late. Three lines are not
-measured apart from the total. The glitch row is met at every corner, and
-the glitch_mismatch row over the 8 samples with 0.09 pV s to spare.
+The table below gives the lines and the design of the redrawn latch on the
+extracted array, from the nominal runs and the 30 samples a corner of the
+glitch mismatch record (run 40, Spelk runs, section 6.1). Skew is read from
+the switch currents, where each slice steers when the difference of its two
+switch currents crosses the middle of its step. The slices steer within
+3.3 ps of each other at every corner, yet the 127 to 128 step lags or leads
+the full-scale step in its tail: the drawn slices give GN 4 % more wiring
+than GP, so the rising gate, which the weak pair PMOS finish, ends the
+steering of the thermometer slice later (Spelk design failures, section 17).
+The same latch reads 0.18 pV s with the schematic array. Over mismatch the
+slow corner's pass devices, with DVDD 1.08 V against a threshold near
+0.85 V, spread the slices by up to 21 ps.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
 +============================================+===========+======================================+
-| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 7.5 to 14.4 ps at the corners,       |
-|                                            |           | signed area of 127 to 128 -0.36 to   |
-|                                            |           | -0.41 pV s (extracted); 5.8 to       |
-|                                            |           | 12.0 ps (schematic); 10.1 to 30.0 ps |
-|                                            |           | over 8 samples (extracted)           |
+| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 2.6 to 3.3 ps at the corners; up to  |
+|                                            |           | 20.6 ps over the samples at          |
+|                                            |           | ss_3v0_m20c                          |
 +--------------------------------------------+-----------+--------------------------------------+
-| Delay offset of a 1-LSB step against the   | 0.5 pV s  | 128 to 129 within 7 ps, signed area  |
-| full-scale step                            |           | -0.015 to 0.048 pV s                 |
-|                                            |           | (extracted)                          |
+| Delay offset of a 1-LSB step against the   | 0.5 pV s  | signed area of 127 to 128 -0.31 to   |
+| full-scale step                            |           | 0.17 pV s at the corners             |
 +--------------------------------------------+-----------+--------------------------------------+
-| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 88 to  |
-|                                            |           | 98 mV (extracted), 112 to 130 mV     |
-|                                            |           | (schematic)                          |
+| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 12.6   |
+|                                            |           | to 21.2 mV, thermometer and binary   |
+|                                            |           | within 0.4 mV; sigma of their        |
+|                                            |           | difference 2.4 to 3.7 mV over the    |
+|                                            |           | samples                              |
 +--------------------------------------------+-----------+--------------------------------------+
 | Gate feedthrough after dummies             | 0.2 pV s  | not measured apart                   |
 +--------------------------------------------+-----------+--------------------------------------+
-| Clock and decoder feedthrough              | 0.1 pV s  | not measured apart                   |
+| Clock and decoder feedthrough              | 0.1 pV s  | not measured apart; the held gates   |
+|                                            |           | move 4.5 to 15.4 mV at an edge       |
 +--------------------------------------------+-----------+--------------------------------------+
 | Reserve                                    | 0.2 pV s  |                                      |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, corners                       | 2.0 pV s  | 0.39 to 0.46 pV s (extracted),       |
-|                                            |           | 0.49 to 0.52 pV s (schematic)        |
+| Glitch area, corners                       | 2.0 pV s  | 0.58 to 0.82 pV s                    |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, 8 mismatch samples            | 2.0 pV s  | 0.25 to 1.91 pV s (extracted)        |
+| Glitch area, 30 mismatch samples a corner  | 2.0 pV s  | worst 1.30 (tt_3v3_27c), 2.43        |
+|                                            |           | (ss_3v0_m20c), 1.16 pV s             |
+|                                            |           | (ff_3v6_85c)                         |
 +--------------------------------------------+-----------+--------------------------------------+
 
 The stretch limit of 1.0 pV s applies to the same total.
@@ -153,27 +156,28 @@ The stretch limit of 1.0 pV s applies to the same total.
 Settling is budgeted as 1.2 ns of clock buffer and latch, then 6.24 time
 constants of 546 ohm and 2.5 pF (8.5 ns) to reach 0.5 LSB, and 1 ns of tail,
 10.7 ns of the 15 ns allowed. Power was budgeted as 3.4 mW from AVDD and
-0.3 mW from VB and DVDD. The latch's keeper references and pulse drivers take
-far more from VB and DVDD than that line, as the figures below show.
+0.3 mW from VB and DVDD. The redrawn latch's rising gate reaches 90 % of VB
+well after 1.2 ns, because its minimum-width pair PMOS finish the rise, and
+its 3 um pair NMOS load the lifts while they flip, so both latch lines are
+missed while the rows hold.
 
-The table below gives the design figures on the extracted array (run 13)
-and on the schematic (run 15), both with the interpolated entry into the
-band, and the power of run 13 at tt_3v3_27c.
+The table below gives the design figures of the redrawn latch on the
+extracted array: settling from run 42 (`.ci/run`), the latch settling from
+the nominal runs of run 40, and the power of run 42 at tt_3v3_27c.
 
 +-----------------------------------+-------------+-------------------------------+
 | Item                              | Budget      | Design                        |
 +===================================+=============+===============================+
-| Settling, worst corner            | 15 ns       | 11.34 ns extracted, 10.09 ns  |
-|                                   |             | schematic, at ss_3v0_m20c     |
+| Settling, worst corner            | 15 ns       | 10.97 ns at ss_3v0_m20c       |
 +-----------------------------------+-------------+-------------------------------+
-| Settling, typical                 | 10.7 ns     | 9.42 ns extracted, 8.25 ns    |
-|                                   |             | schematic                     |
+| Settling, typical                 | 10.7 ns     | 8.67 ns                       |
 +-----------------------------------+-------------+-------------------------------+
-| Latch settling, QB to 90 %        | 1.2 ns      | 6.4 to 9.2 ns (extracted)     |
+| Latch settling, rising gate to    | 1.2 ns      | 2.2 to 4.2 ns                 |
+| 90 % of VB                        |             |                               |
 +-----------------------------------+-------------+-------------------------------+
 | Power, AVDD                       | 3.4 mW      | 3.36 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Power, VB and DVDD                | 0.3 mW      | 1.90 mW                       |
+| Power, VB and DVDD                | 0.3 mW      | 0.47 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Total power, typical              | 7.5 mW      | 5.25 mW                       |
+| Total power, typical              | 7.5 mW      | 3.83 mW                       |
 +-----------------------------------+-------------+-------------------------------+

@@ -410,7 +410,14 @@ are the same in every run.
    * - 41
      - ``make vb-range`` at VB = 1.08 V
      - glitch 0.65 pV s, SFDR 58.89 dB; the levels 1.2 and 1.32 V are in
-       run 43
+       run 44
+   * - 42
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, with
+       runs 40 and a few single runs beside it for part of the time
+     - exit 0 in 34 min 34 s, 203 CPU minutes; spelk.toml SIGNOFF OPEN with
+       only powerup and glitch_mismatch_slow open, spelk_array.toml SIGNOFF
+       OPEN with only its two rows open, faults 3 of 3 and 2 of 2 caught,
+       tests 216 passed, 0 failed. Trapezoidal integration
 
 6.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -23,7 +23,7 @@ CLK -------+--> registers of spelk_decoder (kit cells)                        |
            +--> [clock buffer] --> middle of the latch column ----+           |
                                                                   v           v
 VB ---+------------------------------------------------> [12 spelk_latch: DVDD master latch,
-      |                                                   VB slave of write stacks and pair]
+      |                                                   VB slave: pass devices, lifts, pair]
  [spelk_vbdecap: sg13_hv MOS capacitors]                            | GP, GN
                                                                     v
 IREF -> [spelk_bias] -> VBP -> [255 spelk_unit] -- 12 segment wires --> [12 spelk_slice:
@@ -34,9 +34,9 @@ IREF -> [spelk_bias] -> VBP -> [255 spelk_unit] -- 12 segment wires --> [12 spel
                                                     [spelk_load: rppd 500 ohm || cmim 2 pF] x 2
 ```
 
-The slave of each latch, its write stacks and its pair scale with the weight
-k of the slice, and the clock buffer feeds the middle of the latch column so
-that the thermometer and binary latches see the same clock delay. RST_N
+The slave of each latch, its pass devices, lifts and pair, scales with the
+weight k of the slice, and the clock buffer feeds the middle of the latch
+column so that the thermometer and binary latches see the same clock delay. RST_N
 resets the decoder to code 128 and the latches follow through the clock
 within one cycle, so reset needs CLK running. The blocks and their files are
 listed below.
@@ -106,9 +106,12 @@ exists and cannot be read.
 `signoff run` ends with one verdict line, and only a last line of SIGNOFF
 PASS means that a configuration is signed off. SIGNOFF OPEN lists every
 failed check in signoff/pending and exits 0, so CI passes while the
-configuration is not signed off, and SIGNOFF FAIL exits 1. In run 28
-signoff/spelk.toml, which holds every row of the specification, ended in
-SIGNOFF PASS. signoff/spelk_array.toml, the drawn array alone, ended in
+configuration is not signed off, and SIGNOFF FAIL exits 1. With the first
+cut of the latch, signoff/spelk.toml, which holds every row of the
+specification, ended in SIGNOFF PASS (run 28). With the redrawn latch it ends
+in SIGNOFF OPEN (run 43): every row of the specification is met, and only two
+of the project's own rows, powerup and glitch_mismatch_slow, are open and
+listed (section 4). signoff/spelk_array.toml, the drawn array alone, ends in
 SIGNOFF OPEN with only its two pending rows open (dnl and inl, judged on the
 schematic because the bias and load of that bench are not drawn).
 
@@ -125,43 +128,54 @@ with the copies of a slice merged to m = k and every unit kept apart.
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
-row names fewer. No run has yet been made with the redrawn latch, its VB pin
-model and its decoupling, so the figures are those of run 28 with the
-first-cut latch (84 devices a slice, VB from an ideal source), on the
-extracted array with the other blocks as schematics.
+row names fewer. The redrawn latch's figures are from run 43, `.ci/run` on
+the extracted array with the other blocks as schematics; the first cut's
+are from run 28.
 
-| Row                    | Limit              | Redrawn latch | First-cut latch, run 28             |
-|------------------------|--------------------|---------------|-------------------------------------|
-| function_tt, function  | 1.0 LSB at most    | not yet run   | 0.037 LSB                           |
-| dnl                    | 0.5 LSB at most    | not yet run   | 0.054 LSB, 20 samples               |
-| inl                    | 0.75 LSB at most   | not yet run   | 0.060 LSB, 20 samples               |
-| sfdr                   | 48 dB at least     | not yet run   | 58.88 dB                            |
-| glitch                 | 2.0 pV s at most   | not yet run   | 0.46 pV s                           |
-| glitch_stretch         | 1.0 pV s (stretch) | not yet run   | 0.46 pV s                           |
-| settling               | 15 ns at most      | not yet run   | 11.34 ns                            |
-| full_scale             | 0.97 to 1.03 mA    | not yet run   | 0.9986 to 1.0003 mA                 |
-| power                  | 7.5 mW at most     | not yet run   | 5.25 mW, tt_3v3_27c                 |
-| model_agreement        | 3.0 dB at most     | not yet run   | 0.015 dB, tt_3v3_27c                |
-| model_sfdr_4096        | 56 dB (stretch)    | not yet run   | 67.86 dB, 20 samples, model         |
-| logic_bench            | 0 failed checks    | not yet run   | 0 of 84141, RTL and model           |
-| logic_reset            | 0 outputs          | not yet run   | 0, RTL                              |
-| flow_violations        | 0                  | not yet run   | 0, routed                           |
-| flow_slack_slow        | 0 ns at least      | not yet run   | 0.227 ns, routed, 5 % derate        |
-| flow_slack_fast        | 0 ns at least      | not yet run   | 0.356 ns, routed, 5 % derate        |
-| glitch_mismatch (own)  | 2.0 pV s at most   | not yet run   | 1.91 pV s, 8 samples at tt_3v3_27c  |
-| model_full_scale (own) | 0.97 to 1.03 mA    | not yet run   | 0.9986 to 1.0003 mA, model          |
-| logic_reset_gates (own)| 0 outputs          | not yet run   | 0, synthesised netlist              |
-| dac_powerup (own)      | code 128 within two clock cycles | not yet run | no bench                 |
+| Row                        | Limit              | Redrawn latch, run 43              | First-cut latch, run 28            |
+|----------------------------|--------------------|------------------------------------|------------------------------------|
+| function_tt, function      | 1.0 LSB at most    | FUNCTION                           | 0.037 LSB                          |
+| dnl                        | 0.5 LSB at most    | DNL, 20 samples                    | 0.054 LSB, 20 samples              |
+| inl                        | 0.75 LSB at most   | INL, 20 samples                    | 0.060 LSB, 20 samples              |
+| sfdr                       | 48 dB at least     | SFDR                               | 58.88 dB                           |
+| glitch                     | 2.0 pV s at most   | GLITCH                             | 0.46 pV s                          |
+| glitch_stretch             | 1.0 pV s (stretch) | GLITCH                             | 0.46 pV s                          |
+| settling                   | 15 ns at most      | SETTLING                           | 11.34 ns                           |
+| full_scale                 | 0.97 to 1.03 mA    | FULLSCALE                          | 0.9986 to 1.0003 mA                |
+| power                      | 7.5 mW at most     | POWER, tt_3v3_27c                  | 5.25 mW, tt_3v3_27c                |
+| model_agreement            | 3.0 dB at most     | AGREEMENT, tt_3v3_27c              | 0.015 dB, tt_3v3_27c               |
+| model_sfdr_4096            | 56 dB (stretch)    | MODEL4096, 20 samples, model       | 67.86 dB, 20 samples, model        |
+| logic_bench                | 0 failed checks    | 0, RTL and model                   | 0 of 84141, RTL and model          |
+| logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             |
+| flow_violations            | 0                  | 0, routed                          | 0, routed                          |
+| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
+| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
+| glitch_mismatch (own)      | 2.0 pV s at most   | MISMATCH, 16 samples, tt_3v3_27c   | 1.91 pV s, 8 samples, tt_3v3_27c   |
+| glitch_mismatch_slow (own) | 2.0 pV s at most   | SLOW, 16 samples, missed, pending  | no sample started                  |
+| powerup (own)              | 0.25 LSB at most   | POWERUP, missed, pending           | no bench                           |
+| powerup_gates (own)        | 0 codes            | 0 at every corner                  | no bench                           |
+| model_full_scale (own)     | 0.97 to 1.03 mA    | MODELFS, model                     | 0.9986 to 1.0003 mA, model         |
+| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             |
 
-dac_linearity and dac_fullscale drive the switch gates from ideal DC levels
-(AVSS and VB), so the latches take no part in dnl, inl and full_scale. The
-Spelk datasheet gives every figure with its run and view: the figures of
-each corner (section 4.2), among them the slice skew, the source-node
-excursion and the 128 to 129 glitch, the glitch of every major carry, the
-reduced swing and the corner crossings. With the first-cut latch the reduced
-swing did not lower the 127 to 128 glitch (0.40 pV s at VB = 1.2 V in run 28
-against 0.19 pV s at VB = AVDD in run 22), because its VB stages were slow at
-1.2 V.
+Every row of the specification is met. The two own rows that are missed
+stand in signoff/pending with their causes: the slow corner's glitch over
+mismatch (the pass devices have little drive above their threshold at
+-20 C, which spreads the slices by up to 21 ps in one sample) and the output
+two cycles after power-up (the 10 uA reference starts the bias in about
+5 us, while the gates already steer code 128). The pending list also holds
+the budget lines that the redrawn latch misses, among them the 0.3 pV s
+glitch aimed at, which the drawn slices' gate lanes limit (Spelk design
+failures, section 17). dac_linearity and dac_fullscale drive the switch
+gates from ideal DC levels (AVSS and VB), so the latches take no part in
+dnl, inl and full_scale.
+
+The records of the redrawn latch are in Spelk runs, section 6: the glitch
+over 30 mismatch samples at each corner (worst 1.30, 2.43 and 1.16 pV s),
+the corner crossings, every major carry (worst 3.56 pV s, 31 to 32 at
+ss_3v0_m20c, against 1.11 pV s with the first cut), and the reduced swing:
+0.64 pV s at VB = 1.2 V against 0.81 pV s with the gates swinging to AVDD.
+The Spelk datasheet still gives the first cut's figures by corner and
+section, each with its run.
 
 ## 5. Runs
 
