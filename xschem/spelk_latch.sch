@@ -148,9 +148,10 @@ C {lab_pin.sym} 20 810 0 1 {name=l_MMBP_S lab=DVDD}
 C {lab_pin.sym} -20 840 0 0 {name=l_MMBP_G lab=X}
 C {lab_pin.sym} 20 870 0 1 {name=l_MMBP_D lab=MB}
 C {lab_pin.sym} 20 840 0 1 {name=l_MMBP_B lab=DVDD}
-T {output inverters, k copies: the write
-stacks kick M and MB through their
-gates, so the drive scales with the load} 40 560 0 0 0.22 0.22 {}
+T {output inverters, k copies: the pull-
+downs and lifts kick M and MB through
+their gates as CK writes the pair, so
+the drive scales with the load} 40 560 0 0 0.22 0.22 {}
 T {VB slave} 600 -330 0 0 0.4 0.4 {}
 T {k copies (m=k) like the slice, so every node and
 its drive scale with the segment weight. M and MB set
@@ -185,10 +186,10 @@ C {lab_pin.sym} 580 -40 0 0 {name=l_MCN_G lab=CK}
 C {lab_pin.sym} 620 -10 0 1 {name=l_MCN_S lab=YN}
 C {lab_pin.sym} 620 -40 0 1 {name=l_MCN_B lab=AVSS}
 T {clocked pass devices, the only CK-timed stage;
-2u beats the 0.3u pair PMOS with VB at 3.6 V
-and DVDD 1.2 V. They isolate the pair while M
-and MB move, so a new code never reaches the
-gates before the edge.} 640 -100 0 0 0.22 0.22 {}
+2u writes the pair against the 0.3u PMOS with
+VB at AVDD (1.2u could not). They isolate the
+pair while M and MB move, so a new code never
+reaches the gates before the edge.} 640 -100 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 70 0 0 {name=MDP
 l=0.13u
 w=2u
