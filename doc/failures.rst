@@ -58,8 +58,8 @@ same state.
 At the corners the glitch area is 0.30 to 0.54 pV s with 0.4 to 0.7 ps of skew
 between slices, but over 8 fixed-seed mismatch samples at tt_3v3_27c the skew
 grows to 13 to 21 ps and one sample reads 2.46 pV s against 2.0 (row
-glitch_mismatch). These figures come from the schematic in run 1 of Spelk,
-section 4. The gate crossing of every slice scatters by 4 to 7 ps sigma
+glitch_mismatch). These figures come from the schematic in run 1 of Spelk
+runs, section 4. The gate crossing of every slice scatters by 4 to 7 ps sigma
 about the sample's mean, and the weight-32 slice scatters as much as the
 weight-1 slice.
 
@@ -159,7 +159,7 @@ The input sources wrote their PWL times to four significant digits, so past
 time. ngspice warned of non-increasing PWL points, and the data edges of
 dac_sfdr past 1 us were given to it with no rise time. The times are now written
 to ten digits, and a test checks that every PWL time of the SFDR sources
-rises. The SFDR figures of run 1 (Spelk, section 5) were made with the old
+rises. The SFDR figures of run 1 (Spelk runs, section 4) were made with the old
 sources and have not been run again.
 
 8. DC benches at the transient tolerance
@@ -198,7 +198,7 @@ with the LSB slice late and a glitch of 2.76 to 3.02 pV s at the three corners
 (extracted, with a 10 um gate stub from each latch). A k-finger device also
 shares its inner diffusions, so its junctions do not scale with k, which
 alone made the 127 to 128 step lead by 88 to 119 ps on the schematic (Spelk
-design review, third table, F2). Every slice is now k copies of one tile of
+design review, section 3, F2). Every slice is now k copies of one tile of
 single-finger devices with no shared diffusion, each lane runs over its own
 slice's tiles only, the gate pins sit at the slice's outer end where its
 latch sits, and the schematic writes each slice device as ng=1 with m=k.
