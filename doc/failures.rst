@@ -346,5 +346,9 @@ ss_3v0_m20c and sample 17 at ff_3v6_85c stopped with "timestep too small" at
 the nodes of the VB pin model, whose 1 nH rings with the 72 pF of the
 decoupling cell at about 590 MHz. Both ran with gear integration in place of
 the trapezoidal rule (0.85 and 0.33 pV s), and the nominal glitch at
-tt_3v3_27c moved from 0.637 to 0.634 pV s. The project's SPICE options now
-select gear integration.
+tt_3v3_27c moved from 0.637 to 0.634 pV s. With gear integration in the
+project's options, though, sample 13 of glitch_mismatch at tt_3v3_27c
+stopped in the same way at the bench's clock buffer (run 43), so the
+options keep the trapezoidal rule, under which the 16 samples of each row
+run, and the two record samples stay unrun. No fix is kept; the item stays
+on signoff/pending.
