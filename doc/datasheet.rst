@@ -148,7 +148,7 @@ Rows over mismatch take fixed-seed samples at tt_3v3_27c. Unless a row says
 otherwise, every figure of sections 4 to 12 comes from run 28, the CI run of
 the first cut of the latch (84 devices a slice, VB from an ideal source),
 and the circuit of sections 1 to 3 has since replaced that latch. The rows of
-the redrawn latch, from run 43 of Spelk runs, are listed in the README,
+the redrawn latch, from run 42 of Spelk runs, are listed in the README,
 section 4, and its records in Spelk runs, section 6.
 
 4.1 Rows of the specification

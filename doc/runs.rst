@@ -409,8 +409,8 @@ are the same in every run.
      - 30 fixed-seed samples of dac_glitch at each corner (section 6.1)
    * - 41
      - ``make vb-range`` at VB = 1.08 V
-     - glitch 0.65 pV s, SFDR 58.89 dB; the levels 1.2 and 1.32 V are in
-       run 44
+     - glitch 0.65 pV s, SFDR 58.89 dB; at 1.2 V the nominal figures of
+       run 42 apply (0.64 pV s, 58.90 dB), and 1.32 V has not been run
    * - 42
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, with
        runs 40 and a few single runs beside it for part of the time
@@ -418,6 +418,15 @@ are the same in every run.
        only powerup and glitch_mismatch_slow open, spelk_array.toml SIGNOFF
        OPEN with only its two rows open, faults 3 of 3 and 2 of 2 caught,
        tests 216 passed, 0 failed. Trapezoidal integration
+   * - 43
+     - ``.ci/run`` as run 42, with gear integration in the project's options
+     - exit 1 in 35 min 1 s, 219 CPU minutes: sample 13 of glitch_mismatch
+       at tt_3v3_27c stopped with "timestep too small" at the bench's clock
+       buffer, so the options went back to the trapezoidal rule (Spelk
+       design failures, section 20)
+   * - 44
+     - ``.ci/run`` as run 42, on the final commit of the circuits and benches
+     - see section 6.2
 
 6.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -98,10 +98,8 @@ it dac_function (run 31). `make test` runs the Tcl tests of the scripts in
 | `make glitch-mismatch-record` | record: 30 samples of dac_glitch at each corner, with their statistics        |
 | `make carries`, `make crossings` | record: every major carry, and the short benches at the corner crossings   |
 
-Records run outside CI and keep their run folders in build/records. `make
-plots` draws each figure from the first of build/signoff/spelk, main and sfdr
-that holds its run, names every figure that has none, and fails on a run that
-exists and cannot be read.
+Records run outside CI, with their run folders in build/records. `make plots`
+draws each figure from the runs present and names every figure that has none.
 
 `signoff run` ends with one verdict line, and only a last line of SIGNOFF
 PASS means that a configuration is signed off. SIGNOFF OPEN lists every
@@ -109,7 +107,7 @@ failed check in signoff/pending and exits 0, so CI passes while the
 configuration is not signed off, and SIGNOFF FAIL exits 1. With the first
 cut of the latch, signoff/spelk.toml, which holds every row of the
 specification, ended in SIGNOFF PASS (run 28). With the redrawn latch it ends
-in SIGNOFF OPEN (run 43): every row of the specification is met, and only two
+in SIGNOFF OPEN (runs 42 and 44): every row of the specification is met, and only two
 of the project's own rows, powerup and glitch_mismatch_slow, are open and
 listed (section 4). signoff/spelk_array.toml, the drawn array alone, ends in
 SIGNOFF OPEN with only its two pending rows open (dnl and inl, judged on the
@@ -119,63 +117,57 @@ schematic because the bias and load of that bench are not drawn).
 
 Only the unit array with its slices is drawn (layout/spelk_array.tcl, Magic
 Tcl): 255 single-finger units and a spare in a 16 x 16 common-centroid order
-inside a ring of 68 shorted dummies, and the 12 slices, each k copies of one
-tile, in a column beside it. It measures 224 um x 205.3 um (0.046 mm2), with
-no DRC error and a matching LVS (run 14). The benches simulate its extraction
-with the copies of a slice merged to m = k and every unit kept apart.
+within a ring of dummies, and the 12 slices of k copies of one tile beside
+it, 224 um x 205.3 um (0.046 mm2, no DRC error, LVS match). The benches
+simulate its extraction with each slice's copies merged to m = k.
 
 ## 4. Results
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
-row names fewer. The redrawn latch's figures are from run 43, `.ci/run` on
-the extracted array with the other blocks as schematics; the first cut's
-are from run 28.
+row names fewer. The redrawn latch's figures are from run 42, `.ci/run` on
+the extracted array with the other blocks as schematics, and run 44 ran the
+same circuits and benches again; the first cut's are from run 28.
 
-| Row                        | Limit              | Redrawn latch, run 43              | First-cut latch, run 28            |
+| Row                        | Limit              | Redrawn latch, run 42              | First-cut latch, run 28            |
 |----------------------------|--------------------|------------------------------------|------------------------------------|
-| function_tt, function      | 1.0 LSB at most    | FUNCTION                           | 0.037 LSB                          |
-| dnl                        | 0.5 LSB at most    | DNL, 20 samples                    | 0.054 LSB, 20 samples              |
-| inl                        | 0.75 LSB at most   | INL, 20 samples                    | 0.060 LSB, 20 samples              |
-| sfdr                       | 48 dB at least     | SFDR                               | 58.88 dB                           |
-| glitch                     | 2.0 pV s at most   | GLITCH                             | 0.46 pV s                          |
-| glitch_stretch             | 1.0 pV s (stretch) | GLITCH                             | 0.46 pV s                          |
-| settling                   | 15 ns at most      | SETTLING                           | 11.34 ns                           |
-| full_scale                 | 0.97 to 1.03 mA    | FULLSCALE                          | 0.9986 to 1.0003 mA                |
-| power                      | 7.5 mW at most     | POWER, tt_3v3_27c                  | 5.25 mW, tt_3v3_27c                |
-| model_agreement            | 3.0 dB at most     | AGREEMENT, tt_3v3_27c              | 0.015 dB, tt_3v3_27c               |
-| model_sfdr_4096            | 56 dB (stretch)    | MODEL4096, 20 samples, model       | 67.86 dB, 20 samples, model        |
+| function_tt, function      | 1.0 LSB at most    | 0.028 LSB                          | 0.037 LSB                          |
+| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              |
+| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              |
+| sfdr                       | 48 dB at least     | 58.58 dB                           | 58.88 dB                           |
+| glitch                     | 2.0 pV s at most   | 0.82 pV s                          | 0.46 pV s                          |
+| glitch_stretch             | 1.0 pV s (stretch) | 0.82 pV s                          | 0.46 pV s                          |
+| settling                   | 15 ns at most      | 10.97 ns                           | 11.34 ns                           |
+| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                |
+| power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                 | 5.25 mW, tt_3v3_27c                |
+| model_agreement            | 3.0 dB at most     | 0.034 dB, tt_3v3_27c               | 0.015 dB, tt_3v3_27c               |
+| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        |
 | logic_bench                | 0 failed checks    | 0, RTL and model                   | 0 of 84141, RTL and model          |
 | logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             |
 | flow_violations            | 0                  | 0, routed                          | 0, routed                          |
 | flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
 | flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
-| glitch_mismatch (own)      | 2.0 pV s at most   | MISMATCH, 16 samples, tt_3v3_27c   | 1.91 pV s, 8 samples, tt_3v3_27c   |
-| glitch_mismatch_slow (own) | 2.0 pV s at most   | SLOW, 16 samples, missed, pending  | no sample started                  |
-| powerup (own)              | 0.25 LSB at most   | POWERUP, missed, pending           | no bench                           |
+| glitch_mismatch (own)      | 2.0 pV s at most   | 1.30 pV s, 16 samples, tt_3v3_27c  | 1.91 pV s, 8 samples, tt_3v3_27c   |
+| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.19 pV s, 16 samples, missed      | no sample started                  |
+| powerup (own)              | 0.25 LSB at most   | 0.54 LSB, missed                   | no bench                           |
 | powerup_gates (own)        | 0 codes            | 0 at every corner                  | no bench                           |
-| model_full_scale (own)     | 0.97 to 1.03 mA    | MODELFS, model                     | 0.9986 to 1.0003 mA, model         |
+| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         |
 | logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             |
 
 Every row of the specification is met. The two own rows that are missed
-stand in signoff/pending with their causes: the slow corner's glitch over
-mismatch (the pass devices have little drive above their threshold at
--20 C, which spreads the slices by up to 21 ps in one sample) and the output
-two cycles after power-up (the 10 uA reference starts the bias in about
-5 us, while the gates already steer code 128). The pending list also holds
-the budget lines that the redrawn latch misses, among them the 0.3 pV s
-glitch aimed at, which the drawn slices' gate lanes limit (Spelk design
-failures, section 17). dac_linearity and dac_fullscale drive the switch
-gates from ideal DC levels (AVSS and VB), so the latches take no part in
-dnl, inl and full_scale.
+stand in signoff/pending: the slow corner's glitch over mismatch, because the
+pass devices have little drive above their threshold at -20 C, and the output
+two cycles after power-up, because the 10 uA reference starts the bias in
+about 5 us (the gates already steer code 128). The list also holds the latch
+budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
+the drawn slices' gate lanes limit (Spelk design failures, section 17).
+dac_linearity and dac_fullscale drive the gates from ideal DC levels.
 
-The records of the redrawn latch are in Spelk runs, section 6: the glitch
-over 30 mismatch samples at each corner (worst 1.30, 2.43 and 1.16 pV s),
-the corner crossings, every major carry (worst 3.56 pV s, 31 to 32 at
-ss_3v0_m20c, against 1.11 pV s with the first cut), and the reduced swing:
-0.64 pV s at VB = 1.2 V against 0.81 pV s with the gates swinging to AVDD.
-The Spelk datasheet still gives the first cut's figures by corner and
-section, each with its run.
+The records are in Spelk runs, section 6: the glitch over 30 mismatch
+samples a corner (worst 1.30, 2.43 and 1.16 pV s), the corner crossings,
+every major carry (worst 3.56 pV s at ss_3v0_m20c, against 1.11 pV s with the
+first cut) and the full swing (0.81 pV s at VB = AVDD, run 38, VB from an
+ideal source). The Spelk datasheet still gives the first cut's figures.
 
 ## 5. Runs
 
