@@ -425,8 +425,13 @@ are the same in every run.
        buffer, so the options went back to the trapezoidal rule (Spelk
        design failures, section 20)
    * - 44
-     - ``.ci/run`` as run 42, on the final commit of the circuits and benches
-     - see section 6.2
+     - ``.ci/run`` as run 42, in a fresh clone with an empty HOME, eight
+       cores, alone on the machine, on the final circuits and benches
+       (commit c5817a5)
+     - exit 0 in 32 min 2 s, 205 CPU minutes; the same figures as run 42;
+       spelk.toml SIGNOFF OPEN with only powerup and glitch_mismatch_slow
+       open, spelk_array.toml SIGNOFF OPEN with only dnl and inl open,
+       faults 3 of 3 and 2 of 2 caught, tests 216 passed, 0 failed
 
 6.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
