@@ -98,9 +98,6 @@ it dac_function (run 31). `make test` runs the Tcl tests of the scripts in
 | `make glitch-mismatch-record` | record: 30 samples of dac_glitch at each corner, with their statistics        |
 | `make carries`, `make crossings` | record: every major carry, and the short benches at the corner crossings   |
 
-Records run outside CI, with their run folders in build/records. `make plots`
-draws each figure from the runs present and names every figure that has none.
-
 `signoff run` ends with one verdict line, and only a last line of SIGNOFF
 PASS means that a configuration is signed off. SIGNOFF OPEN lists every
 failed check in signoff/pending and exits 0, so CI passes while the
@@ -161,13 +158,12 @@ two cycles after power-up, because the 10 uA reference starts the bias in
 about 5 us (the gates already steer code 128). The list also holds the latch
 budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
 the drawn slices' gate lanes limit (Spelk design failures, section 17).
-dac_linearity and dac_fullscale drive the gates from ideal DC levels.
 
-The records are in Spelk runs, section 6: the glitch over 30 mismatch
-samples a corner (worst 1.30, 2.43 and 1.16 pV s), the corner crossings,
-every major carry (worst 3.56 pV s at ss_3v0_m20c, against 1.11 pV s with the
-first cut) and the full swing (0.81 pV s at VB = AVDD, run 38, VB from an
-ideal source). The Spelk datasheet still gives the first cut's figures.
+The records (glitch over 30 mismatch samples a corner, crossings, major
+carries, full swing) are in Spelk runs, section 6; the Spelk datasheet still
+gives the first cut's figures. dac_linearity and dac_fullscale drive the
+gates from ideal DC levels, so the latches take no part in dnl, inl and
+full_scale.
 
 ## 5. Runs
 
