@@ -13,7 +13,7 @@ export FLOW_HOME
 BUILD     := build
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
-STIMULI   := $(addprefix $(BUILD)/stim/,function.spice sfdr.spice glitch.spice carries.spice settling.spice power.spice)
+STIMULI   := $(addprefix $(BUILD)/stim/,function.spice sfdr.spice glitch.spice glitch_short.spice carries.spice settling.spice power.spice)
 DECODER   := $(BUILD)/rtl/spelk_decoder.spice
 CONFIG    := signoff/spelk.toml
 CORNER    := tt_3v3_27c
@@ -98,10 +98,11 @@ test:
 # JOBS caps the cores of the main job and of the records
 JOBS ?=
 
-# transfer, full scale and glitch at the typical corner, side by side
+# transfer, full scale and glitch at the typical corner, side by side, each
+# bench's progress as it starts and ends, then its rows
+MAIN_BENCHES := dac_function dac_fullscale dac_glitch
 main: all
-	signoff sim $(CONFIG) dac_function dac_fullscale dac_glitch --corner $(CORNER) --samples 0 -j $(or $(JOBS),3) \
-	    --out $(BUILD)/signoff/main
+	tclsh scripts/main.tcl $(CONFIG) $(CORNER) $(or $(JOBS),3) $(BUILD)/signoff/main $(MAIN_BENCHES)
 
 # the spectrum at the typical corner, the longest transient of the benches
 sfdr: all
@@ -118,7 +119,7 @@ signoff: all
 # Plots of the runs present, each from the first spec folder that holds its
 # bench, into build/plots. MODEL names the model's dac_sfdr waveform, LABEL
 # the run.
-SPEC  ?= $(BUILD)/signoff/spelk/spec $(BUILD)/signoff/main/spec $(BUILD)/signoff/sfdr/spec
+SPEC  ?= $(BUILD)/signoff/spelk/spec $(MAIN_BENCHES:%=$(BUILD)/signoff/main/%/spec) $(BUILD)/signoff/sfdr/spec
 MODEL ?=
 LABEL ?=
 PLOT_OPTIONS = $(if $(MODEL),--model $(MODEL)) $(if $(LABEL),--label '$(LABEL)')

@@ -128,13 +128,19 @@ proc post::full_scale_step {times values edges codes} {
 
 # The full-scale step sets tau and delay of the ideal steps of 127 to 128 and
 # 128 to 129
-proc post::glitch {path} {
-    lassign [load $path glitch] times values edges
-    set codes [stimulus::codes glitch]
+proc post::glitch {path {bench glitch}} {
+    lassign [load $path $bench] times values edges
+    set codes [stimulus::codes $bench]
     lassign [full_scale_step $times $values $edges $codes] tau delay lsb
 
+    # the short sequence holds 127 to 128 alone
+    set steps {128 glitch step_127_128}
+    if {$bench eq "glitch"} {
+        lappend steps 129 glitch_128_129 step_128_129
+    }
+
     set figures {}
-    foreach code {128 129} glitch {glitch glitch_128_129} step {step_127_128 step_128_129} {
+    foreach {code glitch step} $steps {
         set index [lsearch -exact $codes $code]
         lassign [transition $times $values $edges $index $tau $delay $lsb] area signed own_delay own_tau size
         lappend figures ${glitch}_pvs $area ${glitch}_signed_pvs $signed \
@@ -142,6 +148,11 @@ proc post::glitch {path} {
     }
     lappend figures step_tau_ns [expr {$tau * 1e9}] step_delay_ns [expr {$delay * 1e9}]
     return $figures
+}
+
+# 127 to 128 alone, from the short sequence of the mismatch samples
+proc post::glitch_short {path} {
+    return [glitch $path glitch_short]
 }
 
 # Each major carry both ways against the ideal step of the full-scale step,
@@ -235,7 +246,7 @@ proc post::settling {path} {
 }
 
 proc post::run {bench path} {
-    if {$bench ni {linearity function sfdr spectrum glitch carries settling}} {
+    if {$bench ni {linearity function sfdr spectrum glitch glitch_short carries settling}} {
         error "post: no figures are defined for bench '$bench'"
     }
     set figures [$bench $path]

@@ -43,6 +43,12 @@ proc stimulus::glitch_codes {} {
     return {0 0 255 255 127 127 128 128 129 129}
 }
 
+# The same two steps with each code held only as long as its settled level
+# needs, for the mismatch samples
+proc stimulus::glitch_short_codes {} {
+    return {0 255 255 127 128 128}
+}
+
 # Full-scale step, then each major carry 2^n - 1 to 2^n and back. The code
 # before a step is held one sample and the code after it two, which is what a
 # transition's settled levels need.
@@ -123,7 +129,7 @@ proc stimulus::marks {bench} {
     set codes [codes $bench]
     set marks [list tran_stop [stop_time $bench]]
     switch -- $bench {
-        glitch {
+        glitch - glitch_short {
             set edge [output_start [lsearch -exact $codes 128]]
             lappend marks glitch_edge $edge glitch_from [expr {$edge - 1e-9}] glitch_to [expr {$edge + 10e-9}]
 

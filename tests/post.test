@@ -61,6 +61,29 @@ test glitch-late-in-period {a doublet late in the period still counts} -body {
     list [near [figure $figures glitch_pvs] 1.0 0.05] [near [figure $figures glitch_signed_pvs] 0.0 0.02]
 } -result {1 1}
 
+test glitch-short-clean {the short sequence: a clean step reads near zero, and no 128 to 129 figure} -body {
+    set figures [post::glitch_short [wave short_clean glitch_short $lsb]]
+    list [expr {[figure $figures glitch_pvs] < 0.05}] [near [figure $figures step_127_128_lsb] 1.0 0.01] \
+        [dict exists $figures glitch_128_129_pvs]
+} -result {1 1 0}
+
+test glitch-short-doublet {the short sequence: a planted doublet of 1 pV s reads 1 pV s} -body {
+    set start [expr {[stimulus::output_start 4] + 1.5e-9}]
+    set path [wave short_doublet glitch_short $lsb extra [list signals::doublet $start 100e-12 5e-3] step 5e-12]
+    near [figure [post::glitch_short $path] glitch_pvs] 1.0 0.05
+} -result 1
+
+test glitch-short-cut {a short-sequence run cut before its last edge fails} -body {
+    set path [wave short_cut glitch_short $lsb]
+    set stream [open $path r]
+    set lines [lrange [split [read $stream] \n] 0 5000]
+    close $stream
+    set stream [open $path w]
+    puts $stream [join $lines \n]
+    close $stream
+    post::glitch_short $path
+} -returnCodes error -match glob -result {*cut short*}
+
 # A single-pole step of height that starts at start, less the same step
 # started lead earlier: the error of a step that leads by lead
 proc lead {start height tau lead time} {

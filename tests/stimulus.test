@@ -22,6 +22,10 @@ test glitch-codes {full-scale step, then 127 to 128 and 128 to 129} -body {
     stimulus::glitch_codes
 } -result {0 0 255 255 127 127 128 128 129 129}
 
+test glitch-short-codes {full-scale step held twice, then 127 once and 128 twice} -body {
+    stimulus::glitch_short_codes
+} -result {0 255 255 127 128 128}
+
 test carries-codes {full-scale step, then each major carry up and back} -body {
     stimulus::carries_codes
 } -result {0 0 255 255 1 2 2 1 1 3 4 4 3 3 7 8 8 7 7 15 16 16 15 15 31 32 32 31 31 63 64 64 63 63 127 128 128 127 127}
@@ -55,6 +59,10 @@ test marks-glitch {stop after the last code, windows around the 127 to 128 edge 
     marks glitch
 } -result {tran_stop 231000 glitch_edge 150000 glitch_from 149000 glitch_to 160000 fullscale_edge 70000 fullscale_from 69000 fullscale_to 89000}
 
+test marks-glitch-short {the short sequence stops 80 ns earlier, the 127 to 128 edge 40 ns earlier} -body {
+    marks glitch_short
+} -result {tran_stop 151000 glitch_edge 110000 glitch_from 109000 glitch_to 120000 fullscale_edge 50000 fullscale_from 49000 fullscale_to 69000}
+
 test marks-function {race windows 1 ns before the falling edges that register 255 and 128} -body {
     marks function
 } -result {tran_stop 711000 race0_from 39000 race8_from 399000}
@@ -69,7 +77,7 @@ test marks-stop {the other benches get their stop times only} -body {
 
 test marks-inside-run {every window of every bench lies inside its run} -body {
     set outside {}
-    foreach bench {function sfdr glitch settling power} {
+    foreach bench {function sfdr glitch glitch_short settling power} {
         set stop [dict get [stimulus::marks $bench] tran_stop]
         foreach {name time} [stimulus::marks $bench] {
             if {$time <= 0 || $time > $stop} {
