@@ -8,8 +8,8 @@ source [file join $root scripts array_netlist.tcl]
 set pitch_x   8.24
 set pitch_y   8.02
 set weights   {1 2 4 8 16 32 32 32 32 32 32 32}
-set bus_x0    147.0
-set bus_pitch 0.7
+set bus_x0    144.0
+set bus_pitch 0.92
 set slice_x   157.0
 
 # ------------------------------------------------------------------------------
@@ -209,7 +209,6 @@ set map  [array_netlist::placement]
 set last 17
 proc x_of {column} {global pitch_x; expr {$column * $pitch_x}}
 proc y_of {row}    {global pitch_y last; expr {($last - $row) * $pitch_y}}
-proc wire_y {row segment} {expr {[y_of $row] - 2.64 + 0.48 * $segment}}
 proc bus_x {segment} {global bus_x0 bus_pitch; expr {$bus_x0 + $bus_pitch * $segment}}
 
 for {set row 0} {$row <= $last} {incr row} {
@@ -228,29 +227,138 @@ for {set row 0} {$row <= $last} {incr row} {
     }
 }
 
-# segment wires, one drain via a unit. Each wire starts at the first unit of
-# its segment in the row, to keep its capacitance down.
-set core_right [expr {[x_of 16] + 4.12}]
+# ------------------------------------------------------------------------------
+# Segment wires
+# ------------------------------------------------------------------------------
+# Each row carries only the segments that have units in it, on tracks of its
+# own between the ring via stack and the VBP strap, with an AVDD shield on
+# every track between two wires. Tracks count from the bottom in rising
+# segment order, which keeps the binary wires, that switch at mid-scale,
+# beside the ring and away from VBP.
+set track_low   -3.26
+set track_pitch 0.43
+set track_count 15
+set wire_left   [expr {[x_of 1] - 3.4}]
+
+proc track_y {row track} {
+    global track_low track_pitch
+    expr {[y_of $row] + $track_low + $track_pitch * $track}
+}
+
+# Contact 0.2 um across the wire, so the wire keeps its width past every via
+proc wire_via {layer x y {along 0.2}} {
+    rect $layer [expr {$x - $along / 2.0}] [expr {$y - 0.1}] [expr {$x + $along / 2.0}] [expr {$y + 0.1}]
+}
+
+# Row 8 holds nine segments, one more than its tracks. Its segment 1 unit
+# takes the free start of the segment 0 track and drops on Metal2, in the
+# gap beside the spare below it, to the segment 1 wire of row 9, crossing
+# the wires of row 9.
+set moved_unit    {8 8}
+set moved_row     9
+set moved_x       [expr {[x_of 8] - 4.12}]
+set moved_segment [dict get $map {7 7}]
+
+# units of each row by segment, and the wire order
+set members {}
 for {set row 1} {$row < $last} {incr row} {
-    set first {}
-    for {set column [expr {$last - 1}]} {$column > 0} {incr column -1} {
+    for {set column 1} {$column < $last} {incr column} {
         set segment [dict get $map [list [expr {$row - 1}] [expr {$column - 1}]]]
         if {$segment eq "spare"} {
             continue
         }
-        dict set first $segment $column
-        set x [expr {[x_of $column] - 3.19}]
-        set y [wire_y $row $segment]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        set wire_row [expr {[list $row $column] eq $moved_unit ? $moved_row : $row}]
+        dict lappend members $wire_row $segment $column
     }
-    dict for {segment column} $first {
+}
+set tracks {}
+for {set row 1} {$row < $last} {incr row} {
+    set segments [lsort -unique -integer [dict keys [dict get $members $row]]]
+    if {2 * [llength $segments] - 1 > $track_count} {
+        error "spelk_array: row $row holds [llength $segments] segments"
+    }
+    set index 0
+    foreach segment $segments {
+        dict set tracks $row $segment [expr {2 * $index}]
+        incr index
+    }
+}
+
+# Wires run from the first unit of their segment in the row to the bus
+proc wire_start {row segment} {
+    global members
+    set first {}
+    foreach {name column} [dict get $members $row] {
+        if {$name == $segment} {
+            lappend first $column
+        }
+    }
+    expr {[x_of [tcl::mathfunc::min {*}$first]] - 3.4}
+}
+
+for {set row 1} {$row < $last} {incr row} {
+    set row_tracks [dict get $tracks $row]
+    dict for {segment track} $row_tracks {
+        set y [track_y $row $track]
         set x [bus_x $segment]
-        set y [wire_y $row $segment]
-        rect m3 [expr {[x_of $column] - 3.4}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
-        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        set start [wire_start $row $segment]
+        if {$row == $moved_row && $segment == $moved_segment} {
+            set start [expr {$moved_x - 0.15}]
+        }
+        if {$row == [lindex $moved_unit 0] && $track == 0 && $start < [x_of [lindex $moved_unit 1]]} {
+            error "spelk_array: the moved unit's track is taken in row $row"
+        }
+        rect m3 $start [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        wire_via via2 $x $y 0.3
+        dict lappend wire_ys $segment $y
     }
+
+    # drain vias, with the drain strap carried down to the lowest track
+    for {set column 1} {$column < $last} {incr column} {
+        set segment [dict get $map [list [expr {$row - 1}] [expr {$column - 1}]]]
+        if {$segment eq "spare"} {
+            continue
+        }
+        set x [expr {[x_of $column] - 3.19}]
+        if {[list $row $column] eq $moved_unit} {
+            set y [track_y $row 0]
+            rect m3 [expr {$moved_x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+            set low [track_y $moved_row [dict get $tracks $moved_row $segment]]
+            rect m2 [expr {$moved_x - 0.15}] [expr {$low - 0.15}] [expr {$moved_x + 0.15}] [expr {$y + 0.15}]
+            wire_via via2 $moved_x $y 0.3
+            wire_via via2 $moved_x $low 0.3
+        } else {
+            set y [track_y $row [dict get $row_tracks $segment]]
+        }
+        wire_via via2 $x $y
+        if {$y - [y_of $row] < -2.82} {
+            rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {[y_of $row] - 2.9}]
+        }
+    }
+
+    # Shields, each as long as the longer of its two wires, tied to the
+    # Metal5 strap of every column that they cross. The lowest shield meets
+    # the Metal4 strap.
+    set order [lsort -integer -stride 2 -index 1 $row_tracks]
+    foreach {below -} [lrange $order 0 end-2] {above -} [lrange $order 2 end] {
+        set track [expr {[dict get $row_tracks $below] + 1}]
+        set y [track_y $row $track]
+        set right [expr {max([bus_x $below], [bus_x $above]) + 0.15}]
+        rect m3 $wire_left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
+        for {set column 1} {$column <= $last && [x_of $column] + 0.4 < $right} {incr column} {
+            set x [x_of $column]
+            if {$track == 1} {
+                rect m4 [expr {$x - 0.4}] [expr {[y_of $row] - 3.05}] [expr {$x + 0.4}] [expr {$y + 0.1}]
+            } else {
+                rect m4 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]
+                wire_via via4 $x $y 0.3
+            }
+            wire_via via3 $x $y 0.3
+        }
+    }
+
     set y [y_of $row]
-    rect m3 -7.0 [expr {$y + 3.085}] $core_right [expr {$y + 3.355}]
+    rect m3 -7.0 [expr {$y + 3.085}] [expr {[x_of 16] + 4.12}] [expr {$y + 3.355}]
 }
 pin VBP m3 -7.0 [expr {[y_of 16] + 3.085}] -6.0 [expr {[y_of 1] + 3.355}]
 
@@ -259,7 +367,8 @@ pin VBP m3 -7.0 [expr {[y_of 16] + 3.085}] -6.0 [expr {[y_of 1] + 3.355}]
 # ------------------------------------------------------------------------------
 # The column is centred on the core, LSB slice at the top. Each SEG wire
 # leaves its bus line in a gap between the segment wires of two rows and
-# jogs on Metal2 to the SEG lane at the left end of the slice.
+# jogs on Metal2 to the SEG lane at the left end of the slice. A bus line
+# runs only between its own wires and its jog.
 set slice_pitch 12.5
 set jog_x       [expr {$slice_x + 0.3}]
 
@@ -267,8 +376,8 @@ proc free_y {y} {
     global last
     for {set row 1} {$row < $last} {incr row} {
         set offset [expr {$y - [y_of $row]}]
-        if {abs($offset) < 3.11} {
-            return [expr {[y_of $row] + ($offset < 0 ? -4.01 : 4.01)}]
+        if {$offset > -3.72 && $offset < 3.22} {
+            return [expr {[y_of $row] + ($offset < -0.25 ? -4.26 : 3.76)}]
         }
     }
     return $y
@@ -285,9 +394,11 @@ for {set index 0} {$index < 12} {incr index} {
     set seg_y  [expr {$y + [dict get $lane SEG]}]
     set stub_y [free_y $seg_y]
     set x [bus_x $index]
-    set low  [expr {min([wire_y 16 $index], $stub_y - 0.15)}]
-    set high [expr {max([wire_y 1 $index], $stub_y + 0.15)}]
+    set ys [concat [dict get $wire_ys $index] $stub_y]
+    set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
     rect m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    dict set bus_span $index [list $low $high]
     rect via2 [expr {$x - 0.15}] [expr {$stub_y - 0.15}] [expr {$x + 0.15}] [expr {$stub_y + 0.15}]
     rect m3 [expr {$x - 0.15}] [expr {$stub_y - 0.15}] [expr {$jog_x + 0.1}] [expr {$stub_y + 0.15}]
     rect m2 [expr {$jog_x - 0.1}] [expr {min($stub_y, $seg_y) - 0.4}] \
@@ -308,6 +419,23 @@ for {set index 0} {$index < 12} {incr index} {
         rect via3 [expr {$slice_x + $x}] [expr {$lane_y - 0.15}] [expr {$slice_x + $x + 1.0}] [expr {$lane_y + 0.15}]
     }
 }
+
+# AVDD shields between the bus lines, tied to the bulk strip of every row
+for {set index 0} {$index < 11} {incr index} {
+    lassign [dict get $bus_span $index] low high
+    lassign [dict get $bus_span [expr {$index + 1}]] next_low next_high
+    set low  [expr {min($low, $next_low)}]
+    set high [expr {max($high, $next_high)}]
+    set x [expr {[bus_x $index] + $bus_pitch / 2.0}]
+    rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+    for {set row 0} {$row <= $last} {incr row} {
+        set y [expr {[y_of $row] - 1.51}]
+        if {$y - 0.15 > $low && $y + 0.15 < $high} {
+            rect via1 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        }
+    }
+}
+
 set column_bottom [expr {[lindex $slice_y end] - 5.6}]
 set column_top    [expr {[lindex $slice_y 0] + 7.1}]
 pin VBC  m4 [expr {$slice_x + 1.0}] $column_bottom [expr {$slice_x + 2.0}] $column_top

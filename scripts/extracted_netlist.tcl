@@ -229,9 +229,84 @@ proc extracted::convert {magic schematic cell output} {
     return [list [llength $devices] [llength $merged] $dummies [dict size $capacitors] [expr {$total * 1e15}]]
 }
 
+# ------------------------------------------------------------------------------
+# Coupling between segments
+# ------------------------------------------------------------------------------
+
+# The segment net of slice k is the far end of its cascode, the device with
+# gate VBC whose other end is xsk.VS. Names from Magic's extraction are
+# those of some unit drain, so the net is found through the slice.
+proc extracted::segment_nets {path} {
+    set nets [dict create]
+    foreach line [lines $path] {
+        if {[string tolower [string index $line 0]] ne "x" || [llength $line] < 6} {
+            continue
+        }
+        lassign $line name drain gate source
+        if {$gate ne "VBC"} {
+            continue
+        }
+        foreach {near far} [list $drain $source $source $drain] {
+            if {[regexp {^xs([0-9]+)\.VS$} $near -> slice]} {
+                if {[dict exists $nets $far] && [dict get $nets $far] != $slice} {
+                    error "extracted: net $far serves slices [dict get $nets $far] and $slice"
+                }
+                dict set nets $far $slice
+            }
+        }
+    }
+    if {[dict size $nets] < 2} {
+        error "extracted: $path holds [dict size $nets] segment nets"
+    }
+    return $nets
+}
+
+# Capacitance in fF between every two segments that couple, keyed by the
+# two segment numbers, lower first, largest first
+proc extracted::segment_coupling {path} {
+    set nets [segment_nets $path]
+    set pairs [dict create]
+    foreach line [lines $path] {
+        if {[string tolower [string index $line 0]] ne "c"} {
+            continue
+        }
+        if {[llength $line] != 4} {
+            error "extracted: cannot read capacitor '$line'"
+        }
+        lassign $line name plus minus value
+        if {![dict exists $nets $plus] || ![dict exists $nets $minus]} {
+            continue
+        }
+        set key [lsort -integer [list [dict get $nets $plus] [dict get $nets $minus]]]
+        set femtofarads [expr {[number $value] * 1e15}]
+        if {[dict exists $pairs $key]} {
+            set femtofarads [expr {$femtofarads + [dict get $pairs $key]}]
+        }
+        dict set pairs $key $femtofarads
+    }
+    return [lsort -stride 2 -index 1 -real -decreasing $pairs]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "extracted_netlist.tcl"} {
+    if {[lindex $argv 0] eq "--coupling" && [llength $argv] == 2} {
+        if {[catch {extracted::segment_coupling [lindex $argv 1]} pairs]} {
+            puts stderr "Error: $pairs"
+            exit 1
+        }
+        dict for {key femtofarads} $pairs {
+            puts [format "SEG%-3d SEG%-3d %9.2f fF" {*}$key $femtofarads]
+        }
+        if {[dict size $pairs]} {
+            lassign [lindex $pairs 0] low high
+            puts [format "largest segment coupling: SEG%d to SEG%d, %.2f fF" $low $high [lindex $pairs 1]]
+        } else {
+            puts "largest segment coupling: none"
+        }
+        exit 0
+    }
     if {[llength $argv] != 4} {
         puts stderr "usage: tclsh extracted_netlist.tcl MAGIC_SPICE SCHEMATIC CELL OUTPUT"
+        puts stderr "       tclsh extracted_netlist.tcl --coupling EXTRACTED_NETLIST"
         exit 2
     }
     if {[catch {extracted::convert {*}$argv} result]} {

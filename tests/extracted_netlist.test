@@ -113,4 +113,32 @@ test schematic-without-cell {a schematic without the cell fails} -body {
     convert $small [write_case other.spice ".subckt other A B\n.ends\n"]
 } -match glob -result {1 *no .subckt spelk_array*}
 
+# ------------------------------------------------------------------------------
+# Coupling between segments
+# ------------------------------------------------------------------------------
+proc coupling {path} {
+    set status [catch {exec [info nameofexecutable] $::script --coupling $path 2>@1} text]
+    return [list $status $text]
+}
+
+test coupling-known {couplings between segments add in either order, other nets aside} -body {
+    coupling [file join $cases coupling_larger_first.spice]
+} -result [list 0 "SEG1   SEG2        3.25 fF\nSEG0   SEG1        2.00 fF\nlargest segment coupling: SEG1 to SEG2, 3.25 fF"]
+
+test coupling-worst-first {the largest coupling is found when it comes first} -body {
+    lindex [split [lindex [coupling [file join $cases coupling_larger_first.spice]] 1] \n] end
+} -result {largest segment coupling: SEG1 to SEG2, 3.25 fF}
+
+test coupling-worst-last {the largest coupling is found when it comes last} -body {
+    lindex [split [lindex [coupling [file join $cases coupling_larger_last.spice]] 1] \n] end
+} -result {largest segment coupling: SEG1 to SEG2, 3.25 fF}
+
+test coupling-garbled {a coupling that is not a number fails} -body {
+    coupling [file join $cases coupling_garbled.spice]
+} -match glob -result {1 *is not a number*}
+
+test coupling-no-slices {a netlist without slice cascodes fails} -body {
+    coupling $small
+} -match glob -result {1 *holds 0 segment nets*}
+
 cleanupTests
