@@ -278,21 +278,64 @@ at 127 to 128 with one buf_16 (tt_3v3_27c, extracted). The full-scale step
 sets the delay of the ideal step, so that offset counts as glitch. Two
 buf_16 in parallel after a buf_8 bring it to 4 ps.
 
-17. Glitch left by the drawn array's gate wiring
-------------------------------------------------
+17. Glitch left by the coupling between segment wires
+------------------------------------------------------
 
-After sections 12 to 16, the slices steer within 3 ps of each other, yet the
-127 to 128 glitch at tt_3v3_27c reads 0.62 to 0.67 pV s on the extracted
-array and 0.18 pV s with the schematic array and its estimated wire loads
-(same latch, same deck). The drawn slices give GN about 4 % more wiring
-capacitance than GP (34.9 against 33.5 fF on a weight-32 slice, most of it
-to VBC and the substrate), and the gate that sets the end of the steering is
-the rising one, lifted by the weak pair PMOS. At 127 to 128 the thermometer
-slice's rising gate is GN and the binary slices' is GP, so the thermometer
-slice finishes about 0.4 % behind and the 32 units against 31 turn that into
-a lag of the 1 LSB step. No fix is made here: the gate lanes of the slice
-tile are to be balanced when the latch column is drawn beside them, and the
-figure stays on signoff/pending.
+After sections 12 to 16 the slices steer within 3 ps of each other, yet the
+127 to 128 glitch at tt_3v3_27c read 0.637 pV s on the extracted array
+against 0.172 pV s with the schematic array (same latch and deck), and the
+1 LSB step lagged the full-scale step by 191 ps against 50 ps. The drawn
+slices give GN about 4 % more wiring than GP (34.9 against 33.5 fF on a
+weight-32 slice), but the gate lanes are not the cause: with the GN wiring
+of the extracted netlist copied from GP the glitch still read 0.595 pV s
+(signoff sim of dac_glitch at tt_3v3_27c on an edited copy of the netlist).
+The cause was the coupling between the segment wires of the unit array.
+Every row held a track for each of the 12 segments at a 0.48 um pitch, so
+the wires of thermometer segments 5 to 11 ran side by side across all 16
+rows. Neighbouring thermometer segments coupled by 294 to 304 fF and SEG4 to
+SEG5 by 154 fF, and a segment that switched kicked the source nodes of its
+neighbours. With the couplings between segment nets moved to AVDD in
+another such copy, the glitch read 0.233 pV s and the lag 11 ps.
+
+Each row now carries only the segments that have units in it, eight at
+most, on tracks of its own with an AVDD shield between every two wires.
+Wires and shields are 0.2 um wide at a 0.43 um pitch, and each shield is
+tied to the Metal5 strap of every column it crosses. The tracks follow
+rising segment order, which keeps the binary wires beside the ring's via
+stack and leaves the segment 11 wire, which holds its state at mid-scale,
+beside VBP. Row 8 holds nine segments, so its segment 1 unit joins the
+segment 1 wire of row 9 on Metal2. The bus lines have AVDD shields between them on Metal2, tied to
+the bulk strip of every row, and each bus runs only as far as its own wires
+and jog. The array keeps its size of 224 x 205.34 um.
+
+The largest coupling between two segment nets fell from 303.5 fF (SEG10 to
+SEG11) to 2.2 fF (SEG4 to SEG11), as read by
+``tclsh scripts/extracted_netlist.tcl --coupling`` on the simulated netlist.
+The wiring of a thermometer segment now goes to AVDD, about 940 fF against
+760 fF in all before. The glitch runs below were made with
+``signoff sim signoff/spelk.toml dac_glitch --samples 0`` on the latch of
+section 16, and the schematic runs with a copy of the configuration that
+leaves the array's layout out. The lag is the delay of the 127 to 128 step
+less that of the full-scale step (step_127_128_delay_ns and step_delay_ns).
+The table gives both for each corner.
+
++-------------+----------------------+----------------------+----------------------+
+| Corner      | Extracted, before    | Extracted, shielded  | Schematic array      |
++=============+======================+======================+======================+
+| tt_3v3_27c  | 0.637 pV s, +191 ps  | 0.234 pV s, +31 ps   | 0.172 pV s, +50 ps   |
++-------------+----------------------+----------------------+----------------------+
+| ss_3v0_m20c | 0.822 pV s, +210 ps  | 0.137 pV s, -6 ps    | 0.092 pV s, +15 ps   |
++-------------+----------------------+----------------------+----------------------+
+| ff_3v6_85c  | 0.580 pV s, +138 ps  | 0.324 pV s, +61 ps   | 0.279 pV s, +76 ps   |
++-------------+----------------------+----------------------+----------------------+
+
+The signed areas of the shielded array are -0.177 (tt_3v3_27c), +0.097
+(ss_3v0_m20c) and -0.291 pV s (ff_3v6_85c), against -0.166, +0.026 and
+-0.272 pV s with the schematic array. The extracted glitch now stays within
+0.062 pV s of the schematic's at the three corners. The whole run of
+signoff/spelk_array.toml passes DRC, LVS, extraction and both planted
+faults, and its 20 samples of dac_linearity read as before (worst DNL
+0.066 LSB and INL 0.081 LSB at tt_3v3_27c, extracted array).
 
 18. Switch well at the source node
 ----------------------------------
@@ -352,3 +395,17 @@ stopped in the same way at the bench's clock buffer (run 43), so the
 options keep the trapezoidal rule, under which the 16 samples of each row
 run, and the two record samples stay unrun. No fix is kept; the item stays
 on signoff/pending.
+
+21. Settling slowed by the segment shields
+------------------------------------------
+
+The shields of section 17 turn the coupling between segment wires into
+capacitance to AVDD. A full-scale step moves every segment node alike, so
+it never charged the old coupling, but it charges the new wiring
+capacitance, about 880 fF to AVDD on a thermometer segment against 80 fF
+before. dac_settling at ss_3v0_m20c reads 11.21 ns with the shielded array
+against 10.97 ns before (signoff sim of dac_settling, no mismatch samples,
+extracted array, latch of section 16). The row's 15 ns holds, and the
+10 ns aimed at was already missed. No fix is kept, since every wire already
+sits at the minimum width and pitch on its track and the coupling is what
+set the glitch.
