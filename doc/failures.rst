@@ -313,11 +313,11 @@ SEG11) to 2.2 fF (SEG4 to SEG11), as read by
 ``tclsh scripts/extracted_netlist.tcl --coupling`` on the simulated netlist.
 The wiring of a thermometer segment now goes to AVDD, about 940 fF against
 760 fF in all before. The glitch runs below were made with
-``signoff sim signoff/spelk.toml dac_glitch --samples 0`` on the latch of
-section 16, and the schematic runs with a copy of the configuration that
-leaves the array's layout out. The lag is the delay of the 127 to 128 step
-less that of the full-scale step (step_127_128_delay_ns and step_delay_ns).
-The table gives both for each corner.
+``signoff sim signoff/spelk.toml dac_glitch --samples 0`` on the redrawn
+latch of sections 12 to 16, and the schematic runs with a copy of the
+configuration that leaves the array's layout out. The lag is the delay of
+the 127 to 128 step less that of the full-scale step (step_127_128_delay_ns
+and step_delay_ns). The table gives both for each corner.
 
 +-------------+----------------------+----------------------+----------------------+
 | Corner      | Extracted, before    | Extracted, shielded  | Schematic array      |
@@ -405,7 +405,7 @@ it never charged the old coupling, but it charges the new wiring
 capacitance, about 880 fF to AVDD on a thermometer segment against 80 fF
 before. dac_settling at ss_3v0_m20c reads 11.21 ns with the shielded array
 against 10.97 ns before (signoff sim of dac_settling, no mismatch samples,
-extracted array, latch of section 16). The row's 15 ns holds, and the
+extracted array, redrawn latch). The row's 15 ns holds, and the
 10 ns aimed at was already missed. No fix is kept, since every wire already
 sits at the minimum width and pitch on its track and the coupling is what
 set the glitch.
