@@ -288,8 +288,8 @@ for {set row 1} {$row < $last} {incr row} {
 proc wire_start {row segment} {
     global members
     set first {}
-    foreach {name column} [dict get $members $row] {
-        if {$name == $segment} {
+    foreach {member column} [dict get $members $row] {
+        if {$member == $segment} {
             lappend first $column
         }
     }
@@ -336,9 +336,9 @@ for {set row 1} {$row < $last} {incr row} {
         }
     }
 
-    # Shields, each as long as the longer of its two wires, tied to the
-    # Metal5 strap of every column that they cross. The lowest shield meets
-    # the Metal4 strap.
+    # Shields run from the core's left edge to the bus of the longer of their
+    # two wires, tied to the Metal5 strap of every column that they cross.
+    # The lowest shield meets the Metal4 strap.
     set order [lsort -integer -stride 2 -index 1 $row_tracks]
     foreach {below -} [lrange $order 0 end-2] {above -} [lrange $order 2 end] {
         set track [expr {[dict get $row_tracks $below] + 1}]
@@ -372,6 +372,7 @@ pin VBP m3 -7.0 [expr {[y_of 16] + 3.085}] -6.0 [expr {[y_of 1] + 3.355}]
 set slice_pitch 12.5
 set jog_x       [expr {$slice_x + 0.3}]
 
+# A stub keeps 0.21 um from the outer tracks of the rows on either side
 proc free_y {y} {
     global last
     for {set row 1} {$row < $last} {incr row} {
