@@ -332,7 +332,12 @@ and step_delay_ns). The table gives both for each corner.
 The signed areas of the shielded array are -0.177 (tt_3v3_27c), +0.097
 (ss_3v0_m20c) and -0.291 pV s (ff_3v6_85c), against -0.166, +0.026 and
 -0.272 pV s with the schematic array. The extracted glitch now stays within
-0.062 pV s of the schematic's at the three corners. The whole run of
+0.062 pV s of the schematic's at the three corners. Over the first 16
+fixed-seed mismatch samples (signoff sim of dac_glitch with 16 samples,
+extracted array) it reads 0.09 to 1.10 pV s at tt_3v3_27c, and 0.22 to
+2.06 pV s at ss_3v0_m20c against 0.85 to 2.19 pV s before (run 40).
+Sample 13 at ss_3v0_m20c still misses the 2 pV s of its row, since the
+pass devices of the latch set its timing there. The whole run of
 signoff/spelk_array.toml passes DRC, LVS, extraction and both planted
 faults, and its 20 samples of dac_linearity read as before (worst DNL
 0.066 LSB and INL 0.081 LSB at tt_3v3_27c, extracted array).
