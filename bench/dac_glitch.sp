@@ -7,7 +7,7 @@
 .control
 save clk outp outn vb xdut.xarray.xs8.vs xdut.xarray.xs4.vs
 save xdut.gp0 xdut.gn0 xdut.gp1 xdut.gn1 xdut.gp2 xdut.gn2 xdut.gp3 xdut.gn3
-save xdut.gp4 xdut.gn4 xdut.gp5 xdut.gp8 xdut.gn8
+save xdut.gp4 xdut.gn4 xdut.gp5 xdut.gp8 xdut.gn8 xdut.xdrivers.ck
 save @n.xdut.xarray.xsw_gp0.nsg13_hv_pmos[ids] @n.xdut.xarray.xsw_gn0.nsg13_hv_pmos[ids]
 save @n.xdut.xarray.xsw_gp1.nsg13_hv_pmos[ids] @n.xdut.xarray.xsw_gn1.nsg13_hv_pmos[ids]
 save @n.xdut.xarray.xsw_gp2.nsg13_hv_pmos[ids] @n.xdut.xarray.xsw_gn2.nsg13_hv_pmos[ids]
@@ -99,7 +99,7 @@ meas tran steer8 when steer8_i=$&steer8_middle td=$&glitch_edge
 let steer_first = min(min(min(steer0, steer1), min(steer2, steer3)), min(steer4, steer8))
 let steer_last = max(max(max(steer0, steer1), max(steer2, steer3)), max(steer4, steer8))
 let slice_skew_ps = (steer_last - steer_first) * 1e12
-let binary_mean = (steer0 + steer1 + steer2 + steer3 + steer4) / 5
+let binary_mean = (steer0 + 2 * steer1 + 4 * steer2 + 8 * steer3 + 16 * steer4) / 31
 let therm_lag_ps = (steer8 - binary_mean) * 1e12
 print slice_skew_ps therm_lag_ps
 
@@ -112,6 +112,23 @@ meas tran clk_edge when v(clk)=$&clk_half rise=1 td=$&glitch_from
 meas tran gate_settled when v(xdut.gn8)=$&gate_level rise=1 td=$&glitch_from
 let latch_settle_ns = (gate_settled - clk_edge) * 1e9
 print latch_settle_ns
+
+* Off gates past the switch cut-off, Vov_sw + 0.15 V, timed from the latches'
+* own CK: slice 8 turns on and the five binary slices turn off.
+let off_level = vs_on - abs(vth_on) + 0.15
+let ck_half = clk_high / 2
+meas tran ck_rise when v(xdut.xdrivers.ck)=$&ck_half rise=1 td=$&glitch_from
+meas tran off0 when v(xdut.gp0)=$&off_level rise=1 td=$&glitch_from
+meas tran off1 when v(xdut.gp1)=$&off_level rise=1 td=$&glitch_from
+meas tran off2 when v(xdut.gp2)=$&off_level rise=1 td=$&glitch_from
+meas tran off3 when v(xdut.gp3)=$&off_level rise=1 td=$&glitch_from
+meas tran off4 when v(xdut.gp4)=$&off_level rise=1 td=$&glitch_from
+meas tran off8 when v(xdut.gn8)=$&off_level rise=1 td=$&glitch_from
+let off_binary = max(max(max(off0, off1), max(off2, off3)), off4)
+let off_binary_ns = (off_binary - ck_rise) * 1e9
+let off_therm_ns = (off8 - ck_rise) * 1e9
+let off_gate_ns = max(off_binary_ns, off_therm_ns)
+print off_level off_binary_ns off_therm_ns off_gate_ns
 
 * VB pin at the full-scale step
 let vb_idle_from = fullscale_from - 8n
