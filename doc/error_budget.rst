@@ -114,9 +114,41 @@ switch currents crosses the middle of its step. The slices steer within
 the full-scale step in its tail: the drawn slices give GN 4 % more wiring
 than GP, so the rising gate, which the weak pair PMOS finish, ends the
 steering of the thermometer slice later (Spelk design failures, section 17).
-The same latch reads 0.18 pV s with the schematic array. Over mismatch the
-slow corner's pass devices, with DVDD 1.08 V against a threshold near
-0.85 V, spread the slices by up to 21 ps.
+The same latch reads 0.18 pV s with the schematic array.
+
+Over mismatch the signed glitch follows the lag of the thermometer slice
+behind the weighted mean of the binary slices (weights 1 to 16 of 31), which
+dac_glitch prints as therm_lag_ps, and that lag is set by the threshold
+mismatch of the pass devices, the only CK-timed stage. At ss_3v0_m20c their
+gate sees DVDD 1.08 V against a threshold of 0.70 V (DC sweep of a 2/0.45 um
+sg13_hv NMOS with the kit's corner library at -20 C, 0.1 uA a square at
+50 mV of drain), so they keep 0.38 V of overdrive, and the kit gives a
+threshold sigma of 7 mV / sqrt(m w l) in um. The edge spread below comes from
+a copy of the dac_glitch deck (ss_3v0_m20c, VB 1.08 V, extracted array) in
+which the pass devices of slice 0 and slice 8 alone were given a threshold
+three sigma high, against the same deck without the shift.
+
++--------------------------------------------+---------------+---------------+
+| Pass devices at ss_3v0_m20c, DVDD 1.08 V   | Weight 1      | Weight 32     |
++============================================+===============+===============+
+| Threshold sigma                            | 7.4 mV        | 1.3 mV        |
++--------------------------------------------+---------------+---------------+
+| Overdrive, nominal                         | 0.38 V        | 0.38 V        |
++--------------------------------------------+---------------+---------------+
+| Overdrive at three sigma                   | 0.35 V        | 0.37 V        |
++--------------------------------------------+---------------+---------------+
+| Steering time at three sigma               | 54 ps later   | 7.7 ps later  |
++--------------------------------------------+---------------+---------------+
+| Off gate past Vov_sw + 0.15 V, three sigma | 43 ps later   | 6.6 ps later  |
++--------------------------------------------+---------------+---------------+
+
+The edge moves by 2.0 to 2.5 ps a millivolt of threshold. The weight-1 slice
+moves the glitch little, since it carries one unit of the 63, but summed
+over the weights the pass devices give the lag a sigma near 3.9 ps. The 16
+samples of glitch_mismatch_slow read therm_lag_ps from -10.6 to 10.4 ps
+(sigma 5.6 ps) and a glitch of 0.39 to 1.84 pV s (signoff sim of dac_glitch,
+ss_3v0_m20c, 16 samples, extracted array). Halving the spread needs about
+four times the pass-device area or half the time from CK to the crossing.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |

@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 -80 0 0 {name=MC
 l=4u
 w=10u
 ng=1
-m=50
+m=100
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -60,11 +60,15 @@ start-up circuit. Up to VB = 1.32 V it pulls VBL to
 draw; the limit binds at higher VB (57 uA a copy
 at VB = 3.3 V, tt, 27 C, against 99 uA of a pass
 device and pull-down, in a DC run).} 60 40 0 0 0.25 0.25 {}
-T {MC: about 10 pF from VBL to VB. The tails' gates
+T {MC: about 20 pF from VBL to VB. The tails' gates
 couple to VT, which falls by up to 2 V as the pass
-devices write at VB = AVDD. Without MC a full-scale
-step pulled VBL 0.24 V down, the tails doubled their
-current and no slice wrote.} 440 -160 0 0 0.25 0.25 {}
+devices write at VB = AVDD, and 255 copies pulled
+VBL down far enough to double the tail current.
+With 10 pF the full-scale step wrote 2 ns late
+there, and the 127 to 128 glitch read 10 pV s.
+MC also lifts VBL with VB at power-up, so the tails
+conduct only once MS has pulled VBL down; until then
+the lifts alone raise the off gates.} 440 -160 0 0 0.25 0.25 {}
 T {An IREF mirror would give a limit independent of
 the corner, but the bias reaches VBP only micro-
 seconds after power-up, and the gates must steer
