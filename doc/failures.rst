@@ -383,7 +383,11 @@ step did not: the falling gates stopped near 2.3 V for the whole CK-high
 phase. The tails' gates couple to VT, which falls by up to 2 V as the pass
 devices write at that VB, and the 255 copies pulled VBL down by 0.24 V,
 which doubled the tail current. A capacitor of about 10 pF from VBL to VB
-(MC, sg13_hv PMOS) holds VBL, and the full-scale step writes.
+(MC, sg13_hv PMOS) let the full-scale step write, but 2 ns later than the
+127 to 128 step, and since the ideal step takes its delay from the
+full-scale step, the glitch at VB = 3.3 V read 10.0 pV s. At about 20 pF the
+two delays lie 0.3 ns apart and the glitch reads 3.27 pV s (dac_glitch,
+tt_3v3_27c, VB 3.3 V, extracted array).
 
 23. Pair sizes against the held gate at the fast corner
 -------------------------------------------------------
