@@ -24,7 +24,7 @@ rref   iref 0 100meg
 * Circuit
 * ------------------------------------------------------------------------------
 xbias  avdd avss iref vbp vbc spelk_bias
-xarray avdd vbp vbc gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11
+xarray avdd avss vbp vbc gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11
 + gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 outp outn spelk_array
 xload  outp outn avss spelk_load
 

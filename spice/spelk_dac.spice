@@ -38,7 +38,7 @@ xdrivers  DVDD DVSS VB AVSS CLK
 * ------------------------------------------------------------------------------
 xbias     AVDD AVSS IREF VBP VBC spelk_bias
 
-xarray    AVDD VBP VBC
+xarray    AVDD AVSS VBP VBC
 + GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 OUTP OUTN spelk_array
 
