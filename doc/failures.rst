@@ -440,3 +440,22 @@ ends with an SFDR of 58.82 dB. The two record samples that had stopped ran
 as hand-written copies of the decks that `signoff sim` writes, with seeds 23
 and 17 and the kit's mismatch libraries: sample 23 at ss_3v0_m20c reads
 0.873 pV s and sample 17 at ff_3v6_85c 0.347 pV s.
+
+26. Tone run at ff_3v6_85c lost at the AVDD pin
+-----------------------------------------------
+
+With the decoupling of section 25, dac_sfdr at ff_3v6_85c stopped at 1.99 us
+with "timestep too small" at the node between the resistance and the
+inductance of the AVDD pin, while tt_3v3_27c (58.90 dB, with the 7 ohm AVDD
+cell), ss_3v0_m20c (58.96 dB) and the crossing of section 25 (58.82 dB)
+ran to the end (`signoff sim`, extracted array). Two further attempts
+stopped at 2.51 us at the same node: 8 pF of cap_cmim directly on AVDD
+beside the damped MOS capacitor (5 ohm), to give the AVDD node capacitance
+that no resistance separates from it, and a bench element of 2 pF behind
+10 ohm from AVSS to the bench's ground, standing for the die on the
+package's paddle. The waveforms move by a few mV at each stop. The IP's
+nodes reach the bench only through the five pin inductances, the reference
+current source and the input buffers, so the whole IP has almost no
+capacitance to the bench's ground, and every clock edge moves it by a few
+mV within picoseconds; under the trapezoidal rule that stiff motion is the
+likely cause. No fix is kept, and the row stays on signoff/pending.
