@@ -368,8 +368,8 @@ the grounds against each other.
 
 DVSS is now tied to AVSS inside the IP at one point (0.2 ohm), the last stage
 of the clock buffer returns to AVSS, and each supply has its own decoupling
-cell (sections 22 and 25). The same run then reads 0.611 pV s, a held gate
-of 10.5 mV and VB within 12.1 mV.
+cell (sections 22 and 25). The same run then reads 0.613 pV s, a held gate
+of 10.8 mV and VB within 11.9 mV.
 
 22. Damping that made the decoupling soft
 -----------------------------------------
@@ -387,7 +387,7 @@ The capacitance was doubled and the series resistance sized against the loop
 of 1.5 nH (the supply pin and the two ground pins in parallel), counting the
 pins' own 1.5 ohm: 144 pF behind 2 ohm on VB and 180 pF of thin oxide behind
 1 ohm on DVDD. The loops keep a Q of 0.9 to 1.2. At ff_3v6_85c the held gate
-then moves by 18.6 mV and VB by 16.6 mV; with 120 pF on DVDD the held gate
+then moves by 18.7 mV and VB by 16.8 mV; with 120 pF on DVDD the held gate
 still read 20.0 mV. Of the 18.7 mV, 14 to 15 mV are the latch's own coupling
 from CK, which the held gate shows with ideal grounds too.
 
@@ -401,7 +401,7 @@ tt_3v3_27c with the first damped decoupling. The pin current per period of
 a run at ff_3v6_85c shows why: the period after each update still draws 0.2
 to 0.8 pC while VB recovers, against 0.02 pC in the run's last period. The
 bench now reads the charge against that last period, 20 ns after a 1-LSB
-update, and prints 5.71 pC (ss_3v0_m20c), 5.98 pC (tt_3v3_27c) and 6.37 pC
+update, and prints 5.72 pC (ss_3v0_m20c), 5.98 pC (tt_3v3_27c) and 6.37 pC
 (ff_3v6_85c). spelk_vbdecap holds 143 to 156 pF for it, twice the 72 pF sized
 for 2 pC.
 
@@ -422,40 +422,33 @@ port can be signed off.
 25. Time step lost at the AVDD pin
 ----------------------------------
 
-With every pin modelled and damped as in section 22, the record samples that
-had stopped at the VB pin ran, but the 128-sample tone of dac_sfdr at
-ff_3v6_85c with DVDD at 1.08 V and VB at 1.32 V stopped at 1.45 us with
+With every pin modelled and damped as in section 22, dac_glitch, dac_settling
+and dac_function ran at the three corners, dac_power and dac_powerup at
+tt_3v3_27c, and dac_sfdr at tt_3v3_27c (58.90 dB), but the 128-sample tone
+at ff_3v6_85c with DVDD at 1.08 V and VB at 1.32 V stopped at 1.45 us with
 "timestep too small" at the node between the resistance and the inductance
 of the AVDD pin (`signoff sim ... --at dvdd=1.08 --at vb_level=1.32`,
-extracted array). The waveforms move by a few mV only; the step is lost
+extracted array). The waveforms move by a few mV only, and the step is lost
 0.5 ns after a clock edge while DVDD takes its edge current. With ideal
 resistors in place of the rsil bodies the same deck stopped earlier, at
-0.57 us, and with 0.5 ohm in place of 5 ohm in spelk_avdddecap it ran past
-that point, so the series resistance of the AVDD cell, not the resistor
-model, left the AVDD node too light at the clock edge.
+0.57 us, so the resistor model is not the cause.
 
-spelk_avdddecap now has 0.58 ohm of rsil (2.5 ohm with its channels), which
-keeps the Q of the AVDD loop near 1.7, and the tone run at that crossing
-ends with an SFDR of 58.82 dB. The two record samples that had stopped ran
-as hand-written copies of the decks that `signoff sim` writes, with seeds 23
-and 17 and the kit's mismatch libraries: sample 23 at ss_3v0_m20c reads
-0.873 pV s and sample 17 at ff_3v6_85c 0.347 pV s.
-
-26. Tone run at ff_3v6_85c lost at the AVDD pin
------------------------------------------------
-
-With the decoupling of section 25, dac_sfdr at ff_3v6_85c stopped at 1.99 us
-with "timestep too small" at the node between the resistance and the
-inductance of the AVDD pin, while tt_3v3_27c (58.90 dB, with the 7 ohm AVDD
-cell), ss_3v0_m20c (58.96 dB) and the crossing of section 25 (58.82 dB)
-ran to the end (`signoff sim`, extracted array). Two further attempts
-stopped at 2.51 us at the same node: 8 pF of cap_cmim directly on AVDD
-beside the damped MOS capacitor (5 ohm), to give the AVDD node capacitance
-that no resistance separates from it, and a bench element of 2 pF behind
-10 ohm from AVSS to the bench's ground, standing for the die on the
-package's paddle. The waveforms move by a few mV at each stop. The IP's
+Three attempts on the AVDD pin did not give a design that runs everywhere.
+With 0.58 ohm of rsil in spelk_avdddecap (2.5 ohm with its channels) that
+tone ran to the end (58.82 dB), and so did dac_sfdr at ss_3v0_m20c
+(58.96 dB) and the two record samples of section 20, as hand-written copies
+of the decks that `signoff sim` writes with seeds 23 and 17 and the kit's
+mismatch libraries (0.873 pV s at ss_3v0_m20c, 0.347 pV s at ff_3v6_85c);
+but dac_function at ss_3v0_m20c stopped at 0.43 us and dac_sfdr at
+ff_3v6_85c at 1.99 us, both at the same node. Adding 8 pF of cap_cmim
+directly on AVDD beside the damped capacitor, and separately a bench element
+of 2 pF behind 10 ohm from AVSS to the bench's ground (the die on the
+package's paddle), both stopped dac_sfdr at ff_3v6_85c at 2.51 us. The IP's
 nodes reach the bench only through the five pin inductances, the reference
 current source and the input buffers, so the whole IP has almost no
 capacitance to the bench's ground, and every clock edge moves it by a few
 mV within picoseconds; under the trapezoidal rule that stiff motion is the
-likely cause. No fix is kept, and the row stays on signoff/pending.
+likely cause. spelk_avdddecap keeps its 5 ohm, with which dac_sfdr runs at
+tt_3v3_27c (58.90 dB) and ff_3v6_85c (58.58 dB) and dac_function at the
+three corners; dac_sfdr at ss_3v0_m20c has not been run with it. The
+crossing stays on signoff/pending.

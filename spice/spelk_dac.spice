@@ -47,15 +47,13 @@ xload     OUTP OUTN AVSS spelk_load
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-* Each cell is a MOS capacitor behind a silicided poly resistor (rsil), so that
-* the 1 nH of its pin and the ground return cannot ring: the loops keep a Q
-* of 0.9 to 1.2 on VB and DVDD. The AVDD cell has less than sqrt(L / C) in
-* series (Q near 1.7), because with 7 ohm the AVDD node had too little
-* capacitance at the clock edges and a tone run lost its time step there.
-* Figures are from AC runs of the cells alone at the corners' supplies.
+* Each cell is a MOS capacitor behind a silicided poly resistor (rsil) near
+* sqrt(L / C) of its pin loop (the pin and the two ground pins in parallel,
+* 1.5 nH), so that the loops keep a Q of 0.8 to 1.2 and cannot ring. Figures
+* are from AC runs of the cells alone at the corners' supplies.
 *
 *   cell             device        C (pF)       series R (ohm)  gate area    drawn
-*   spelk_avdddecap  sg13_hv_nmos  31.1 to 33.5  2.5 to 2.6      7200 um2     0.010 mm2
+*   spelk_avdddecap  sg13_hv_nmos  31.1 to 33.5  6.7 to 7.1      7200 um2     0.010 mm2
 *   spelk_dvdddecap  sg13_lv_nmos  176 to 189    0.97 to 1.05    14400 um2    0.020 mm2
 *   spelk_vbdecap    sg13_hv_nmos  143 to 156    1.9 to 2.1      35200 um2    0.048 mm2
 *

@@ -11,8 +11,8 @@ E {}
 C {devices/iopin.sym} -240 -120 0 1 {name=p1 lab=AVDD}
 C {devices/iopin.sym} -240 -80 0 1 {name=p2 lab=AVSS}
 C {sg13g2_pr/rsil.sym} -100 -60 0 0 {name=R1
-w=40e-6
-l=2e-6
+w=10e-6
+l=5.8e-6
 model=rsil
 body=AVSS
 spiceprefix=X
@@ -44,9 +44,9 @@ T {M1: gate on AVDD through R1, channel and substrate on AVSS.
 AC runs of the cell alone. AVDD carries a nearly constant
 current, so the cell is small and serves mainly to damp the
 pin.} 120 -100 0 0 0.25 0.25 {}
-T {R1: rsil 40u x 2u, 0.58 ohm, 2.5 to 2.6 ohm in series with
-the channels at 500 MHz. The 1.5 nH loop keeps a Q near 1.7; with
-7 ohm the AVDD node was too light at the clock edges and a tone
-run lost its time step at the AVDD pin.} 120 20 0 0 0.25 0.25 {}
+T {R1: rsil 10u x 5.8u, 5.0 ohm, 6.7 to 7.1 ohm in series with
+the channels at 500 MHz, near sqrt(L / C) = 6.8 ohm of the 1.5 nH
+loop. 0.58 ohm let one tone run finish but stopped others at the
+AVDD pin (Spelk design failures, section 25).} 120 20 0 0 0.25 0.25 {}
 T {Area: 180 fingers of 10u x 4u, 7200 um2 of gate. Drawn about
 9800 um2 (0.010 mm2). Not drawn yet.} 120 90 0 0 0.25 0.25 {}
