@@ -84,19 +84,14 @@ let off_gate_ns = max(off_binary_ns, off_therm_ns)
 print off_level off_binary_ns off_therm_ns off_gate_ns
 
 * VB pin at the full-scale step
-* The charge is read against the run's last period, whose edge rewrites the
-* code of 20 ns before. VB still recharges through the period after each
-* update, so a period next to an update is no reference.
 let vb_idle_from = fullscale_from - 8n
-let steady_from = tran_stop - 22n
-let steady_to = tran_stop - 2n
-meas tran vb_idle     avg v(vb)          from=$&vb_idle_from to=$&fullscale_from
-meas tran vb_high     max v(vb)          from=$&fullscale_from to=$&fullscale_to
-meas tran vb_low      min v(vb)          from=$&fullscale_from to=$&fullscale_to
-meas tran pin_steady  integ i(lvb_pin)   from=$&steady_from to=$&steady_to
-meas tran pin_total   integ i(lvb_pin)   from=$&fullscale_from to=$&fullscale_to
+meas tran vb_idle   avg v(vb)          from=$&vb_idle_from to=$&fullscale_from
+meas tran vb_high   max v(vb)          from=$&fullscale_from to=$&fullscale_to
+meas tran vb_low    min v(vb)          from=$&fullscale_from to=$&fullscale_to
+meas tran pin_idle  avg i(lvb_pin)     from=$&vb_idle_from to=$&fullscale_from
+meas tran pin_total integ i(lvb_pin)   from=$&fullscale_from to=$&fullscale_to
 let vb_excursion_mv = max(vb_high - vb_idle, vb_idle - vb_low) * 1e3
-let vb_charge_pc = (pin_total - pin_steady) * 1e12
+let vb_charge_pc = (pin_total - pin_idle * (fullscale_to - fullscale_from)) * 1e12
 print vb_excursion_mv vb_charge_pc
 .endc
 

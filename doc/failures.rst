@@ -469,102 +469,3 @@ tail is 12 um wide, the pair PMOS wells sit on VT, which removes the body
 bias of the tail's drop, the pull-downs are 3 um, and the lifts 1.2 um.
 Wider lifts (1.5 um) reached the cut-off level in 1.17 ns but crossed the
 gates at 0.132 V, above the 0.12 V of the half-current range.
-25. Ground bounce with every pin modelled
------------------------------------------
-
-The benches fed VB alone through a pin model and tied AVSS and DVSS to the
-bench's ground. With 1 nH and 1 ohm on every supply and ground pin and the two
-grounds apart up to the bench's ground, the 127 to 128 glitch of dac_glitch at
-tt_3v3_27c rose from 0.637 to 0.764 pV s, the held gate of slice 5 moved by
-48.2 mV against 7.8 mV, and VB by 49.6 mV against 20.4 mV (`signoff sim`,
-extracted array, same circuit in both runs). The two buf_16 of the clock
-buffer draw their edge current from DVDD through the pins, and CK, referred to
-DVSS, times pass devices whose sources sit on AVSS, so every clock edge moved
-the grounds against each other.
-
-DVSS is now tied to AVSS inside the IP at one point (0.2 ohm), the last stage
-of the clock buffer returns to AVSS, and each supply has its own decoupling
-cell (sections 22 and 25). The same run then reads 0.613 pV s, a held gate
-of 10.8 mV and VB within 11.9 mV.
-
-26. Damping that made the decoupling soft
------------------------------------------
-
-The first damped decoupling put about sqrt(L / C) in series with each MOS
-capacitor: 72 pF behind 4 ohm on VB, 60 pF behind 3 ohm on DVDD and 32 pF
-behind 7 ohm on AVDD. At tt_3v3_27c the held gate stayed within 13.8 mV and
-VB within 23.3 mV, but at ff_3v6_85c they moved by 27.3 and 48.6 mV
-(dac_glitch, `signoff sim`, extracted array). The faster edges at ff draw
-about 10 mA from VB within 0.3 ns, and the series resistance alone drops
-40 mV of it, while the DVDD current that the decoupling could not supply
-reached the ground pins and lifted AVSS by 14.5 mV under the held gate.
-
-The capacitance was doubled and the series resistance sized against the loop
-of 1.5 nH (the supply pin and the two ground pins in parallel), counting the
-pins' own 1.5 ohm: 144 pF behind 2 ohm on VB and 180 pF of thin oxide behind
-1 ohm on DVDD. The loops keep a Q of 0.9 to 1.2. At ff_3v6_85c the held gate
-then moves by 18.7 mV and VB by 16.8 mV; with 120 pF on DVDD the held gate
-still read 20.0 mV. Of the 18.7 mV, 14 to 15 mV are the latch's own coupling
-from CK, which the held gate shows with ideal grounds too.
-
-27. VB charge read against a period that still recharged
---------------------------------------------------------
-
-dac_glitch read the charge of a full-scale step from the VB pin current less
-its mean over the 8 ns before the step, and printed 4.1 pC. Read against the
-whole period before the step, whose edge rewrites code 0, it gave 3.75 pC at
-tt_3v3_27c with the first damped decoupling. The pin current per period of
-a run at ff_3v6_85c shows why: the period after each update still draws 0.2
-to 0.8 pC while VB recovers, against 0.02 pC in the run's last period. The
-bench now reads the charge against that last period, 20 ns after a 1-LSB
-update, and prints 5.72 pC (ss_3v0_m20c), 5.98 pC (tt_3v3_27c) and 6.37 pC
-(ff_3v6_85c). spelk_vbdecap holds 143 to 156 pF for it, twice the 72 pF sized
-for 2 pC.
-
-28. Extracted substrate on the global ground
---------------------------------------------
-
-scripts/extracted_netlist.tcl mapped the extracted substrate of the array to
-node 0, which was AVSS only while the benches had no ground pin. spelk_array
-now has an AVSS port, in its netlist writer, its committed netlist and its
-extraction alike, and the substrate lands there. LVS of the drawn array then
-fails, because the layout has no shape labelled AVSS: the array has no
-substrate tap (`signoff extract signoff/spelk_array.toml`, "the port AVSS has
-no label on a drawn shape of the top cell"). A copy of the layout with one
-substrate tap, labelled AVSS as a port on Metal1 below the bus, matches. The
-drawn array needs that tap, best as a ring around it for latch-up, before the
-port can be signed off.
-
-29. Time step lost at the AVDD pin
-----------------------------------
-
-With every pin modelled and damped as in section 26, dac_glitch, dac_settling
-and dac_function ran at the three corners, dac_power and dac_powerup at
-tt_3v3_27c, and dac_sfdr at tt_3v3_27c (58.90 dB), but the 128-sample tone
-at ff_3v6_85c with DVDD at 1.08 V and VB at 1.32 V stopped at 1.45 us with
-"timestep too small" at the node between the resistance and the inductance
-of the AVDD pin (`signoff sim ... --at dvdd=1.08 --at vb_level=1.32`,
-extracted array). The waveforms move by a few mV only, and the step is lost
-0.5 ns after a clock edge while DVDD takes its edge current. With ideal
-resistors in place of the rsil bodies the same deck stopped earlier, at
-0.57 us, so the resistor model is not the cause.
-
-Three attempts on the AVDD pin did not give a design that runs everywhere.
-With 0.58 ohm of rsil in spelk_avdddecap (2.5 ohm with its channels) that
-tone ran to the end (58.82 dB), and so did dac_sfdr at ss_3v0_m20c
-(58.96 dB) and the two record samples of section 20, as hand-written copies
-of the decks that `signoff sim` writes with seeds 23 and 17 and the kit's
-mismatch libraries (0.873 pV s at ss_3v0_m20c, 0.347 pV s at ff_3v6_85c);
-but dac_function at ss_3v0_m20c stopped at 0.43 us and dac_sfdr at
-ff_3v6_85c at 1.99 us, both at the same node. Adding 8 pF of cap_cmim
-directly on AVDD beside the damped capacitor, and separately a bench element
-of 2 pF behind 10 ohm from AVSS to the bench's ground (the die on the
-package's paddle), both stopped dac_sfdr at ff_3v6_85c at 2.51 us. The IP's
-nodes reach the bench only through the five pin inductances, the reference
-current source and the input buffers, so the whole IP has almost no
-capacitance to the bench's ground, and every clock edge moves it by a few
-mV within picoseconds; under the trapezoidal rule that stiff motion is the
-likely cause. spelk_avdddecap keeps its 5 ohm, with which dac_sfdr runs at
-tt_3v3_27c (58.90 dB) and ff_3v6_85c (58.58 dB) and dac_function at the
-three corners; dac_sfdr at ss_3v0_m20c has not been run with it. The
-crossing stays on signoff/pending.

@@ -11,12 +11,10 @@
 * ------------------------------------------------------------------------------
 * Two buf_16 in parallel: the write tails' drains pull on CK through their
 * overlap, more when more slices switch, and a stiff CK keeps that
-* data-dependent delay to a few ps. The last stage returns to AVSS, where the
-* pass devices that CK times have their sources, so the ground bounce of the
-* DVSS pin does not move their gate drive.
+* data-dependent delay to a few ps.
 xck1  CKI  CLK  DVDD DVSS sg13g2_buf_8
-xck2  CK   CKI  DVDD AVSS sg13g2_buf_16
-xck3  CK   CKI  DVDD AVSS sg13g2_buf_16
+xck2  CK   CKI  DVDD DVSS sg13g2_buf_16
+xck3  CK   CKI  DVDD DVSS sg13g2_buf_16
 
 * ------------------------------------------------------------------------------
 * Clock trunk
