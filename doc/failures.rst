@@ -414,58 +414,3 @@ extracted array, redrawn latch). The row's 15 ns holds, and the
 10 ns aimed at was already missed. No fix is kept, since every wire already
 sits at the minimum width and pitch on its track and the coupling is what
 set the glitch.
-22. Write that fought the full pull-up of the pair
---------------------------------------------------
-
-The redrawn latch wrote its pair as a ratio: the pass devices overpowered
-pair PMOS of 0.3/0.4 um, which then had to finish the rise of the off gate on
-their own. At ss_3v0_m20c with VB at 1.08 V they carry about 2 uA, and the
-off gate passed Vov_sw + 0.15 V (0.49 V) only 3.2 ns after CK, so the off
-switches leaked into the next cycle and the major carries left tails of up to
-3.56 pV s. A wider PMOS could not be written at VB = 3.3 V.
-
-Each latch copy now feeds its pair PMOS through one tail PMOS whose gate,
-VBL, comes from a shared bias cell (spelk_latchbias), so the pass devices
-fight the tail's current and not the PMOS. Section 24 gives the sizes that
-the other rows allowed.
-
-23. Limiter bias that let the tails outrun the pass devices
------------------------------------------------------------
-
-The first limiter mirrored a 2 um diode into 8 um tails, four times its
-current. At VB = 3.3 V (tt_3v3_27c) a tail then carries 115 uA against the
-99 uA of a pass device and its pull-down (DC run of the devices), and no
-slice wrote in dac_glitch: the held gate read 3.3 V and the output did not
-step. The diode now has half the width of a tail copy, which limits a copy
-to 57 uA there.
-
-With that ratio the 127 to 128 step wrote at VB = 3.3 V but the full-scale
-step did not: the falling gates stopped near 2.3 V for the whole CK-high
-phase. The tails' gates couple to VT, which falls by up to 2 V as the pass
-devices write at that VB, and the 255 copies pulled VBL down by 0.24 V,
-which doubled the tail current. A capacitor of about 10 pF from VBL to VB
-(MC, sg13_hv PMOS) let the full-scale step write, but 2 ns later than the
-127 to 128 step, and since the ideal step takes its delay from the
-full-scale step, the glitch at VB = 3.3 V read 10.0 pV s. At about 20 pF the
-two delays lie 0.3 ns apart and the glitch reads 3.27 pV s (dac_glitch,
-tt_3v3_27c, VB 3.3 V, extracted array).
-
-24. Pair sizes against the held gate at the fast corner
--------------------------------------------------------
-
-With the limiter, the off gate still took 1.31 to 1.56 ns at ss_3v0_m20c
-with VB at 1.08 V, and 3 um pair PMOS with 2 um pair NMOS brought it to
-1.17 ns, but the held gate then moved 20.5 mV at ff_3v6_85c against its
-20 mV line. At 2.5 um pair NMOS and 3 um pair PMOS, dac_settling read
-50.3 ns at ff_3v6_85c: as CK falls, the low gate is kicked by its pass
-device and by the dip of the high gate through the wide pair PMOS, and the
-output spike reached 2.17 mV against the 1.79 mV of half an LSB (the failure
-of section 15 again). The pair NMOS at 3 um alone left 1.82 mV, and the pair
-PMOS at 2 um alone 2.06 mV; both together give 1.72 mV and 7.2 ns (scratch
-copies of the dac_settling deck at ff_3v6_85c, extracted array).
-
-The lost speed is taken back on the side of the limiter and the lifts: the
-tail is 12 um wide, the pair PMOS wells sit on VT, which removes the body
-bias of the tail's drop, the pull-downs are 3 um, and the lifts 1.2 um.
-Wider lifts (1.5 um) reached the cut-off level in 1.17 ns but crossed the
-gates at 0.132 V, above the 0.12 V of the half-current range.
