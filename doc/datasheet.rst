@@ -147,9 +147,13 @@ passives) and ff_3v6_85c (AVDD 3.6 V, DVDD 1.32 V, 85 C, best-case passives).
 Rows over mismatch take fixed-seed samples at tt_3v3_27c. Unless a row says
 otherwise, every figure of sections 4 to 12 comes from run 28, the CI run of
 the first cut of the latch (84 devices a slice, VB from an ideal source),
-and the circuit of sections 1 to 3 has since replaced that latch. The rows of
-the redrawn latch, from run 42 of Spelk runs, are listed in the README,
-section 4, and its records in Spelk runs, section 6.
+and the circuit of sections 1 to 3 has since been changed twice: the latch
+was redrawn as a clocked cross-coupled pair, and the array's segment wires
+were shielded. Sections 1 to 3 and
+the figures of sections 4 to 12 therefore describe the first cut, not the
+circuit that is built today. The rows of today's circuit, from run 51 of
+Spelk runs, are listed in the README, section 4, and its records in Spelk
+runs, sections 6 and 7. A full rework of this datasheet is still to come.
 
 4.1 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -708,10 +712,16 @@ every build.
 12. Unmet rows and known limits
 -------------------------------
 
-Every row of configuration signoff/spelk.toml is met, and its run ends in
-SIGNOFF PASS (run 28). Configuration signoff/spelk_array.toml ends in SIGNOFF
-OPEN, because its two rows are judged on the schematic. The items below stay
-on signoff/pending, each with its best figure and reason.
+With the first cut of the latch every row of configuration
+signoff/spelk.toml was met, and its run ended in SIGNOFF PASS (run 28). With
+today's circuit it ends in SIGNOFF OPEN (run 51): every row of the
+specification is met, and only the project's own rows powerup and
+glitch_mismatch_slow and the budget lines listed in signoff/pending are
+open. Configuration
+signoff/spelk_array.toml ends in SIGNOFF OPEN, because its two rows are
+judged on the schematic. The first cut's items below stayed on
+signoff/pending, each with its best figure and reason; today's list is
+signoff/pending itself.
 
 .. list-table::
    :header-rows: 1
@@ -749,8 +759,9 @@ budget, which wait for the latch redraw:
 - VB and DVDD draw 0.96 and 0.94 mW against a 0.3 mW line (section 7).
 - The node QB of a weight-32 latch reaches 90 % of VB 6.4 to 9.2 ns after
   the clock edge against a 1.2 ns line. The switches themselves move in time.
-- The keeper reference of the latch sits 30 to 38 mV above AVSS at
-  VB = 1.2 V, so the keeper strength follows VB.
+- The keeper reference of the first cut's latch sat 30 to 38 mV above
+  AVSS at VB = 1.2 V, so the keeper strength followed VB. The latch of today
+  has no keeper reference.
 - The held gate is kicked below AVSS by the opposite edge, and VB delivers
   about 23 pC at a full-scale edge from an ideal source (Spelk design review,
   section 3).

@@ -519,3 +519,142 @@ that adds the power-down mode and the design-in sections of the datasheet.
        0.015 mm2 of the plan, which counted gate area only.
      - The whole-DAC benches through the VB pin model, dac_glitch and
        dac_power among them.
+
+5. Review of the redrawn latch and the revised latch plan
+---------------------------------------------------------
+
+The redrawn latch was reviewed as a designer reads netlists and waveforms,
+with dac_glitch runs that probed the gates, the switch currents and the
+ground pins on the extracted array and on edited copies of it, by measuring
+figures again, and as a new user. A further review read the revised
+sections of the plan. Items R1 to R7 come from the first review and Q1 to Q5
+from the second. The last column names the bench, row or make target that
+shows each fix, with its figure from Spelk runs, section 7, on the extracted
+array. The limited pull-up of R1, R2 and Q1 to Q3 and the supply pin models of R4,
+R5 and Q4 were built and then taken back, because the tone runs lost their
+time step with the pin models and the settling row failed at ff_3v6_85c
+without them (Spelk design failures, section 22), so those items stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The write is a ratio: the pass devices overpower pair PMOS of
+       0.3/0.4 um, so the gates fall in 0.2 to 0.4 ns and rise in 1.8 to
+       3.2 ns, the lifts reach only 0.39 V at ss_3v0_m20c, the major carries
+       leave tails of up to 3.56 pV s, and with VB at 3.0 V no slice writes.
+     - high
+     - Built and taken back: each latch copy fed its pair PMOS (2/0.4 um)
+       through a tail PMOS biased from VB, so the pass devices fought a
+       limited current (Spelk design failures, section 22).
+     - Not fixed; pending latch_write. The limited pull-up read
+       off-gate times of 0.696, 1.197 and 0.465 ns at tt, ss and ff with VB
+       at 1.08 V (run 50), but dac_settling 50.3 ns at ff (run 49).
+   * - R2
+     - glitch_mismatch_slow reads 0.85 to 2.19 pV s over 16 samples at
+       ss_3v0_m20c, and the signed glitch follows the lag of the
+       thermometer slice behind the weighted mean of the binary slices
+       (r = -0.94), not the total spread.
+     - high
+     - The mismatch rows' short deck prints therm_lag_ps against the
+       current-weighted binary mean. The shielded lanes bring the slow
+       corner to 2.06 pV s, and the limited pull-up, taken back, to
+       1.83 pV s.
+     - Row glitch_mismatch_slow, pending with three attempts; row
+       glitch_mismatch met (16 samples each, run 51).
+   * - R3
+     - Most of the extracted glitch is the coupling between the array's
+       segment lanes (about 300 fF between thermometer lanes): 0.637 pV s
+       extracted against 0.172 pV s with the schematic array at
+       tt_3v3_27c.
+     - high
+     - Each row carries only its own segments on tracks with an AVDD shield
+       between every two wires, and the bus lines are shielded too. The
+       largest coupling between two segment nets falls from 303.5 to
+       2.2 fF (Spelk design failures, section 17, which now names the cause).
+     - dac_glitch with today's latch: 0.234 pV s extracted against
+       0.172 pV s with the schematic array at tt_3v3_27c, within 0.062 pV s
+       at every corner; signoff/spelk_array.toml passes DRC and LVS.
+   * - R4
+     - AVSS and DVSS are one ideal node in the benches. With 1 nH and 1 ohm
+       on each ground, AVSS moves against DVSS by -149 / +108 mV at every CK
+       edge, the held gate by 63 mV and VB by 59 mV.
+     - high
+     - Built: every pin through 1 nH and 1 ohm, AVSS and DVSS apart and
+       tied at one point in the IP, the last clock stage on AVSS, the
+       array's substrate on an AVSS port, and damped decoupling on AVDD,
+       DVDD and VB. Taken back, because the 128-sample tone runs lost their
+       time step to trapezoidal ringing on the pin inductors (section 25).
+     - Not fixed; pending supply_pins. With the pins, held gate 6.0 to
+       18.2 mV and VB 14.9 to 30.1 mV (run 47).
+   * - R5
+     - VB's charge is read against a window that still holds the previous
+       update's recharge: 4.1 pC printed against 5.9 to 6.8 pC over a
+       steady period.
+     - medium
+     - Built with the pin models and taken back with them: the charge read
+       against the run's last steady period, and spelk_vbdecap sized for it.
+     - Not fixed; pending vb_charge. With the pin models the charge read
+       8.47 to 9.00 pC against a steady period (run 47).
+   * - R6
+     - make main runs 6 min 25 s on two cores, prints nothing for 5.5
+       minutes and then about 60 internal keys; the datasheet still gives
+       the first cut's figures and claims SIGNOFF PASS.
+     - medium
+     - make main prints each bench as it starts and ends, then the rows
+       only (scripts/main.tcl). The datasheet's status section states
+       which circuit its figures come from and the sign-off state today.
+       The include list waits for the model and datasheet change.
+     - make main (not timed on the landed circuit); tests/main.test.
+   * - R7
+     - CI takes 33 min 54 s and 208 CPU minutes against 30 minutes, of
+       which the 35 dac_glitch runs take over 40 %.
+     - medium
+     - The mismatch rows run a short deck, dac_glitch_short, that holds the
+       full-scale step and 127 to 128 in 151 ns against 231 ns with the
+       steering times only (28 % fewer Newton iterations).
+     - Run 51 (Spelk runs, section 7).
+   * - Q1
+     - Rise and fall within a factor of two would cross at VB / 2 and leave
+       both switches off for about half a nanosecond at ss_3v0_m20c.
+     - high
+     - The low crossing stays; the limited pull-up bounded the rise by the
+       off gate's time, not by equal edges, and was taken back (R1).
+     - dac_glitch: crossing as before (pending gate_crossing).
+   * - Q2
+     - Cutting the pull-ups for the whole CK-high phase leaves about 25
+       units on the wrong side of a full-scale step, and a PMOS from VB
+       gated from DVDD logic cannot turn off at VB = AVDD.
+     - high
+     - The pull-up was limited, not cut, and taken back (R1).
+     - Pending latch_write.
+   * - Q3
+     - With VB at 3.6 V at ff the pair and the decoupling carry more than
+       the kit's 3.3 V rating, and the draft let thin oxide see VB.
+     - medium
+     - Every device that VB reaches stays sg13_hv at a rated length; the
+       limited pull-up, which wrote at VB = 3.3 V, was taken back (R1).
+     - Pending latch_write.
+   * - Q4
+     - The p-substrate is AVSS and Magic merges all substrate into one
+       node, so drawn master NMOS on DVSS would short to AVSS in LVS.
+     - medium
+     - Chosen with the pin models: DVSS ties to AVSS at one modelled point
+       inside the IP and the DVDD-domain NMOS sit in the substrate, and the
+       array's substrate lands on an AVSS port with its tap. Taken back with
+       the pin models (section 25).
+     - Not fixed; pending supply_pins.
+   * - Q5
+     - 208 CPU minutes on 8 cores is 26 minutes even when packed perfectly,
+       and the added pin models risk "timestep too small".
+     - medium
+     - The CPU time of each bench is recorded (Spelk runs, section 7.2),
+       with the VB pin model only, since the other pin models were taken
+       back.
+     - Run 51; pending ci_time while it misses.

@@ -414,3 +414,37 @@ extracted array, redrawn latch). The row's 15 ns holds, and the
 10 ns aimed at was already missed. No fix is kept, since every wire already
 sits at the minimum width and pitch on its track and the coupling is what
 set the glitch.
+
+22. Limited pull-up and supply pin models taken back
+----------------------------------------------------
+
+The latch's pair was given a limited pull-up: each copy fed its pair PMOS
+(2/0.4 um) through a 12 um tail PMOS whose gate came from one bias cell on
+VB, so that the pass devices fought a bounded current and the off gate
+passed Vov_sw + 0.15 V within 0.70, 1.20 and 0.46 ns of CK at tt, ss and ff
+with VB at 1.08 V. Every supply pin was given a pin model of 1 nH and 1 ohm,
+AVSS and DVSS were split and tied at one point inside the IP, and AVDD, DVDD
+and VB got MOS decoupling cells behind rsil resistors (about 0.078 mm2 of
+gate). Together, with the shielded lanes, every row held but dac_sfdr at
+tt_3v3_27c and ff_3v6_85c and the transistor run of dac_model, which
+stopped with "timestep too small" at the AVDD pin (run 47). In the quiet
+part of each period the pin nodes alternated by about 0.2 mV from one time
+point to the next, the ringing of the trapezoidal rule on inductors whose
+L/R time constant (0.1 to 0.5 ns) is shorter than the 1 ns step that the
+deck allows. 1 pF on every lead node, 100 ohm across every pin inductance or
+the AVDD inductance shorted only moved the stop (run 48). Without the pin
+models the limited pull-up ran the tone runs, but dac_settling read
+50.3 ns at ff_3v6_85c (run 49): the CK-fall kick on the output exceeded
+half an LSB, as in section 15, which the pin models' ground tie had kept
+within it.
+
+Both changes are taken back, and the landed circuit keeps the ratioed latch
+and the VB pin model alone, with the shielded lanes of section 17. They stay
+in the project's history (the merges of the latch and pin changes) for the
+change that draws the latch column, which must resolve the pin networks in
+its tone runs (a maximum step near 0.25 ns, about twice their CPU time) and
+hold the fast corner's kick with its drawn ground strap. With every pin
+modelled, the major carries away from mid-scale read up to 3.56 pV s
+because the CK edges kick the held gates of the units that one output
+carries (run 46), and the glitch at VB = 3.3 V read 5.77 pV s because the
+full-scale step wrote 1.35 ns late.

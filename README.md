@@ -115,8 +115,11 @@ schematic because the bias and load of that bench are not drawn).
 Only the unit array with its slices is drawn (layout/spelk_array.tcl, Magic
 Tcl): 255 single-finger units and a spare in a 16 x 16 common-centroid order
 within a ring of dummies, and the 12 slices of k copies of one tile beside
-it, 224 um x 205.3 um (0.046 mm2, no DRC error, LVS match). The benches
-simulate its extraction with each slice's copies merged to m = k.
+it, 224 um x 205.3 um (0.046 mm2, no DRC error, LVS match). Each row of units
+carries only the segment wires of its own units, with an AVDD shield between
+every two wires, so no two segment nets couple by more than 2.2 fF (303.5 fF
+before; Spelk design failures, section 17). The benches simulate its
+extraction with each slice's copies merged to m = k.
 
 ## 4. Results
 
