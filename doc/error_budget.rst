@@ -114,9 +114,41 @@ switch currents crosses the middle of its step. The slices steer within
 the full-scale step in its tail: the drawn slices give GN 4 % more wiring
 than GP, so the rising gate, which the weak pair PMOS finish, ends the
 steering of the thermometer slice later (Spelk design failures, section 17).
-The same latch reads 0.18 pV s with the schematic array. Over mismatch the
-slow corner's pass devices, with DVDD 1.08 V against a threshold near
-0.85 V, spread the slices by up to 21 ps.
+The same latch reads 0.18 pV s with the schematic array.
+
+Over mismatch the signed glitch follows the lag of the thermometer slice
+behind the weighted mean of the binary slices (weights 1 to 16 of 31), which
+dac_glitch prints as therm_lag_ps, and most of that lag comes from the
+threshold mismatch of the pass devices, the only CK-timed stage. At ss_3v0_m20c their
+gate sees DVDD 1.08 V against a threshold of 0.70 V (DC sweep of a 2/0.45 um
+sg13_hv NMOS with the kit's corner library at -20 C, 0.1 uA a square at
+50 mV of drain), so they keep 0.38 V of overdrive, and the kit gives a
+threshold sigma of 7 mV / sqrt(m w l) in um. The edge spread below comes from
+a copy of the dac_glitch deck (ss_3v0_m20c, VB 1.08 V, extracted array) in
+which the pass devices of slice 0 and slice 8 alone were given a threshold
+three sigma high, against the same deck without the shift.
+
++--------------------------------------------+---------------+---------------+
+| Pass devices at ss_3v0_m20c, DVDD 1.08 V   | Weight 1      | Weight 32     |
++============================================+===============+===============+
+| Threshold sigma                            | 7.4 mV        | 1.3 mV        |
++--------------------------------------------+---------------+---------------+
+| Overdrive, nominal                         | 0.38 V        | 0.38 V        |
++--------------------------------------------+---------------+---------------+
+| Overdrive at three sigma                   | 0.35 V        | 0.37 V        |
++--------------------------------------------+---------------+---------------+
+| Steering time at three sigma               | 54 ps later   | 7.7 ps later  |
++--------------------------------------------+---------------+---------------+
+| Off gate past Vov_sw + 0.15 V, three sigma | 43 ps later   | 6.6 ps later  |
++--------------------------------------------+---------------+---------------+
+
+The edge moves by 2.0 to 2.5 ps a millivolt of threshold. The weight-1 slice
+moves the glitch little, since it carries one unit of the 63, but summed
+over the weights the pass devices give the lag a sigma near 3.9 ps. The 16
+samples of glitch_mismatch_slow read therm_lag_ps from -10.7 to 10.5 ps
+(sigma 5.8 ps) and a glitch of 0.39 to 1.84 pV s (signoff sim of dac_glitch,
+ss_3v0_m20c, 16 samples, extracted array). Halving the spread needs about
+four times the pass-device area or half the time from CK to the crossing.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
@@ -156,28 +188,35 @@ The stretch limit of 1.0 pV s applies to the same total.
 Settling is budgeted as 1.2 ns of clock buffer and latch, then 6.24 time
 constants of 546 ohm and 2.5 pF (8.5 ns) to reach 0.5 LSB, and 1 ns of tail,
 10.7 ns of the 15 ns allowed. Power was budgeted as 3.4 mW from AVDD and
-0.3 mW from VB and DVDD. The redrawn latch's rising gate reaches 90 % of VB
-well after 1.2 ns, because its minimum-width pair PMOS finish the rise, and
-its 3 um pair NMOS load the lifts while they flip, so both latch lines are
-missed while the rows hold.
+0.3 mW from VB and DVDD. The latch's pull-up is limited by a tail a copy, so
+the off gate passes the switch cut-off (Vov_sw + 0.15 V) within 1.2 ns of CK
+at every corner with VB at 1.08 V, but the last 10 % of its rise to VB is
+the tail current into 2 um pair PMOS, which the held gate at ff_3v6_85c
+bounds (Spelk design failures, section 24), so the latch settling line is
+still missed. VB now also carries the tail current that the pass devices
+fight, so the latch power line is missed too while the rows hold.
 
-The table below gives the design figures of the redrawn latch on the
-extracted array: settling from run 42 (`.ci/run`), the latch settling from
-the nominal runs of run 40, and the power of run 42 at tt_3v3_27c.
+The table below gives the design figures on the extracted array from
+signoff sim runs outside CI: settling at ss_3v0_m20c, the latch figures of
+dac_glitch (the off gate with VB at 1.08 V), and the power at tt_3v3_27c.
+The typical settling is that of run 42, with the previous latch.
 
 +-----------------------------------+-------------+-------------------------------+
 | Item                              | Budget      | Design                        |
 +===================================+=============+===============================+
-| Settling, worst corner            | 15 ns       | 10.97 ns at ss_3v0_m20c       |
+| Settling, worst corner            | 15 ns       | 10.81 ns at ss_3v0_m20c       |
 +-----------------------------------+-------------+-------------------------------+
 | Settling, typical                 | 10.7 ns     | 8.67 ns                       |
 +-----------------------------------+-------------+-------------------------------+
-| Latch settling, rising gate to    | 1.2 ns      | 2.2 to 4.2 ns                 |
+| Latch settling, rising gate to    | 1.2 ns      | 1.40 ns (tt), 2.14 ns (ss)    |
 | 90 % of VB                        |             |                               |
++-----------------------------------+-------------+-------------------------------+
+| Off gate past Vov_sw + 0.15 V,    | 1.2 ns      | 0.46 (ff), 0.70 (tt),         |
+| from CK, VB 1.08 V                |             | 1.20 ns (ss)                  |
 +-----------------------------------+-------------+-------------------------------+
 | Power, AVDD                       | 3.4 mW      | 3.36 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Power, VB and DVDD                | 0.3 mW      | 0.47 mW                       |
+| Power, VB and DVDD                | 0.3 mW      | 0.60 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Total power, typical              | 7.5 mW      | 3.83 mW                       |
+| Total power, typical              | 7.5 mW      | 3.96 mW                       |
 +-----------------------------------+-------------+-------------------------------+

@@ -5,7 +5,7 @@ package require Tcl 8.6
 
 namespace eval extracted {
     variable unit_length 6u
-    variable ground      0
+    variable substrate   AVSS
 }
 
 # ------------------------------------------------------------------------------
@@ -62,11 +62,12 @@ proc extracted::number {text} {
 # ------------------------------------------------------------------------------
 
 # Hierarchical names take the form of the schematic probes (xs8/VS is xs8.vs),
-# and the substrate returns to the global ground, which is AVSS in every bench.
+# and the substrate is the cell's own AVSS port, which the IP returns through
+# its pin model.
 proc extracted::net {name} {
-    variable ground
+    variable substrate
     if {$name in {sub VSUBS}} {
-        return $ground
+        return $substrate
     }
     return [string map {/ . # _} $name]
 }
@@ -162,7 +163,11 @@ proc extracted::device_line {index device} {
 # ------------------------------------------------------------------------------
 
 proc extracted::convert {magic schematic cell output} {
+    variable substrate
     set ports [ports $schematic $cell]
+    if {$substrate ni $ports} {
+        error "extracted: $cell in $schematic has no $substrate port for the substrate"
+    }
     set devices {}
     set dummies 0
     set capacitors [dict create]
