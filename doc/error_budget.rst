@@ -110,11 +110,12 @@ extracted array, from the nominal runs and the 30 samples a corner of the
 glitch mismatch record (run 40, Spelk runs, section 6.1). Skew is read from
 the switch currents, where each slice steers when the difference of its two
 switch currents crosses the middle of its step. The slices steer within
-3.3 ps of each other at every corner, yet the 127 to 128 step lags or leads
-the full-scale step in its tail: the drawn slices give GN 4 % more wiring
-than GP, so the rising gate, which the weak pair PMOS finish, ends the
-steering of the thermometer slice later (Spelk design failures, section 17).
-The same latch reads 0.18 pV s with the schematic array.
+3.3 ps of each other at every corner, yet before the shields the 127 to 128
+step lagged the full-scale step by 138 to 210 ps: neighbouring segment wires of
+the drawn array coupled by up to 304 fF, and a segment that switched kicked
+the source nodes of its neighbours. With AVDD shields between the segment
+wires the extracted array reads within 0.062 pV s of the schematic array at
+every corner (Spelk design failures, section 17).
 
 Over mismatch the signed glitch follows the lag of the thermometer slice
 behind the weighted mean of the binary slices (weights 1 to 16 of 31), which
