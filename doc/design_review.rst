@@ -590,7 +590,8 @@ without them (Spelk design failures, section 22), so those items stay open.
        tied at one point in the IP, the last clock stage on AVSS, the
        array's substrate on an AVSS port, and damped decoupling on AVDD,
        DVDD and VB. Taken back, because the 128-sample tone runs lost their
-       time step to trapezoidal ringing on the pin inductors (section 25).
+       time step at the AVDD pin, with gear integration too (Spelk design
+       failures, section 22).
      - Not fixed; pending supply_pins. With the pins, held gate 6.0 to
        18.2 mV and VB 14.9 to 30.1 mV (run 47).
    * - R5
@@ -611,7 +612,8 @@ without them (Spelk design failures, section 22), so those items stay open.
        only (scripts/main.tcl). The datasheet's status section states
        which circuit its figures come from and the sign-off state today.
        The include list waits for the model and datasheet change.
-     - make main (not timed on the landed circuit); tests/main.test.
+     - make main: 5 min 12 s on three cores in a fresh clone (run 54);
+       tests/main.test.
    * - R7
      - CI takes 33 min 54 s and 208 CPU minutes against 30 minutes, of
        which the 35 dac_glitch runs take over 40 %.
@@ -648,7 +650,7 @@ without them (Spelk design failures, section 22), so those items stay open.
      - Chosen with the pin models: DVSS ties to AVSS at one modelled point
        inside the IP and the DVDD-domain NMOS sit in the substrate, and the
        array's substrate lands on an AVSS port with its tap. Taken back with
-       the pin models (section 25).
+       the pin models (Spelk design failures, section 22).
      - Not fixed; pending supply_pins.
    * - Q5
      - 208 CPU minutes on 8 cores is 26 minutes even when packed perfectly,

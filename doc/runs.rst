@@ -444,8 +444,8 @@ pin model's nodes and printed no figure: sample 23 at ss_3v0_m20c and sample
 figures with gear integration). The script takes a corner's samples only
 whole, so those two corners were summed over their other 29 samples, read
 from a folder of links that skips the stopped sample. Run 40 used the
-trapezoidal rule, before the project's options selected gear integration. The excursion is that of the thermometer slice
-less that of the binary slice.
+trapezoidal rule, which the project's options keep after run 43. The
+excursion is that of the thermometer slice less that of the binary slice.
 
 .. list-table::
    :header-rows: 1
@@ -494,3 +494,93 @@ within the 1.0 pV s aimed at, and the slow corner exceeds 2 pV s in samples
 (2.43 pV s). The mean of the excursion difference is below 1 mV at
 every corner, and its sigma of 2.4 to 3.7 mV is of the size that the design
 review's G5 expected.
+
+7. Runs with the shielded lanes
+-------------------------------
+
+The runs below were made with the shielded segment lanes of the drawn array
+(Spelk design failures, section 17). Runs 45 and 51 ran the landed circuit:
+the redrawn latch with its ratioed write and the VB pin model alone. Runs 46
+to 50, 52 and 53 ran the limited pull-up of the latch, and runs 46 to 48,
+52 and 53 also the pin models of every supply and ground pin with the split
+grounds, the array's substrate on its AVSS port and the damped decoupling;
+both were taken back (Spelk design failures, section 22), and the branch
+that holds them is kept in the project's history.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Run
+     - Command
+     - Scope and result
+   * - 45
+     - ``signoff sim signoff/spelk.toml dac_glitch --samples 0`` at each
+       corner, and with 16 samples at tt_3v3_27c and ss_3v0_m20c
+     - 127 to 128 glitch 0.234, 0.137 and 0.324 pV s at tt, ss and ff,
+       within 0.062 pV s of the schematic array; over 16 samples 0.09 to
+       1.10 pV s at tt_3v3_27c and 0.22 to 2.06 pV s at ss_3v0_m20c
+       (Spelk design failures, section 17)
+   * - 46
+     - ``make carries`` and ``make glitch-vb-avdd``, limited pull-up and
+       every pin modelled
+     - major carries up to 3.56 pV s, from the CK edges that kick the held
+       gates of the units that one output carries; glitch at VB = 3.3 V
+       5.77 pV s, because the full-scale step wrote 1.35 ns late
+   * - 47
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, limited
+       pull-up and every pin modelled
+     - 22 min 21 s, 134 CPU minutes. Every row held but dac_sfdr at
+       tt_3v3_27c and ff_3v6_85c and the transistor run of dac_model, which
+       stopped with "timestep too small" at the AVDD pin. Held gate within
+       6.0 to 18.2 mV, VB within 14.9 to 30.1 mV, VB charge of a full-scale
+       step 8.47 to 9.00 pC against a steady period
+   * - 48
+     - hand-written copies of the dac_sfdr deck of run 47 at ff_3v6_85c
+     - 1 pF on every lead node, 100 ohm across every pin inductance, and the
+       AVDD inductance shorted: each only moved the stop
+   * - 49
+     - ``.ci/run`` as run 47, limited pull-up without the pin models
+     - 20 min 19 s, 120 CPU minutes. The tone runs finished, but
+       dac_settling read 50.3 ns at ff_3v6_85c: the CK-fall kick on the
+       output exceeded half an LSB (Spelk design failures, section 15)
+   * - 50
+     - ``signoff sim signoff/spelk.toml dac_glitch --corner C --at
+       vb_level=1.08`` at each corner, limited pull-up without the pin
+       models
+     - off gate past Vov_sw + 0.15 V 0.696, 1.197 and 0.465 ns after CK at
+       tt, ss and ff, within the 1.2 ns line
+   * - 51
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
+       on the machine, on the landed circuit
+     - RUN51
+   * - 52
+     - ``signoff sim signoff/spelk.toml dac_sfdr --corner C`` at tt_3v3_27c
+       and ff_3v6_85c, as run 47 with gear integration in the tone deck
+     - tt_3v3_27c ran, SFDR 58.93 dB, own spur -81.1 dBc, 928 CPU seconds;
+       ff_3v6_85c stopped at 2.51 us with "timestep too small" at the AVDD
+       pin's lead node, at the CK edge where the 8 pF and bench-element
+       attempts stopped (Spelk design failures, section 22)
+   * - 53
+     - as run 52 at ff_3v6_85c with reltol 1e-4, with the trapezoidal rule
+       and with gear integration
+     - RUN53
+   * - 54
+     - ``make main`` in a fresh clone with an empty HOME, JOBS unset (three
+       cores), on the landed circuit, with runs 53 beside it
+     - 5 min 12 s, 411 CPU seconds: dac_fullscale 14 s, dac_glitch 89 s,
+       dac_function 266 s; function 0.013 LSB, full scale 0.9994 mA, glitch
+       0.234 pV s at tt_3v3_27c
+
+7.1 Glitch over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The record of 30 samples at each corner (section 6.1) has not been run
+again with the shielded lanes. Run 51 gives the 16 samples of each
+mismatch row on dac_glitch_short, and run 45 the 16 samples of dac_glitch
+at tt_3v3_27c and ss_3v0_m20c.
+
+7.2 CPU time of each bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CPUTABLE

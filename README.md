@@ -78,9 +78,11 @@ it is set).
 
 Two commands serve daily work. `make main` builds the netlists, decoder,
 stimuli, layout and extraction (about 1 minute), then runs dac_function,
-dac_fullscale and dac_glitch at tt_3v3_27c side by side and prints their
-figures. With the first-cut latch it took 10 min 37 s on two cores, most of
-it dac_function (run 31). `make test` runs the Tcl tests of the scripts in
+dac_fullscale and dac_glitch at tt_3v3_27c side by side, prints each bench as
+it starts and ends, then the rows only. In a fresh clone with an empty HOME
+it took 5 min 12 s on three cores (JOBS defaults to 3), most of it
+dac_function (266 s), and 411 CPU seconds (run 54, with two other runs on the
+machine). `make test` runs the Tcl tests of the scripts in
 2 minutes (run 33) and needs no build. The other targets are listed below.
 
 | Command                       | What it does                                                                  |
@@ -160,7 +162,8 @@ pass devices have little drive above their threshold at -20 C, and the output
 two cycles after power-up, because the 10 uA reference starts the bias in
 about 5 us (the gates already steer code 128). The list also holds the latch
 budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
-the drawn slices' gate lanes limit (Spelk design failures, section 17).
+with the shielded segment lanes only ff_3v6_85c misses (0.324 pV s; Spelk
+design failures, section 17).
 
 The records (glitch over 30 mismatch samples a corner, crossings, major
 carries, full swing) are in Spelk runs, section 6; the Spelk datasheet still
