@@ -146,39 +146,44 @@ three sigma high, against the same deck without the shift.
 The edge moves by 2.0 to 2.5 ps a millivolt of threshold. The weight-1 slice
 moves the glitch little, since it carries one unit of the 63, but summed
 over the weights the pass devices give the lag a sigma near 3.9 ps. The 16
-samples of glitch_mismatch_slow read therm_lag_ps from -10.7 to 10.5 ps
-(sigma 5.8 ps) and a glitch of 0.39 to 1.84 pV s (signoff sim of dac_glitch,
-ss_3v0_m20c, 16 samples, extracted array). Halving the spread needs about
-four times the pass-device area or half the time from CK to the crossing.
+samples of glitch_mismatch_slow read therm_lag_ps from -10.5 to 10.7 ps
+(sigma 5.8 ps) and a glitch of 0.17 to 1.84 pV s (dac_glitch_short,
+ss_3v0_m20c, run 51, extracted array, every pin modelled). Halving the
+spread needs about four times the pass-device area or half the time from CK
+to the crossing.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
 +============================================+===========+======================================+
-| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 2.6 to 3.3 ps at the corners; up to  |
-|                                            |           | 20.6 ps over the samples at          |
-|                                            |           | ss_3v0_m20c                          |
+| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 2.1 to 3.4 ps at the corners (run    |
+|                                            |           | 51); up to 20.6 ps over the samples  |
+|                                            |           | at ss_3v0_m20c (run 40)              |
 +--------------------------------------------+-----------+--------------------------------------+
-| Delay offset of a 1-LSB step against the   | 0.5 pV s  | signed area of 127 to 128 -0.31 to   |
-| full-scale step                            |           | 0.17 pV s at the corners             |
+| Delay offset of a 1-LSB step against the   | 0.5 pV s  | signed area of 127 to 128 -0.30 to   |
+| full-scale step                            |           | 0.08 pV s at the corners (run 51)    |
 +--------------------------------------------+-----------+--------------------------------------+
-| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 12.6   |
-|                                            |           | to 21.2 mV, thermometer and binary   |
-|                                            |           | within 0.4 mV; sigma of their        |
+| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 25.9   |
+|                                            |           | to 53.4 mV (run 51), thermometer and |
+|                                            |           | binary within 0.4 mV; sigma of their |
 |                                            |           | difference 2.4 to 3.7 mV over the    |
-|                                            |           | samples                              |
+|                                            |           | samples (run 40)                     |
 +--------------------------------------------+-----------+--------------------------------------+
 | Gate feedthrough after dummies             | 0.2 pV s  | not measured apart                   |
 +--------------------------------------------+-----------+--------------------------------------+
 | Clock and decoder feedthrough              | 0.1 pV s  | not measured apart; the held gates   |
-|                                            |           | move 4.5 to 15.4 mV at an edge       |
+|                                            |           | move 6.0 to 18.2 mV at an edge       |
+|                                            |           | (run 51)                             |
 +--------------------------------------------+-----------+--------------------------------------+
 | Reserve                                    | 0.2 pV s  |                                      |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, corners                       | 2.0 pV s  | 0.58 to 0.82 pV s                    |
+| Glitch area, corners                       | 2.0 pV s  | 0.108 to 0.332 pV s (run 51)         |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, 30 mismatch samples a corner  | 2.0 pV s  | worst 1.30 (tt_3v3_27c), 2.43        |
+| Glitch area, 16 mismatch samples           | 2.0 pV s  | worst 1.03 (tt_3v3_27c), 1.84 pV s   |
+|                                            |           | (ss_3v0_m20c) (run 51)               |
++--------------------------------------------+-----------+--------------------------------------+
+| Glitch area, 30 mismatch samples a corner, | 2.0 pV s  | worst 1.30 (tt_3v3_27c), 2.43        |
 |                                            |           | (ss_3v0_m20c), 1.16 pV s             |
-|                                            |           | (ff_3v6_85c)                         |
+| ratioed latch, unshielded lanes (run 40)   |           | (ff_3v6_85c)                         |
 +--------------------------------------------+-----------+--------------------------------------+
 
 The stretch limit of 1.0 pV s applies to the same total.
@@ -191,29 +196,29 @@ constants of 546 ohm and 2.5 pF (8.5 ns) to reach 0.5 LSB, and 1 ns of tail,
 10.7 ns of the 15 ns allowed. Power was budgeted as 3.4 mW from AVDD and
 0.3 mW from VB and DVDD. The latch's pull-up is limited by a tail a copy, so
 the off gate passes the switch cut-off (Vov_sw + 0.15 V) within 1.2 ns of CK
-at every corner with VB at 1.08 V, but the last 10 % of its rise to VB is
+with VB at 1.08 V at tt_3v3_27c and ff_3v6_85c, and 16 ps later at
+ss_3v0_m20c with every pin modelled. The last 10 % of its rise to VB is
 the tail current into 2 um pair PMOS, which the held gate at ff_3v6_85c
 bounds (Spelk design failures, section 24), so the latch settling line is
 still missed. VB now also carries the tail current that the pass devices
 fight, so the latch power line is missed too while the rows hold.
 
-The table below gives the design figures on the extracted array from
-signoff sim runs outside CI: settling at ss_3v0_m20c, the latch figures of
-dac_glitch (the off gate with VB at 1.08 V), and the power at tt_3v3_27c.
-The typical settling is that of run 42, with the previous latch.
+The table below gives the design figures on the extracted array with every
+pin modelled, from run 51 (`.ci/run`), and the off gate with VB at 1.08 V
+from run 57.
 
 +-----------------------------------+-------------+-------------------------------+
 | Item                              | Budget      | Design                        |
 +===================================+=============+===============================+
-| Settling, worst corner            | 15 ns       | 10.81 ns at ss_3v0_m20c       |
+| Settling, worst corner            | 15 ns       | 10.98 ns at ss_3v0_m20c       |
 +-----------------------------------+-------------+-------------------------------+
-| Settling, typical                 | 10.7 ns     | 8.67 ns                       |
+| Settling, typical                 | 10.7 ns     | 8.96 ns                       |
 +-----------------------------------+-------------+-------------------------------+
-| Latch settling, rising gate to    | 1.2 ns      | 1.40 ns (tt), 2.14 ns (ss)    |
+| Latch settling, rising gate to    | 1.2 ns      | 1.42 ns (tt), 2.18 ns (ss)    |
 | 90 % of VB                        |             |                               |
 +-----------------------------------+-------------+-------------------------------+
-| Off gate past Vov_sw + 0.15 V,    | 1.2 ns      | 0.46 (ff), 0.70 (tt),         |
-| from CK, VB 1.08 V                |             | 1.20 ns (ss)                  |
+| Off gate past Vov_sw + 0.15 V,    | 1.2 ns      | 0.47 (ff), 0.71 (tt),         |
+| from CK, VB 1.08 V                |             | 1.22 ns (ss)                  |
 +-----------------------------------+-------------+-------------------------------+
 | Power, AVDD                       | 3.4 mW      | 3.36 mW                       |
 +-----------------------------------+-------------+-------------------------------+
