@@ -621,7 +621,8 @@ array with the other blocks as schematics.
        only (scripts/main.tcl). The datasheet's status section states
        which circuit its figures come from and the sign-off state today.
        The include list waits for the model and datasheet change.
-     - make main: RUN54_SHORT (run 54); tests/main.test.
+     - make main: 4 min 46 s on three cores in a fresh clone (run 54);
+       tests/main.test.
    * - R7
      - CI takes 33 min 54 s and 208 CPU minutes against 30 minutes, of
        which the 35 dac_glitch runs take over 40 %.

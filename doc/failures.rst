@@ -569,8 +569,8 @@ capacitance to the bench's ground, and every clock edge moves it by a few
 mV within picoseconds; under the trapezoidal rule that stiff motion is the
 likely cause. spelk_avdddecap keeps its 5 ohm, with which dac_sfdr runs at
 tt_3v3_27c (58.90 dB) and ff_3v6_85c (58.58 dB) and dac_function at the
-three corners; dac_sfdr at ss_3v0_m20c has not been run with it. The
-crossing stays on signoff/pending.
+three corners; dac_sfdr at ss_3v0_m20c was not run with it then. Section 30
+gives how the tone runs and that crossing came to run everywhere.
 
 30. Tone runs that lost their time step at the CK edges
 -------------------------------------------------------
@@ -593,6 +593,6 @@ Newton iteration fails at a CK edge under either rule, at the time where the
 The tone deck, bench/dac_sfdr.sp, which the transistor run of dac_model
 expands as well, now sets reltol 1e-4 in place of the project's 1e-3. With
 the trapezoidal rule it ran the tone at ff_3v6_85c to the end, 58.61 dB with
-an own spur of -80.4 dBc, in 1686 CPU seconds against about 750 s before
-(run 53). The other decks keep 1e-3, under which they run. The tone runs'
-CPU time doubles, which CI_TIME_SENTENCE
+an own spur of -80.4 dBc, in 1686 CPU seconds (run 53), against 928 s for
+the tone at tt_3v3_27c with gear (run 52). The other decks keep 1e-3, under
+which they run. CI_TIME_SENTENCE

@@ -575,8 +575,10 @@ the array's substrate on its AVSS port and the damped decoupling. From run
        CPU minutes, unfinished
    * - 54
      - ``make main`` in a fresh clone with an empty HOME, JOBS unset (three
-       cores)
-     - RUN54
+       cores), with the four runs of run 59 beside it
+     - 4 min 46 s, 383 CPU seconds: dac_fullscale 14 s, dac_glitch 84 s,
+       dac_function 242 s; function 0.009 LSB, full scale 0.9994 mA, glitch
+       0.243 pV s at tt_3v3_27c
    * - 55
      - ``make crossings``, and ``signoff sim bench/crossings.toml dac_sfdr
        --corner ff_3v6_85c_vb_high``, beside run 51

@@ -87,16 +87,16 @@ Two commands serve daily work. `make main` builds the netlists, decoder,
 stimuli, layout and extraction (about 1 minute), then runs dac_function,
 dac_fullscale and dac_glitch at tt_3v3_27c side by side, prints each bench as
 it starts and ends, then the rows only. In a fresh clone with an empty HOME
-it took 5 min 12 s on three cores (JOBS defaults to 3), most of it
-dac_function (266 s), and 411 CPU seconds (run 54, with two other runs on the
-machine). `make test` runs the Tcl tests of the scripts in
+it took 4 min 46 s on three cores (JOBS defaults to 3), most of it
+dac_function (242 s), and 383 CPU seconds (run 54, with four other runs on
+the machine). `make test` runs the Tcl tests of the scripts in
 2 minutes (run 33) and needs no build. The other targets are listed below.
 
 | Command                       | What it does                                                                  |
 |-------------------------------|-------------------------------------------------------------------------------|
 | `.ci/run`                     | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/ with `make test` beside it |
 | `make signoff`                | builds, then `signoff run signoff/spelk.toml`                                 |
-| `make sfdr`                   | dac_sfdr at tt_3v3_27c (about 23 minutes with the first-cut latch, run 26)    |
+| `make sfdr`                   | dac_sfdr at tt_3v3_27c (27 CPU minutes with every pin modelled, run 58)       |
 | `make model`                  | the model against the transistors, its transfer and its 4096-point spectrum   |
 | `make logic`, `make flow`     | the decoder testbenches in Icarus, and the decoder through the stock flow     |
 | `make layout`, `make extract` | the drawn array and its simulated netlist; `make layout-png` its picture      |
