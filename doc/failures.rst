@@ -595,4 +595,7 @@ expands as well, now sets reltol 1e-4 in place of the project's 1e-3. With
 the trapezoidal rule it ran the tone at ff_3v6_85c to the end, 58.61 dB with
 an own spur of -80.4 dBc, in 1686 CPU seconds (run 53), against 928 s for
 the tone at tt_3v3_27c with gear (run 52). The other decks keep 1e-3, under
-which they run. CI_TIME_SENTENCE
+which they run. With reltol 3e-4 the tone at ff_3v6_85c stopped at 2.51 us
+again (run 59), so the deck keeps 1e-4. Its tone runs take about 27 CPU
+minutes each, and the four of them, three corners and dac_model's, hold the
+CI time above the 25 minutes aimed at (signoff/pending, ci_time).

@@ -612,7 +612,10 @@ the array's substrate on its AVSS port and the damped decoupling. From run
    * - 59
      - as run 53 with reltol 3e-4 at the three corners and at
        ff_3v6_85c_vb_high
-     - RUN59
+     - tt_3v3_27c ran (58.93 dB, 1219 CPU seconds) and so did
+       ff_3v6_85c_vb_high (58.93 dB, 1062 s), but ff_3v6_85c stopped at
+       2.51 us at the AVDD lead node again, after 983 s; ss_3v0_m20c was
+       stopped by hand, so the tone deck keeps 1e-4
    * - 60
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
        on the machine, on the landed circuit
