@@ -469,7 +469,11 @@ The lost speed is taken back on the side of the limiter and the lifts: the
 tail is 12 um wide, the pair PMOS wells sit on VT, which removes the body
 bias of the tail's drop, the pull-downs are 3 um, and the lifts 1.2 um.
 Wider lifts (1.5 um) reached the cut-off level in 1.17 ns but crossed the
-gates at 0.132 V, above the 0.12 V of the half-current range.
+gates at 0.132 V, above the 0.12 V of the half-current range. These sizes
+hold the settling row only with the pin models of section 25: with the
+grounds tied to the bench's ground and VB's pin alone, dac_settling read
+50.3 ns at ff_3v6_85c again (run 49), so the latch and the pin models stand
+or fall together.
 
 25. Ground bounce with every pin modelled
 -----------------------------------------

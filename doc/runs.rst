@@ -504,8 +504,10 @@ blocks as schematics. Run 45 ran the ratioed latch with the VB pin model
 alone. Runs 46 to 50 and 52 and later ran the latch with its limited
 pull-up, and runs 46 to 48 and 51 and later also every supply and ground
 pin through 1 nH and 1 ohm, the split grounds tied at one point in the IP,
-the array's substrate on its AVSS port and the damped decoupling. From run
-51 on, the tone deck sets reltol 1e-4 (Spelk design failures, section 30).
+the array's substrate on its AVSS port and the damped decoupling. The tone
+runs of runs 51, 55, 58 and 60 set reltol 1e-4 in the tone deck (Spelk
+design failures, section 30); runs 52, 53 and 59 name the options they
+tried.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +553,7 @@ the array's substrate on its AVSS port and the damped decoupling. From run
        tt, ss and ff
    * - 51
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, with
-       runs 55 to 57 beside it for most of the time
+       runs 55 to 58 beside it for most of the time
      - exit 1 in 51 min 6 s and 192 CPU minutes, slowed by the runs
        beside it. spelk.toml read SIGNOFF FAIL only because
        glitch_mismatch_slow, still on signoff/pending, was met (worst of
