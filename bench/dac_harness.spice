@@ -1,25 +1,16 @@
 * ------------------------------------------------------------------------------
-* dac_harness.spice  pin models, input buffers and the DAC
+* dac_harness.spice  VB pin model, input buffers and the DAC
 * ------------------------------------------------------------------------------
 .include ../spice/spelk_dac.spice
 .include ../spice/spelk_drivers.spice
 .include ../spice/spelk_array.spice
 
 * ------------------------------------------------------------------------------
-* Supply pins
+* VB pin
 * ------------------------------------------------------------------------------
-* Bond wire and lead of each pin, between the bench's source or ground and the
-* IP's own node. AVSS and DVSS meet only at the bench's ground 0.
-ravdd_pin  avdd       avdd_lead  1
-lavdd_pin  avdd_lead  avdd_ip    1n
-ravss_pin  0          avss_lead  1
-lavss_pin  avss_lead  avss       1n
-rdvdd_pin  dvdd       dvdd_lead  1
-ldvdd_pin  dvdd_lead  dvdd_ip    1n
-rdvss_pin  0          dvss_lead  1
-ldvss_pin  dvss_lead  dvss       1n
-rvb_pin    vb_source  vb_lead    1
-lvb_pin    vb_lead    vb         1n
+* Bond wire and lead between the source vb_source and the IP's pin vb
+rvb_pin  vb_source  vb_lead  1
+lvb_pin  vb_lead    vb       1n
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -38,5 +29,5 @@ xbuffer_din7 din7 din_drive7 bench_supply 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-xdut avdd_ip avss dvdd_ip dvss vb iref clk rst_n din0 din1 din2 din3 din4 din5 din6 din7
+xdut avdd 0 dvdd 0 vb iref clk rst_n din0 din1 din2 din3 din4 din5 din6 din7
 + outp outn spelk_dac

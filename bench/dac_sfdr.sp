@@ -2,8 +2,6 @@
 * dac_sfdr.sp  SFDR at 1.171875 MHz of the whole DAC
 * ------------------------------------------------------------------------------
 .include dac_frame.spice
-* time step at CK edges, pin models
-.option reltol=1e-4
 .include ../build/stim/sfdr.spice
 
 .control

@@ -147,16 +147,13 @@ passives) and ff_3v6_85c (AVDD 3.6 V, DVDD 1.32 V, 85 C, best-case passives).
 Rows over mismatch take fixed-seed samples at tt_3v3_27c. Unless a row says
 otherwise, every figure of sections 4 to 12 comes from run 28, the CI run of
 the first cut of the latch (84 devices a slice, VB from an ideal source),
-and the circuit of sections 1 to 3 has since been changed three times: the
-latch was redrawn as a clocked cross-coupled pair, the array's segment
-wires were shielded, and the latch's pull-up was limited by a tail biased
-from VB while every supply and ground pin gained a pin model of 1 nH and
-1 ohm, AVSS and DVSS were split and tied at one point in the IP, and AVDD,
-DVDD and VB gained damped decoupling cells. Sections 1 to 3 and the figures
-of sections 4 to 12 therefore describe the first cut, not the circuit that
-is built today. The rows of today's circuit, from run 60 of Spelk runs, are
-listed in the README, section 4, and its records in Spelk runs, sections 6
-and 7. A full rework of this datasheet is still to come.
+and the circuit of sections 1 to 3 has since been changed twice: the latch
+was redrawn as a clocked cross-coupled pair, and the array's segment wires
+were shielded. Sections 1 to 3 and
+the figures of sections 4 to 12 therefore describe the first cut, not the
+circuit that is built today. The rows of today's circuit, from run 51 of
+Spelk runs, are listed in the README, section 4, and its records in Spelk
+runs, sections 6 and 7. A full rework of this datasheet is still to come.
 
 4.1 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -717,9 +714,10 @@ every build.
 
 With the first cut of the latch every row of configuration
 signoff/spelk.toml was met, and its run ended in SIGNOFF PASS (run 28). With
-today's circuit it ends in SIGNOFF OPEN (run 60): every row of the
-specification is met, and only the project's own row powerup and the
-budget lines listed in signoff/pending are open. Configuration
+today's circuit it ends in SIGNOFF OPEN (run 51): every row of the
+specification is met, and only the project's own rows powerup and
+glitch_mismatch_slow and the budget lines listed in signoff/pending are
+open. Configuration
 signoff/spelk_array.toml ends in SIGNOFF OPEN, because its two rows are
 judged on the schematic. The first cut's items below stayed on
 signoff/pending, each with its best figure and reason; today's list is

@@ -515,10 +515,8 @@ that adds the power-down mode and the design-in sections of the datasheet.
        bottom plate of MIM is the Metal5 of the AVDD mesh.
      - medium
      - VB is decoupled by sg13_hv MOS capacitors beside the latch column,
-       now 144 pF behind 2 ohm for the charge read against a steady period
-       (Spelk design failures, sections 26 and 27), about 0.048 mm2
-       estimated from the gate area, against the 0.015 mm2 of the plan
-       (pending decoupling_area).
+       17,600 um2 of gate and about 0.024 mm2 drawn, more than the
+       0.015 mm2 of the plan, which counted gate area only.
      - The whole-DAC benches through the VB pin model, dac_glitch and
        dac_power among them.
 
@@ -532,7 +530,10 @@ figures again, and as a new user. A further review read the revised
 sections of the plan. Items R1 to R7 come from the first review and Q1 to Q5
 from the second. The last column names the bench, row or make target that
 shows each fix, with its figure from Spelk runs, section 7, on the extracted
-array with the other blocks as schematics.
+array. The limited pull-up of R1, R2 and Q1 to Q3 and the supply pin models of R4,
+R5 and Q4 were built and then taken back, because the tone runs lost their
+time step with the pin models and the settling row failed at ff_3v6_85c
+without them (Spelk design failures, section 22), so those items stay open.
 
 .. list-table::
    :header-rows: 1
@@ -549,15 +550,12 @@ array with the other blocks as schematics.
        3.2 ns, the lifts reach only 0.39 V at ss_3v0_m20c, the major carries
        leave tails of up to 3.56 pV s, and with VB at 3.0 V no slice writes.
      - high
-     - Each latch copy feeds its pair PMOS (2/0.4 um) through a 12 um tail
-       PMOS whose gate comes from one bias cell on VB (spelk_latchbias), so
-       the pass devices fight a limited current, not the PMOS (Spelk design
-       failures, sections 22 to 24).
-     - dac_glitch off_gate_ns with every pin modelled and VB at 1.08 V:
-       0.707, 1.216 and 0.471 ns at tt, ss and ff (run 57), so ss misses
-       the 1.2 ns line by 16 ps (pending latch_write); 1.135 ns at ss with
-       VB at 1.2 V (run 51). The major carries stay pending
-       (major_carries).
+     - Built and taken back: each latch copy fed its pair PMOS (2/0.4 um)
+       through a tail PMOS biased from VB, so the pass devices fought a
+       limited current (Spelk design failures, section 22).
+     - Not fixed; pending latch_write. The limited pull-up read
+       off-gate times of 0.696, 1.197 and 0.465 ns at tt, ss and ff with VB
+       at 1.08 V (run 50), but dac_settling 50.3 ns at ff (run 49).
    * - R2
      - glitch_mismatch_slow reads 0.85 to 2.19 pV s over 16 samples at
        ss_3v0_m20c, and the signed glitch follows the lag of the
@@ -565,13 +563,11 @@ array with the other blocks as schematics.
        (r = -0.94), not the total spread.
      - high
      - The mismatch rows' short deck prints therm_lag_ps against the
-       current-weighted binary mean; the shielded lanes and the limited
-       pull-up bring the slow corner within its row. The pass devices'
-       drive at three sigma is a line of the Spelk error budget, section 3.
-     - Rows glitch_mismatch and glitch_mismatch_slow met, worst of 16
-       samples 1.03 pV s at tt_3v3_27c and 1.84 pV s at ss_3v0_m20c
-       (run 51); the 1.0 pV s aimed at stays pending
-       (glitch_mismatch_target).
+       current-weighted binary mean. The shielded lanes bring the slow
+       corner to 2.06 pV s, and the limited pull-up, taken back, to
+       1.83 pV s.
+     - Row glitch_mismatch_slow, pending with three attempts; row
+       glitch_mismatch met (16 samples each, run 51).
    * - R3
      - Most of the extracted glitch is the coupling between the array's
        segment lanes (about 300 fF between thermometer lanes): 0.637 pV s
@@ -582,36 +578,31 @@ array with the other blocks as schematics.
        between every two wires, and the bus lines are shielded too. The
        largest coupling between two segment nets falls from 303.5 to
        2.2 fF (Spelk design failures, section 17, which now names the cause).
-     - dac_glitch with the ratioed latch: 0.234 pV s extracted against
+     - dac_glitch with today's latch: 0.234 pV s extracted against
        0.172 pV s with the schematic array at tt_3v3_27c, within 0.062 pV s
-       at every corner (run 45); signoff/spelk_array.toml passes DRC and
-       LVS.
+       at every corner; signoff/spelk_array.toml passes DRC and LVS.
    * - R4
      - AVSS and DVSS are one ideal node in the benches. With 1 nH and 1 ohm
        on each ground, AVSS moves against DVSS by -149 / +108 mV at every CK
        edge, the held gate by 63 mV and VB by 59 mV.
      - high
-     - Every pin through 1 nH and 1 ohm, AVSS and DVSS apart and tied at
-       one point in the IP, the last clock stage on AVSS, the array's
-       substrate on an AVSS port with its tap, and damped decoupling on
-       AVDD, DVDD and VB (Spelk design failures, sections 25, 26, 28 and
-       29). The tone deck sets reltol 1e-4, with which the tone runs keep
-       their time step at the CK edges (section 30).
-     - Every bench of both configurations runs with the pin models, and
-       so do the crossings and the tone at ff_3v6_85c_vb_high (runs 51
-       and 55). Held gate within 6.0 to 18.2 mV and VB within 14.9 to
-       30.1 mV at the three corners (run 51); VB's 0.1 mV over the 30 mV
-       aimed at stays pending (supply_bounce).
+     - Built: every pin through 1 nH and 1 ohm, AVSS and DVSS apart and
+       tied at one point in the IP, the last clock stage on AVSS, the
+       array's substrate on an AVSS port, and damped decoupling on AVDD,
+       DVDD and VB. Taken back, because the 128-sample tone runs lost their
+       time step at the AVDD pin, with gear integration too (Spelk design
+       failures, section 22).
+     - Not fixed; pending supply_pins. With the pins, held gate 6.0 to
+       18.2 mV and VB 14.9 to 30.1 mV (run 47).
    * - R5
      - VB's charge is read against a window that still holds the previous
        update's recharge: 4.1 pC printed against 5.9 to 6.8 pC over a
        steady period.
      - medium
-     - dac_glitch reads the charge against the run's last steady period,
-       and spelk_vbdecap holds 144 pF behind 2 ohm for it (Spelk design
-       failures, section 27).
-     - dac_glitch vb_charge_pc: 8.47 to 9.00 pC at the three corners with
-       the pair sizes of section 24 (run 51), VB within 30.1 mV.
+     - Built with the pin models and taken back with them: the charge read
+       against the run's last steady period, and spelk_vbdecap sized for it.
+     - Not fixed; pending vb_charge. With the pin models the charge read
+       8.47 to 9.00 pC against a steady period (run 47).
    * - R6
      - make main runs 6 min 25 s on two cores, prints nothing for 5.5
        minutes and then about 60 internal keys; the datasheet still gives
@@ -621,7 +612,7 @@ array with the other blocks as schematics.
        only (scripts/main.tcl). The datasheet's status section states
        which circuit its figures come from and the sign-off state today.
        The include list waits for the model and datasheet change.
-     - make main: 4 min 46 s on three cores in a fresh clone (run 54);
+     - make main: 5 min 12 s on three cores in a fresh clone (run 54);
        tests/main.test.
    * - R7
      - CI takes 33 min 54 s and 208 CPU minutes against 30 minutes, of
@@ -630,46 +621,42 @@ array with the other blocks as schematics.
      - The mismatch rows run a short deck, dac_glitch_short, that holds the
        full-scale step and 127 to 128 in 151 ns against 231 ns with the
        steering times only (28 % fewer Newton iterations).
-     - Run 60 (Spelk runs, section 7); pending ci_time while it misses.
+     - Run 51 (Spelk runs, section 7).
    * - Q1
      - Rise and fall within a factor of two would cross at VB / 2 and leave
        both switches off for about half a nanosecond at ss_3v0_m20c.
      - high
-     - The low crossing stays: the limited pull-up bounds the rise by the
-       time of the off gate, not by equal edges.
-     - dac_glitch cross_level_v; the gates cross above the half-current
-       level (pending gate_crossing).
+     - The low crossing stays; the limited pull-up bounded the rise by the
+       off gate's time, not by equal edges, and was taken back (R1).
+     - dac_glitch: crossing as before (pending gate_crossing).
    * - Q2
      - Cutting the pull-ups for the whole CK-high phase leaves about 25
        units on the wrong side of a full-scale step, and a PMOS from VB
        gated from DVDD logic cannot turn off at VB = AVDD.
      - high
-     - The pull-up is limited, not cut, by a tail biased from VB itself,
-       so nothing gated from DVDD sits between VB and the pair.
-     - make glitch-vb-avdd: every slice writes at VB = 3.3 V, but the
-       full-scale step writes late (pending glitch_vb_avdd).
+     - The pull-up was limited, not cut, and taken back (R1).
+     - Pending latch_write.
    * - Q3
      - With VB at 3.6 V at ff the pair and the decoupling carry more than
        the kit's 3.3 V rating, and the draft let thin oxide see VB.
      - medium
-     - Every device that VB reaches, the tails, the limiter bias and the VB
-       decoupling among them, is sg13_hv at a length the kit rates for
-       3.3 V; VB's absolute maximum is 3.3 V.
-     - The latch, bias and decoupling schematics (xschem/).
+     - Every device that VB reaches stays sg13_hv at a rated length; the
+       limited pull-up, which wrote at VB = 3.3 V, was taken back (R1).
+     - Pending latch_write.
    * - Q4
      - The p-substrate is AVSS and Magic merges all substrate into one
        node, so drawn master NMOS on DVSS would short to AVSS in LVS.
      - medium
-     - DVSS ties to AVSS at one modelled point inside the IP (0.2 ohm), the
-       DVDD-domain NMOS sit in the substrate, and the array's substrate
-       lands on an AVSS port with a drawn tap (Spelk design failures,
-       section 28).
-     - signoff/spelk_array.toml: LVS matches with the AVSS port.
+     - Chosen with the pin models: DVSS ties to AVSS at one modelled point
+       inside the IP and the DVDD-domain NMOS sit in the substrate, and the
+       array's substrate lands on an AVSS port with its tap. Taken back with
+       the pin models (Spelk design failures, section 22).
+     - Not fixed; pending supply_pins.
    * - Q5
      - 208 CPU minutes on 8 cores is 26 minutes even when packed perfectly,
        and the added pin models risk "timestep too small".
      - medium
-     - The CPU time of each bench at tt_3v3_27c is recorded with every pin
-       model in place (Spelk runs, section 7.2).
-     - Run 58: the tone decks take about 110 of 192 CPU minutes; pending
-       ci_time.
+     - The CPU time of each bench is recorded (Spelk runs, section 7.2),
+       with the VB pin model only, since the other pin models were taken
+       back.
+     - Run 51; pending ci_time while it misses.

@@ -115,75 +115,38 @@ step lagged the full-scale step by 138 to 210 ps: neighbouring segment wires of
 the drawn array coupled by up to 304 fF, and a segment that switched kicked
 the source nodes of its neighbours. With AVDD shields between the segment
 wires the extracted array reads within 0.062 pV s of the schematic array at
-every corner (Spelk design failures, section 17).
-
-Over mismatch the signed glitch follows the lag of the thermometer slice
-behind the weighted mean of the binary slices (weights 1 to 16 of 31), which
-dac_glitch prints as therm_lag_ps, and most of that lag comes from the
-threshold mismatch of the pass devices, the only CK-timed stage. At ss_3v0_m20c their
-gate sees DVDD 1.08 V against a threshold of 0.70 V (DC sweep of a 2/0.45 um
-sg13_hv NMOS with the kit's corner library at -20 C, 0.1 uA a square at
-50 mV of drain), so they keep 0.38 V of overdrive, and the kit gives a
-threshold sigma of 7 mV / sqrt(m w l) in um. The edge spread below comes from
-a copy of the dac_glitch deck (ss_3v0_m20c, VB 1.08 V, extracted array) in
-which the pass devices of slice 0 and slice 8 alone were given a threshold
-three sigma high, against the same deck without the shift.
-
-+--------------------------------------------+---------------+---------------+
-| Pass devices at ss_3v0_m20c, DVDD 1.08 V   | Weight 1      | Weight 32     |
-+============================================+===============+===============+
-| Threshold sigma                            | 7.4 mV        | 1.3 mV        |
-+--------------------------------------------+---------------+---------------+
-| Overdrive, nominal                         | 0.38 V        | 0.38 V        |
-+--------------------------------------------+---------------+---------------+
-| Overdrive at three sigma                   | 0.35 V        | 0.37 V        |
-+--------------------------------------------+---------------+---------------+
-| Steering time at three sigma               | 54 ps later   | 7.7 ps later  |
-+--------------------------------------------+---------------+---------------+
-| Off gate past Vov_sw + 0.15 V, three sigma | 43 ps later   | 6.6 ps later  |
-+--------------------------------------------+---------------+---------------+
-
-The edge moves by 2.0 to 2.5 ps a millivolt of threshold. The weight-1 slice
-moves the glitch little, since it carries one unit of the 63, but summed
-over the weights the pass devices give the lag a sigma near 3.9 ps. The 16
-samples of glitch_mismatch_slow read therm_lag_ps from -10.5 to 10.7 ps
-(sigma 5.8 ps) and a glitch of 0.17 to 1.84 pV s (dac_glitch_short,
-ss_3v0_m20c, run 51, extracted array, every pin modelled). Halving the
-spread needs about four times the pass-device area or half the time from CK
-to the crossing.
+every corner (Spelk design failures, section 17). Over mismatch the
+slow corner's pass devices, with DVDD 1.08 V against a threshold near
+0.70 V, spread the slices by up to 21 ps.
 
 +--------------------------------------------+-----------+--------------------------------------+
 | Item                                       | Budget    | Design                               |
 +============================================+===========+======================================+
-| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 2.1 to 3.4 ps at the corners (run    |
-|                                            |           | 51); up to 20.6 ps over the samples  |
-|                                            |           | at ss_3v0_m20c (run 40)              |
+| Slice skew of 6.5 ps, mismatch included    | 0.8 pV s  | 2.6 to 3.3 ps at the corners; up to  |
+|                                            |           | 20.6 ps over the samples at          |
+|                                            |           | ss_3v0_m20c                          |
 +--------------------------------------------+-----------+--------------------------------------+
-| Delay offset of a 1-LSB step against the   | 0.5 pV s  | signed area of 127 to 128 -0.30 to   |
-| full-scale step                            |           | 0.08 pV s at the corners (run 51)    |
+| Delay offset of a 1-LSB step against the   | 0.5 pV s  | signed area of 127 to 128 -0.31 to   |
+| full-scale step                            |           | 0.17 pV s at the corners             |
 +--------------------------------------------+-----------+--------------------------------------+
-| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 25.9   |
-|                                            |           | to 53.4 mV (run 51), thermometer and |
-|                                            |           | binary within 0.4 mV; sigma of their |
+| Source-node charge (20 mV, 1/32 unscaled)  | 0.2 pV s  | not measured apart, excursion 12.6   |
+|                                            |           | to 21.2 mV, thermometer and binary   |
+|                                            |           | within 0.4 mV; sigma of their        |
 |                                            |           | difference 2.4 to 3.7 mV over the    |
-|                                            |           | samples (run 40)                     |
+|                                            |           | samples                              |
 +--------------------------------------------+-----------+--------------------------------------+
 | Gate feedthrough after dummies             | 0.2 pV s  | not measured apart                   |
 +--------------------------------------------+-----------+--------------------------------------+
 | Clock and decoder feedthrough              | 0.1 pV s  | not measured apart; the held gates   |
-|                                            |           | move 6.0 to 18.2 mV at an edge       |
-|                                            |           | (run 51)                             |
+|                                            |           | move 4.5 to 15.4 mV at an edge       |
 +--------------------------------------------+-----------+--------------------------------------+
 | Reserve                                    | 0.2 pV s  |                                      |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, corners                       | 2.0 pV s  | 0.108 to 0.332 pV s (run 51)         |
+| Glitch area, corners                       | 2.0 pV s  | 0.58 to 0.82 pV s                    |
 +--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, 16 mismatch samples           | 2.0 pV s  | worst 1.03 (tt_3v3_27c), 1.84 pV s   |
-|                                            |           | (ss_3v0_m20c) (run 51)               |
-+--------------------------------------------+-----------+--------------------------------------+
-| Glitch area, 30 mismatch samples a corner, | 2.0 pV s  | worst 1.30 (tt_3v3_27c), 2.43        |
+| Glitch area, 30 mismatch samples a corner  | 2.0 pV s  | worst 1.30 (tt_3v3_27c), 2.43        |
 |                                            |           | (ss_3v0_m20c), 1.16 pV s             |
-| ratioed latch, unshielded lanes (run 40)   |           | (ff_3v6_85c)                         |
+|                                            |           | (ff_3v6_85c)                         |
 +--------------------------------------------+-----------+--------------------------------------+
 
 The stretch limit of 1.0 pV s applies to the same total.
@@ -194,35 +157,28 @@ The stretch limit of 1.0 pV s applies to the same total.
 Settling is budgeted as 1.2 ns of clock buffer and latch, then 6.24 time
 constants of 546 ohm and 2.5 pF (8.5 ns) to reach 0.5 LSB, and 1 ns of tail,
 10.7 ns of the 15 ns allowed. Power was budgeted as 3.4 mW from AVDD and
-0.3 mW from VB and DVDD. The latch's pull-up is limited by a tail a copy, so
-the off gate passes the switch cut-off (Vov_sw + 0.15 V) within 1.2 ns of CK
-with VB at 1.08 V at tt_3v3_27c and ff_3v6_85c, and 16 ps later at
-ss_3v0_m20c with every pin modelled. The last 10 % of its rise to VB is
-the tail current into 2 um pair PMOS, which the held gate at ff_3v6_85c
-bounds (Spelk design failures, section 24), so the latch settling line is
-still missed. VB now also carries the tail current that the pass devices
-fight, so the latch power line is missed too while the rows hold.
+0.3 mW from VB and DVDD. The redrawn latch's rising gate reaches 90 % of VB
+well after 1.2 ns, because its minimum-width pair PMOS finish the rise, and
+its 3 um pair NMOS load the lifts while they flip, so both latch lines are
+missed while the rows hold.
 
-The table below gives the design figures on the extracted array with every
-pin modelled, from run 51 (`.ci/run`), and the off gate with VB at 1.08 V
-from run 57.
+The table below gives the design figures of the redrawn latch on the
+extracted array: settling from run 42 (`.ci/run`), the latch settling from
+the nominal runs of run 40, and the power of run 42 at tt_3v3_27c.
 
 +-----------------------------------+-------------+-------------------------------+
 | Item                              | Budget      | Design                        |
 +===================================+=============+===============================+
-| Settling, worst corner            | 15 ns       | 10.98 ns at ss_3v0_m20c       |
+| Settling, worst corner            | 15 ns       | 10.97 ns at ss_3v0_m20c       |
 +-----------------------------------+-------------+-------------------------------+
-| Settling, typical                 | 10.7 ns     | 8.96 ns                       |
+| Settling, typical                 | 10.7 ns     | 8.67 ns                       |
 +-----------------------------------+-------------+-------------------------------+
-| Latch settling, rising gate to    | 1.2 ns      | 1.42 ns (tt), 2.18 ns (ss)    |
+| Latch settling, rising gate to    | 1.2 ns      | 2.2 to 4.2 ns                 |
 | 90 % of VB                        |             |                               |
-+-----------------------------------+-------------+-------------------------------+
-| Off gate past Vov_sw + 0.15 V,    | 1.2 ns      | 0.47 (ff), 0.71 (tt),         |
-| from CK, VB 1.08 V                |             | 1.22 ns (ss)                  |
 +-----------------------------------+-------------+-------------------------------+
 | Power, AVDD                       | 3.4 mW      | 3.36 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Power, VB and DVDD                | 0.3 mW      | 0.60 mW                       |
+| Power, VB and DVDD                | 0.3 mW      | 0.47 mW                       |
 +-----------------------------------+-------------+-------------------------------+
-| Total power, typical              | 7.5 mW      | 3.96 mW                       |
+| Total power, typical              | 7.5 mW      | 3.83 mW                       |
 +-----------------------------------+-------------+-------------------------------+

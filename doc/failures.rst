@@ -415,191 +415,36 @@ extracted array, redrawn latch). The row's 15 ns holds, and the
 sits at the minimum width and pitch on its track and the coupling is what
 set the glitch.
 
-22. Write that fought the full pull-up of the pair
---------------------------------------------------
+22. Limited pull-up and supply pin models taken back
+----------------------------------------------------
 
-The redrawn latch wrote its pair as a ratio: the pass devices overpowered
-pair PMOS of 0.3/0.4 um, which then had to finish the rise of the off gate on
-their own. At ss_3v0_m20c with VB at 1.08 V they carry about 2 uA, and the
-off gate passed Vov_sw + 0.15 V (0.49 V) only 3.2 ns after CK, so the off
-switches leaked into the next cycle and the major carries left tails of up to
-3.56 pV s. A wider PMOS could not be written at VB = 3.3 V.
-
-Each latch copy now feeds its pair PMOS through one tail PMOS whose gate,
-VBL, comes from a shared bias cell (spelk_latchbias), so the pass devices
-fight the tail's current and not the PMOS. Section 24 gives the sizes that
-the other rows allowed.
-
-23. Limiter bias that let the tails outrun the pass devices
------------------------------------------------------------
-
-The first limiter mirrored a 2 um diode into 8 um tails, four times its
-current. At VB = 3.3 V (tt_3v3_27c) a tail then carries 115 uA against the
-99 uA of a pass device and its pull-down (DC run of the devices), and no
-slice wrote in dac_glitch: the held gate read 3.3 V and the output did not
-step. The diode now has half the width of a tail copy, which limits a copy
-to 57 uA there.
-
-With that ratio the 127 to 128 step wrote at VB = 3.3 V but the full-scale
-step did not: the falling gates stopped near 2.3 V for the whole CK-high
-phase. The tails' gates couple to VT, which falls by up to 2 V as the pass
-devices write at that VB, and the 255 copies pulled VBL down by 0.24 V,
-which doubled the tail current. A capacitor of about 10 pF from VBL to VB
-(MC, sg13_hv PMOS) let the full-scale step write, but 2 ns later than the
-127 to 128 step, and since the ideal step takes its delay from the
-full-scale step, the glitch at VB = 3.3 V read 10.0 pV s. At about 20 pF the
-two delays lie 0.3 ns apart and the glitch reads 3.27 pV s (dac_glitch,
-tt_3v3_27c, VB 3.3 V, extracted array).
-
-24. Pair sizes against the held gate at the fast corner
--------------------------------------------------------
-
-With the limiter, the off gate still took 1.31 to 1.56 ns at ss_3v0_m20c
-with VB at 1.08 V, and 3 um pair PMOS with 2 um pair NMOS brought it to
-1.17 ns, but the held gate then moved 20.5 mV at ff_3v6_85c against its
-20 mV line. At 2.5 um pair NMOS and 3 um pair PMOS, dac_settling read
-50.3 ns at ff_3v6_85c: as CK falls, the low gate is kicked by its pass
-device and by the dip of the high gate through the wide pair PMOS, and the
-output spike reached 2.17 mV against the 1.79 mV of half an LSB (the failure
-of section 15 again). The pair NMOS at 3 um alone left 1.82 mV, and the pair
-PMOS at 2 um alone 2.06 mV; both together give 1.72 mV and 7.2 ns (scratch
-copies of the dac_settling deck at ff_3v6_85c, extracted array).
-
-The lost speed is taken back on the side of the limiter and the lifts: the
-tail is 12 um wide, the pair PMOS wells sit on VT, which removes the body
-bias of the tail's drop, the pull-downs are 3 um, and the lifts 1.2 um.
-Wider lifts (1.5 um) reached the cut-off level in 1.17 ns but crossed the
-gates at 0.132 V, above the 0.12 V of the half-current range. These sizes
-hold the settling row only with the pin models of section 25: with the
-grounds tied to the bench's ground and VB's pin alone, dac_settling read
-50.3 ns at ff_3v6_85c again (run 49), so the latch and the pin models stand
-or fall together.
-
-25. Ground bounce with every pin modelled
------------------------------------------
-
-The benches fed VB alone through a pin model and tied AVSS and DVSS to the
-bench's ground. With 1 nH and 1 ohm on every supply and ground pin and the two
-grounds apart up to the bench's ground, the 127 to 128 glitch of dac_glitch at
-tt_3v3_27c rose from 0.637 to 0.764 pV s, the held gate of slice 5 moved by
-48.2 mV against 7.8 mV, and VB by 49.6 mV against 20.4 mV (`signoff sim`,
-extracted array, same circuit in both runs). The two buf_16 of the clock
-buffer draw their edge current from DVDD through the pins, and CK, referred to
-DVSS, times pass devices whose sources sit on AVSS, so every clock edge moved
-the grounds against each other.
-
-DVSS is now tied to AVSS inside the IP at one point (0.2 ohm), the last stage
-of the clock buffer returns to AVSS, and each supply has its own decoupling
-cell (section 26). The same run then reads 0.613 pV s, a held gate
-of 10.8 mV and VB within 11.9 mV.
-
-26. Damping that made the decoupling soft
------------------------------------------
-
-The first damped decoupling put about sqrt(L / C) in series with each MOS
-capacitor: 72 pF behind 4 ohm on VB, 60 pF behind 3 ohm on DVDD and 32 pF
-behind 7 ohm on AVDD. At tt_3v3_27c the held gate stayed within 13.8 mV and
-VB within 23.3 mV, but at ff_3v6_85c they moved by 27.3 and 48.6 mV
-(dac_glitch, `signoff sim`, extracted array). The faster edges at ff draw
-about 10 mA from VB within 0.3 ns, and the series resistance alone drops
-40 mV of it, while the DVDD current that the decoupling could not supply
-reached the ground pins and lifted AVSS by 14.5 mV under the held gate.
-
-The capacitance was doubled and the series resistance sized against the loop
-of 1.5 nH (the supply pin and the two ground pins in parallel), counting the
-pins' own 1.5 ohm: 144 pF behind 2 ohm on VB and 180 pF of thin oxide behind
-1 ohm on DVDD. The loops keep a Q of 0.9 to 1.2. At ff_3v6_85c the held gate
-then moves by 18.7 mV and VB by 16.8 mV; with 120 pF on DVDD the held gate
-still read 20.0 mV. Of the 18.7 mV, 14 to 15 mV are the latch's own coupling
-from CK, which the held gate shows with ideal grounds too.
-
-27. VB charge read against a period that still recharged
---------------------------------------------------------
-
-dac_glitch read the charge of a full-scale step from the VB pin current less
-its mean over the 8 ns before the step, and printed 4.1 pC. Read against the
-whole period before the step, whose edge rewrites code 0, it gave 3.75 pC at
-tt_3v3_27c with the first damped decoupling. The pin current per period of
-a run at ff_3v6_85c shows why: the period after each update still draws 0.2
-to 0.8 pC while VB recovers, against 0.02 pC in the run's last period. The
-bench now reads the charge against that last period, 20 ns after a 1-LSB
-update, and prints 5.72 pC (ss_3v0_m20c), 5.98 pC (tt_3v3_27c) and 6.37 pC
-(ff_3v6_85c). spelk_vbdecap holds 143 to 156 pF for it, twice the 72 pF sized
-for 2 pC.
-
-28. Extracted substrate on the global ground
---------------------------------------------
-
-scripts/extracted_netlist.tcl mapped the extracted substrate of the array to
-node 0, which was AVSS only while the benches had no ground pin. spelk_array
-now has an AVSS port, in its netlist writer, its committed netlist and its
-extraction alike, and the substrate lands there. LVS of the drawn array then
-fails, because the layout has no shape labelled AVSS: the array has no
-substrate tap (`signoff extract signoff/spelk_array.toml`, "the port AVSS has
-no label on a drawn shape of the top cell"). A copy of the layout with one
-substrate tap, labelled AVSS as a port on Metal1 below the bus, matches.
-layout/spelk_array.tcl now draws that tap, and the array passes LVS with its
-AVSS port. The guard ring around the core that latch-up asks for comes with
-the drawing of the rest of the core.
-
-29. Time step lost at the AVDD pin
-----------------------------------
-
-With every pin modelled and damped as in section 26, dac_glitch, dac_settling
-and dac_function ran at the three corners, dac_power and dac_powerup at
-tt_3v3_27c, and dac_sfdr at tt_3v3_27c (58.90 dB), but the 128-sample tone
-at ff_3v6_85c with DVDD at 1.08 V and VB at 1.32 V stopped at 1.45 us with
-"timestep too small" at the node between the resistance and the inductance
-of the AVDD pin (`signoff sim ... --at dvdd=1.08 --at vb_level=1.32`,
-extracted array). The waveforms move by a few mV only, and the step is lost
-0.5 ns after a clock edge while DVDD takes its edge current. With ideal
-resistors in place of the rsil bodies the same deck stopped earlier, at
-0.57 us, so the resistor model is not the cause.
-
-Three attempts on the AVDD pin did not give a design that runs everywhere.
-With 0.58 ohm of rsil in spelk_avdddecap (2.5 ohm with its channels) that
-tone ran to the end (58.82 dB), and so did dac_sfdr at ss_3v0_m20c
-(58.96 dB) and the two record samples of section 20, as hand-written copies
-of the decks that `signoff sim` writes with seeds 23 and 17 and the kit's
-mismatch libraries (0.873 pV s at ss_3v0_m20c, 0.347 pV s at ff_3v6_85c);
-but dac_function at ss_3v0_m20c stopped at 0.43 us and dac_sfdr at
-ff_3v6_85c at 1.99 us, both at the same node. Adding 8 pF of cap_cmim
-directly on AVDD beside the damped capacitor, and separately a bench element
-of 2 pF behind 10 ohm from AVSS to the bench's ground (the die on the
-package's paddle), both stopped dac_sfdr at ff_3v6_85c at 2.51 us. The IP's
-nodes reach the bench only through the five pin inductances, the reference
-current source and the input buffers, so the whole IP has almost no
-capacitance to the bench's ground, and every clock edge moves it by a few
-mV within picoseconds; under the trapezoidal rule that stiff motion is the
-likely cause. spelk_avdddecap keeps its 5 ohm, with which dac_sfdr runs at
-tt_3v3_27c (58.90 dB) and ff_3v6_85c (58.58 dB) and dac_function at the
-three corners; dac_sfdr at ss_3v0_m20c was not run with it then. Section 30
-gives how the tone runs and that crossing came to run everywhere.
-
-30. Tone runs that lost their time step at the CK edges
--------------------------------------------------------
-
-With the pair sizes of section 24, the substrate tap of section 28 and the
-5 ohm of section 29, `.ci/run` held every row but dac_sfdr at tt_3v3_27c and
-ff_3v6_85c and the transistor run of dac_model, which stopped with
-"timestep too small" at the lead node of the AVDD pin (run 47). In the quiet
+The latch's pair was given a limited pull-up: each copy fed its pair PMOS
+(2/0.4 um) through a 12 um tail PMOS whose gate came from one bias cell on
+VB, so that the pass devices fought a bounded current and the off gate
+passed Vov_sw + 0.15 V within 0.70, 1.20 and 0.46 ns of CK at tt, ss and ff
+with VB at 1.08 V. Every supply pin was given a pin model of 1 nH and 1 ohm,
+AVSS and DVSS were split and tied at one point inside the IP, and AVDD, DVDD
+and VB got MOS decoupling cells behind rsil resistors (about 0.078 mm2 of
+gate). Together, with the shielded lanes, every row held but dac_sfdr at
+tt_3v3_27c and ff_3v6_85c and the transistor run of dac_model, which
+stopped with "timestep too small" at the AVDD pin (run 47). In the quiet
 part of each period the pin nodes alternated by about 0.2 mV from one time
-point to the next, which looked like the ringing of the trapezoidal rule on
-inductors whose L/R time constant (0.1 to 0.5 ns) is shorter than the deck's
-1 ns step. 1 pF on every lead node, 100 ohm across every pin inductance and
-the AVDD inductance shorted each only moved the stop (run 48), and gear
-integration in the tone deck ran tt_3v3_27c (58.93 dB) but stopped
-ff_3v6_85c at 2.51 us, at a rising CK edge and again at the AVDD lead node,
-with a step of 1.25e-21 s (run 52). So the ringing was not the cause: the
-Newton iteration fails at a CK edge under either rule, at the time where the
-8 pF and bench-element attempts of section 29 stopped too.
+point to the next, the ringing of the trapezoidal rule on inductors whose
+L/R time constant (0.1 to 0.5 ns) is shorter than the 1 ns step that the
+deck allows. 1 pF on every lead node, 100 ohm across every pin inductance or
+the AVDD inductance shorted only moved the stop (run 48). Without the pin
+models the limited pull-up ran the tone runs, but dac_settling read
+50.3 ns at ff_3v6_85c (run 49): the CK-fall kick on the output exceeded
+half an LSB, as in section 15, which the pin models' ground tie had kept
+within it.
 
-The tone deck, bench/dac_sfdr.sp, which the transistor run of dac_model
-expands as well, now sets reltol 1e-4 in place of the project's 1e-3. With
-the trapezoidal rule it ran the tone at ff_3v6_85c to the end, 58.61 dB with
-an own spur of -80.4 dBc, in 1686 CPU seconds (run 53), against 928 s for
-the tone at tt_3v3_27c with gear (run 52). The other decks keep 1e-3, under
-which they run. With reltol 3e-4 the tone at ff_3v6_85c stopped at 2.51 us
-again (run 59), so the deck keeps 1e-4. Its tone runs take about 27 CPU
-minutes each, and the four of them, three corners and dac_model's, hold the
-CI time above the 25 minutes aimed at (signoff/pending, ci_time).
+Both changes are taken back, and the landed circuit keeps the ratioed latch
+and the VB pin model alone, with the shielded lanes of section 17. They stay
+in the project's history (the merges of the latch and pin changes) for the
+change that draws the latch column, which must resolve the pin networks in
+its tone runs (a maximum step near 0.25 ns, about twice their CPU time) and
+hold the fast corner's kick with its drawn ground strap. With every pin
+modelled, the major carries away from mid-scale read up to 3.56 pV s
+because the CK edges kick the held gates of the units that one output
+carries (run 46), and the glitch at VB = 3.3 V read 5.77 pV s because the
+full-scale step wrote 1.35 ns late.

@@ -485,12 +485,6 @@ pin AVDD m5 $mesh_left $bus_low $mesh_right [expr {$bus_low + 30.0}]
 rect nwell [expr {$slice_x - 2.8}] $column_bottom \
     [expr {$slice_x + [slice_end 32] + 0.8}] $column_top
 
-# Substrate tap of the AVSS port, below the AVDD bus; the guard ring around
-# the core comes with the rest of the core's drawing
-rect psd [expr {$mesh_left}] [expr {$bus_low - 4.0}] [expr {$mesh_left + 3.0}] [expr {$bus_low - 2.0}]
-rect psc [expr {$mesh_left + 0.5}] [expr {$bus_low - 3.5}] [expr {$mesh_left + 2.5}] [expr {$bus_low - 2.5}]
-pin AVSS m1 [expr {$mesh_left + 0.3}] [expr {$bus_low - 3.7}] [expr {$mesh_left + 2.7}] [expr {$bus_low - 2.3}]
-
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@ package require Tcl 8.6
 
 namespace eval extracted {
     variable unit_length 6u
-    variable substrate   AVSS
+    variable ground      0
 }
 
 # ------------------------------------------------------------------------------
@@ -62,12 +62,11 @@ proc extracted::number {text} {
 # ------------------------------------------------------------------------------
 
 # Hierarchical names take the form of the schematic probes (xs8/VS is xs8.vs),
-# and the substrate is the cell's own AVSS port, which the IP returns through
-# its pin model.
+# and the substrate returns to the global ground, which is AVSS in every bench.
 proc extracted::net {name} {
-    variable substrate
+    variable ground
     if {$name in {sub VSUBS}} {
-        return $substrate
+        return $ground
     }
     return [string map {/ . # _} $name]
 }
@@ -163,11 +162,7 @@ proc extracted::device_line {index device} {
 # ------------------------------------------------------------------------------
 
 proc extracted::convert {magic schematic cell output} {
-    variable substrate
     set ports [ports $schematic $cell]
-    if {$substrate ni $ports} {
-        error "extracted: $cell in $schematic has no $substrate port for the substrate"
-    }
     set devices {}
     set dummies 0
     set capacitors [dict create]

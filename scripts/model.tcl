@@ -218,21 +218,20 @@ proc model::static_body {} {
         ".option reltol=1e-6" \
         ".param vb_level=$vb_level" \
         "vavdd  avdd 0 {vdd}" \
-        "ravss  0 avss 1" \
         "iref   iref 0 10u" \
         "rref   iref 0 100meg" \
-        "xbias  avdd avss iref vbp vbc spelk_bias" \
-        "xarray avdd avss vbp vbc gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11" \
+        "xbias  avdd 0 iref vbp vbc spelk_bias" \
+        "xarray avdd vbp vbc gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11" \
         "+ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 array_p array_n spelk_array" \
         "vmeterp array_p outp 0" \
         "vmetern array_n outn 0" \
         "vforcep outp 0 0" \
         "vforcen outn 0 0" \
-        "xload  outp outn avss spelk_load" \
+        "xload  outp outn 0 spelk_load" \
         "vsel   sel 0 0"]
     for {set s 0} {$s < 12} {incr s} {
-        lappend lines "bgp$s gp$s avss v = {vb_level} * (abs(v(sel) - $s) < 0.5 ? 0 : 1)"
-        lappend lines "bgn$s gn$s avss v = {vb_level} - v(gp$s, avss)"
+        lappend lines "bgp$s gp$s 0 v = {vb_level} * (abs(v(sel) - $s) < 0.5 ? 0 : 1)"
+        lappend lines "bgn$s gn$s 0 v = {vb_level} - v(gp$s)"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
     set index 0

@@ -11,12 +11,10 @@
 * ------------------------------------------------------------------------------
 * Two buf_16 in parallel: the write tails' drains pull on CK through their
 * overlap, more when more slices switch, and a stiff CK keeps that
-* data-dependent delay to a few ps. The last stage returns to AVSS, where the
-* pass devices that CK times have their sources, so the ground bounce of the
-* DVSS pin does not move their gate drive.
+* data-dependent delay to a few ps.
 xck1  CKI  CLK  DVDD DVSS sg13g2_buf_8
-xck2  CK   CKI  DVDD AVSS sg13g2_buf_16
-xck3  CK   CKI  DVDD AVSS sg13g2_buf_16
+xck2  CK   CKI  DVDD DVSS sg13g2_buf_16
+xck3  CK   CKI  DVDD DVSS sg13g2_buf_16
 
 * ------------------------------------------------------------------------------
 * Clock trunk
@@ -58,24 +56,22 @@ xct11   CK11  DVSS  cparasitic C={trunk_c}
 * ------------------------------------------------------------------------------
 * Latch drivers
 * ------------------------------------------------------------------------------
-* one bias for the 255 pull-up limiters
-xlbias DVDD VB AVSS VBL spelk_latchbias
 
 * binary
-xl0    DVDD DVSS VB AVSS VBL  CK0   SEL0   SELN0   GPL0   GNL0   spelk_latch k=1
-xl1    DVDD DVSS VB AVSS VBL  CK1   SEL1   SELN1   GPL1   GNL1   spelk_latch k=2
-xl2    DVDD DVSS VB AVSS VBL  CK2   SEL2   SELN2   GPL2   GNL2   spelk_latch k=4
-xl3    DVDD DVSS VB AVSS VBL  CK3   SEL3   SELN3   GPL3   GNL3   spelk_latch k=8
-xl4    DVDD DVSS VB AVSS VBL  CK4   SEL4   SELN4   GPL4   GNL4   spelk_latch k=16
+xl0    DVDD DVSS VB AVSS CK0   SEL0   SELN0   GPL0   GNL0   spelk_latch k=1
+xl1    DVDD DVSS VB AVSS CK1   SEL1   SELN1   GPL1   GNL1   spelk_latch k=2
+xl2    DVDD DVSS VB AVSS CK2   SEL2   SELN2   GPL2   GNL2   spelk_latch k=4
+xl3    DVDD DVSS VB AVSS CK3   SEL3   SELN3   GPL3   GNL3   spelk_latch k=8
+xl4    DVDD DVSS VB AVSS CK4   SEL4   SELN4   GPL4   GNL4   spelk_latch k=16
 
 * thermometer
-xl5    DVDD DVSS VB AVSS VBL  CK5   SEL5   SELN5   GPL5   GNL5   spelk_latch k=32
-xl6    DVDD DVSS VB AVSS VBL  CK6   SEL6   SELN6   GPL6   GNL6   spelk_latch k=32
-xl7    DVDD DVSS VB AVSS VBL  CK7   SEL7   SELN7   GPL7   GNL7   spelk_latch k=32
-xl8    DVDD DVSS VB AVSS VBL  CK8   SEL8   SELN8   GPL8   GNL8   spelk_latch k=32
-xl9    DVDD DVSS VB AVSS VBL  CK9   SEL9   SELN9   GPL9   GNL9   spelk_latch k=32
-xl10   DVDD DVSS VB AVSS VBL  CK10  SEL10  SELN10  GPL10  GNL10  spelk_latch k=32
-xl11   DVDD DVSS VB AVSS VBL  CK11  SEL11  SELN11  GPL11  GNL11  spelk_latch k=32
+xl5    DVDD DVSS VB AVSS CK5   SEL5   SELN5   GPL5   GNL5   spelk_latch k=32
+xl6    DVDD DVSS VB AVSS CK6   SEL6   SELN6   GPL6   GNL6   spelk_latch k=32
+xl7    DVDD DVSS VB AVSS CK7   SEL7   SELN7   GPL7   GNL7   spelk_latch k=32
+xl8    DVDD DVSS VB AVSS CK8   SEL8   SELN8   GPL8   GNL8   spelk_latch k=32
+xl9    DVDD DVSS VB AVSS CK9   SEL9   SELN9   GPL9   GNL9   spelk_latch k=32
+xl10   DVDD DVSS VB AVSS CK10  SEL10  SELN10  GPL10  GNL10  spelk_latch k=32
+xl11   DVDD DVSS VB AVSS CK11  SEL11  SELN11  GPL11  GNL11  spelk_latch k=32
 
 * ------------------------------------------------------------------------------
 * Gate wires

@@ -50,7 +50,7 @@ set small [file join $cases extracted_small.spice]
 test ports-from-schematic {the subcircuit takes the schematic's port order} -body {
     convert $small
     lindex [elements] 0
-} -result {.subckt spelk_array AVDD AVSS VBP VBC GP1 GN1 OUTP}
+} -result {.subckt spelk_array AVDD VBP VBC GP1 GN1 OUTP}
 
 test copies-merged {slice copies in either orientation become one device with m} -body {
     convert $small
@@ -76,15 +76,10 @@ test capacitors-summed {couplings between the same nets add in either order} -bo
     lsearch -all -inline [elements] {c* GP1 OUTP *}
 } -result {{c1 GP1 OUTP 0.75f}}
 
-test substrate-avss {the substrate lands on the AVSS port} -body {
+test substrate-ground {the substrate returns to the global ground} -body {
     convert $small
-    lsearch -all -inline [elements] {c* AVSS OUTP *}
-} -result {{c2 AVSS OUTP 1.5f}}
-
-test no-global-ground {no element is left on the global ground} -body {
-    convert $small
-    llength [lsearch -all -regexp [elements] {^[xc]\S*( \S+)*? 0( |$)}]
-} -result 0
+    lsearch -all -inline [elements] {c* 0 OUTP *}
+} -result {{c2 0 OUTP 1.5f}}
 
 test no-areas {no junction area or perimeter is written} -body {
     convert $small
@@ -113,10 +108,6 @@ test unknown-element {an element the script does not know fails} -body {
 test missing-file {a missing extraction fails} -body {
     convert [file join $scratch absent.spice]
 } -match glob -result {1 *}
-
-test schematic-without-substrate {a schematic cell without an AVSS port fails} -body {
-    convert $small [write_case noavss.spice ".subckt spelk_array AVDD VBP VBC GP1 GN1 OUTP\n.ends\n"]
-} -match glob -result {1 *no AVSS port*}
 
 test schematic-without-cell {a schematic without the cell fails} -body {
     convert $small [write_case other.spice ".subckt other A B\n.ends\n"]

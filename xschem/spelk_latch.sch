@@ -15,7 +15,6 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=DVDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=DVSS}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=VB}
 C {iopin.sym} -400 -110 0 0 {name=p4 lab=AVSS}
-C {ipin.sym} -400 -95 0 0 {name=p10 lab=VBL}
 C {ipin.sym} -400 -80 0 0 {name=p5 lab=CK}
 C {ipin.sym} -400 -50 0 0 {name=p6 lab=SEL}
 C {ipin.sym} -400 -20 0 0 {name=p7 lab=SELN}
@@ -154,15 +153,14 @@ downs and lifts kick M and MB through
 their gates as CK writes the pair, so
 the drive scales with the load} 40 560 0 0 0.22 0.22 {}
 T {VB slave} 600 -330 0 0 0.4 0.4 {}
-T {k copies (m=k) like the slice, so every node and its
-drive scale with the segment weight. M and MB set YP
-and YN during CK low: the side to fall is pulled to
+T {k copies (m=k) like the slice, so every node and
+its drive scale with the segment weight. M and MB set
+YP and YN during CK low: the side to fall is pulled to
 AVSS, the other is lifted to DVDD less a threshold. CK
 rising passes both onto the pair, whose nodes are the
 switch gates: the falling gate turns its switch on
 while the lifted one turns the other off, so the source
-node stays still. The pair PMOS finish the rise from VT,
-which the tail feeds with a current that VB does not set.} 600 -300 0 0 0.22 0.22 {}
+node stays still. The pair PMOS finish the rise to VB.} 600 -300 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -150 0 0 {name=MCP
 l=0.45u
 w=2u
@@ -187,14 +185,14 @@ C {lab_pin.sym} 620 -70 0 1 {name=l_MCN_D lab=GN}
 C {lab_pin.sym} 580 -40 0 0 {name=l_MCN_G lab=CK}
 C {lab_pin.sym} 620 -10 0 1 {name=l_MCN_S lab=YN}
 C {lab_pin.sym} 620 -40 0 1 {name=l_MCN_B lab=AVSS}
-T {clocked pass devices, the only CK-timed stage.
-They isolate the pair while M and MB move, so a
-new code never reaches the gates before the edge.
-They overpower the tail's current, not the PMOS,
-so the write holds from VB = 1.08 V to AVDD.} 640 -100 0 0 0.22 0.22 {}
+T {clocked pass devices, the only CK-timed stage;
+2u writes the pair against the 0.3u PMOS with
+VB at AVDD (1.2u could not). They isolate the
+pair while M and MB move, so a new code never
+reaches the gates before the edge.} 640 -100 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 70 0 0 {name=MDP
 l=0.13u
-w=3u
+w=2u
 ng=1
 m=\{k\}
 model=sg13_lv_nmos
@@ -206,7 +204,7 @@ C {lab_pin.sym} 620 100 0 1 {name=l_MDP_S lab=AVSS}
 C {lab_pin.sym} 620 70 0 1 {name=l_MDP_B lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MDN
 l=0.13u
-w=3u
+w=2u
 ng=1
 m=\{k\}
 model=sg13_lv_nmos
@@ -220,7 +218,7 @@ T {pull-downs, thin oxide: YP and YN never
 rise above DVDD less a threshold} 640 120 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 290 0 0 {name=MFP
 l=0.45u
-w=1.2u
+w=1u
 ng=1
 m=\{k\}
 model=sg13_hv_nmos
@@ -232,7 +230,7 @@ C {lab_pin.sym} 620 320 0 1 {name=l_MFP_S lab=YP}
 C {lab_pin.sym} 620 290 0 1 {name=l_MFP_B lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MFN
 l=0.45u
-w=1.2u
+w=1u
 ng=1
 m=\{k\}
 model=sg13_hv_nmos
@@ -243,9 +241,8 @@ C {lab_pin.sym} 580 400 0 0 {name=l_MFN_G lab=M}
 C {lab_pin.sym} 620 430 0 1 {name=l_MFN_S lab=YN}
 C {lab_pin.sym} 620 400 0 1 {name=l_MFN_B lab=AVSS}
 T {lifts, source followers from VB: set by
-DVDD, not VB. 1.2u lifts the off gate far
-enough at ss; wider lifts raise the gate
-crossing above 0.12 V} 640 340 0 0 0.22 0.22 {}
+DVDD, not VB, so they lift alike at
+VB = 1.2 V and at AVDD} 640 340 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 510 0 0 {name=MHP
 l=0.45u
 w=3u
@@ -277,48 +274,28 @@ falls, and a 10 mV kick on every on
 switch moves full scale by 1 LSB} 640 560 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 730 0 0 {name=MLP
 l=0.4u
-w=2u
+w=0.3u
 ng=1
 m=\{k\}
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 700 0 1 {name=l_MLP_S lab=VT}
+C {lab_pin.sym} 620 700 0 1 {name=l_MLP_S lab=VB}
 C {lab_pin.sym} 580 730 0 0 {name=l_MLP_G lab=GN}
 C {lab_pin.sym} 620 760 0 1 {name=l_MLP_D lab=GP}
-C {lab_pin.sym} 620 730 0 1 {name=l_MLP_B lab=VT}
+C {lab_pin.sym} 620 730 0 1 {name=l_MLP_B lab=VB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 840 0 0 {name=MLN
 l=0.4u
-w=2u
+w=0.3u
 ng=1
 m=\{k\}
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 810 0 1 {name=l_MLN_S lab=VT}
+C {lab_pin.sym} 620 810 0 1 {name=l_MLN_S lab=VB}
 C {lab_pin.sym} 580 840 0 0 {name=l_MLN_G lab=GP}
 C {lab_pin.sym} 620 870 0 1 {name=l_MLN_D lab=GN}
-C {lab_pin.sym} 620 840 0 1 {name=l_MLN_B lab=VT}
-T {pair PMOS from VT, wide because the
-tail bounds what they draw; they finish
-the rise and hold the high gate at VB.
-Their well sits on VT, since a body
-bias from the tail's drop would cost
-overdrive at VB = 1.08 V}  640 780 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 950 0 0 {name=MT
-l=0.4u
-w=12u
-ng=1
-m=\{k\}
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 920 0 1 {name=l_MT_S lab=VB}
-C {lab_pin.sym} 580 950 0 0 {name=l_MT_G lab=VBL}
-C {lab_pin.sym} 620 980 0 1 {name=l_MT_D lab=VT}
-C {lab_pin.sym} 620 950 0 1 {name=l_MT_B lab=VB}
-T {tail, the pull-up limiter: VBL from
-spelk_latchbias mirrors a current that
-DVDD sets, so the pass devices fight that
-current at any VB. Between edges it
-carries nothing and VT rests at VB.} 640 900 0 0 0.22 0.22 {}
+C {lab_pin.sym} 620 840 0 1 {name=l_MLN_B lab=VB}
+T {pair PMOS, minimum width: weak enough
+for the write with VB at AVDD; they finish
+the rise and hold the high gate at VB} 640 780 0 0 0.22 0.22 {}

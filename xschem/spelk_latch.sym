@@ -12,10 +12,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 160 {}
-L 4 80 160 -80 160 {}
-L 4 -80 160 -80 -20 {}
-T {@symname} -60 165 0 0 0.3 0.3 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
+T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name k=@k} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=DVDD dir=inout}
 L 7 -100 0 -80 0 {}
@@ -29,18 +29,15 @@ T {VB} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=AVSS dir=inout}
 L 7 -100 60 -80 60 {}
 T {AVSS} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VBL dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=CK dir=in}
 L 7 -100 80 -80 80 {}
-T {VBL} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=CK dir=in}
+T {CK} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=SEL dir=in}
 L 7 -100 100 -80 100 {}
-T {CK} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=SEL dir=in}
+T {SEL} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=SELN dir=in}
 L 7 -100 120 -80 120 {}
-T {SEL} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=SELN dir=in}
-L 7 -100 140 -80 140 {}
-T {SELN} -75 134 0 0 0.2 0.2 {}
+T {SELN} -75 114 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=GP dir=out}
 L 7 80 0 100 0 {}
 T {GP} 75 -6 0 1 0.2 0.2 {}

@@ -1,2 +1,2 @@
-.subckt spelk_array AVDD AVSS VBP VBC GP1 GN1 OUTP
+.subckt spelk_array AVDD VBP VBC GP1 GN1 OUTP
 .ends spelk_array

@@ -38,12 +38,8 @@ The slave of each latch, its pass devices, lifts and pair, scales with the
 weight k of the slice, and the clock buffer feeds the middle of the latch
 column so that the thermometer and binary latches see the same clock delay. RST_N
 resets the decoder to code 128 and the latches follow through the clock
-within one cycle, so reset needs CLK running. Each pair's pull-up is fed
-through a tail PMOS biased from VB (spelk_latchbias), so the pass devices
-fight a limited current. DVSS ties to AVSS at one point inside the IP, the
-last clock stage returns to AVSS, and the benches feed every supply and
-ground pin through 1 nH and 1 ohm. The blocks and their files are listed
-below.
+within one cycle, so reset needs CLK running. The blocks and their files are
+listed below.
 
 | Block          | Source                                   | Content                                                 |
 |----------------|------------------------------------------|---------------------------------------------------------|
@@ -52,10 +48,7 @@ below.
 | spelk_unit     | xschem/spelk_unit.sch                    | PMOS unit source, one 6 um x 6 um finger                |
 | spelk_slice    | xschem/spelk_slice.sch                   | cascode, switch pair and dummies of weight k            |
 | spelk_latch    | xschem/spelk_latch.sch                   | DVDD master latch and VB slave of weight k              |
-| spelk_latchbias | xschem/spelk_latchbias.sch              | bias of the latches' limited pull-up, referred to VB    |
-| spelk_vbdecap  | xschem/spelk_vbdecap.sch                 | damped on-chip decoupling of VB (144 pF behind 2 ohm)   |
-| spelk_avdddecap | xschem/spelk_avdddecap.sch              | damped on-chip decoupling of AVDD                       |
-| spelk_dvdddecap | xschem/spelk_dvdddecap.sch              | damped on-chip decoupling of DVDD (180 pF behind 1 ohm) |
+| spelk_vbdecap  | xschem/spelk_vbdecap.sch                 | on-chip decoupling of VB                                |
 | spelk_load     | xschem/spelk_load.sch                    | rppd and cap_cmim of each output                        |
 | spelk_array    | spice/spelk_array.spice, layout/spelk_array.tcl | 255 units, spare, dummies and the 12 slices, drawn |
 | spelk_drivers  | spice/spelk_drivers.spice                | the 12 latches and the clock buffer                     |
@@ -87,16 +80,16 @@ Two commands serve daily work. `make main` builds the netlists, decoder,
 stimuli, layout and extraction (about 1 minute), then runs dac_function,
 dac_fullscale and dac_glitch at tt_3v3_27c side by side, prints each bench as
 it starts and ends, then the rows only. In a fresh clone with an empty HOME
-it took 4 min 46 s on three cores (JOBS defaults to 3), most of it
-dac_function (242 s), and 383 CPU seconds (run 54, with four other runs on
-the machine). `make test` runs the Tcl tests of the scripts in
+it took 5 min 12 s on three cores (JOBS defaults to 3), most of it
+dac_function (266 s), and 411 CPU seconds (run 54, with two other runs on the
+machine). `make test` runs the Tcl tests of the scripts in
 2 minutes (run 33) and needs no build. The other targets are listed below.
 
 | Command                       | What it does                                                                  |
 |-------------------------------|-------------------------------------------------------------------------------|
 | `.ci/run`                     | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/ with `make test` beside it |
 | `make signoff`                | builds, then `signoff run signoff/spelk.toml`                                 |
-| `make sfdr`                   | dac_sfdr at tt_3v3_27c (27 CPU minutes with every pin modelled, run 58)       |
+| `make sfdr`                   | dac_sfdr at tt_3v3_27c (about 23 minutes with the first-cut latch, run 26)    |
 | `make model`                  | the model against the transistors, its transfer and its 4096-point spectrum   |
 | `make logic`, `make flow`     | the decoder testbenches in Icarus, and the decoder through the stock flow     |
 | `make layout`, `make extract` | the drawn array and its simulated netlist; `make layout-png` its picture      |
@@ -112,11 +105,10 @@ PASS means that a configuration is signed off. SIGNOFF OPEN lists every
 failed check in signoff/pending and exits 0, so CI passes while the
 configuration is not signed off, and SIGNOFF FAIL exits 1. With the first
 cut of the latch, signoff/spelk.toml, which holds every row of the
-specification, ended in SIGNOFF PASS (run 28). With today's circuit (the
-redrawn latch with its limited pull-up, the shielded segment lanes, and every
-supply and ground pin through a pin model) it ends in SIGNOFF OPEN (run 60):
-every row of the specification is met, and only the project's own row
-powerup is open and listed (section 4). signoff/spelk_array.toml, the drawn array alone, ends in
+specification, ended in SIGNOFF PASS (run 28). With the redrawn latch it ends
+in SIGNOFF OPEN (runs 42 and 44): every row of the specification is met, and only two
+of the project's own rows, powerup and glitch_mismatch_slow, are open and
+listed (section 4). signoff/spelk_array.toml, the drawn array alone, ends in
 SIGNOFF OPEN with only its two pending rows open (dnl and inl, judged on the
 schematic because the bias and load of that bench are not drawn).
 
@@ -135,48 +127,46 @@ extraction with each slice's copies merged to m = k.
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
-row names fewer. Today's figures are from run 60, `.ci/run` on the extracted
-array with the other blocks as schematics, every pin through 1 nH and 1 ohm;
-the redrawn latch's first figures (ratioed write, VB pin alone, segment lanes
-not shielded) are from run 42, and the first cut's from run 28.
+row names fewer. The redrawn latch's figures are from run 42, `.ci/run` on
+the extracted array with the other blocks as schematics, and run 44 ran the
+same circuits and benches again; the first cut's are from run 28.
 
-| Row                        | Limit              | Today, run 60                      | Redrawn latch, run 42              | First-cut latch, run 28            |
-|----------------------------|--------------------|------------------------------------|------------------------------------|------------------------------------|
-| function_tt, function      | 1.0 LSB at most    | 0.012 LSB                          | 0.028 LSB                          | 0.037 LSB                          |
-| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              |
-| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              |
-| sfdr                       | 48 dB at least     | 58.61 dB                           | 58.58 dB                           | 58.88 dB                           |
-| glitch                     | 2.0 pV s at most   | 0.33 pV s                          | 0.82 pV s                          | 0.46 pV s                          |
-| glitch_stretch             | 1.0 pV s (stretch) | 0.33 pV s                          | 0.82 pV s                          | 0.46 pV s                          |
-| settling                   | 15 ns at most      | 10.98 ns                           | 10.97 ns                           | 11.34 ns                           |
-| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                |
-| power                      | 7.5 mW at most     | 3.96 mW, tt_3v3_27c                | 3.83 mW, tt_3v3_27c                 | 5.25 mW, tt_3v3_27c                |
-| model_agreement            | 3.0 dB at most     | 0.002 dB, tt_3v3_27c               | 0.034 dB, tt_3v3_27c               | 0.015 dB, tt_3v3_27c               |
-| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        |
-| logic_bench                | 0 failed checks    | 0, RTL and model                   | 0, RTL and model                   | 0 of 84141, RTL and model          |
-| logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             | 0, RTL                             |
-| flow_violations            | 0                  | 0, routed                          | 0, routed                          | 0, routed                          |
-| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
-| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
-| glitch_mismatch (own)      | 2.0 pV s at most   | 1.03 pV s, 16 samples, tt_3v3_27c  | 1.30 pV s, 16 samples, tt_3v3_27c  | 1.91 pV s, 8 samples, tt_3v3_27c   |
-| glitch_mismatch_slow (own) | 2.0 pV s at most   | 1.84 pV s, 16 samples              | 2.19 pV s, 16 samples, missed      | no sample started                  |
-| powerup (own)              | 0.25 LSB at most   | 0.49 LSB, missed                   | 0.54 LSB, missed                   | no bench                           |
-| powerup_gates (own)        | 0 codes            | 0 at every corner                  | 0 at every corner                  | no bench                           |
-| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         |
-| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             | 0, synthesised netlist             |
+| Row                        | Limit              | Redrawn latch, run 42              | First-cut latch, run 28            |
+|----------------------------|--------------------|------------------------------------|------------------------------------|
+| function_tt, function      | 1.0 LSB at most    | 0.028 LSB                          | 0.037 LSB                          |
+| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              |
+| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              |
+| sfdr                       | 48 dB at least     | 58.58 dB                           | 58.88 dB                           |
+| glitch                     | 2.0 pV s at most   | 0.82 pV s                          | 0.46 pV s                          |
+| glitch_stretch             | 1.0 pV s (stretch) | 0.82 pV s                          | 0.46 pV s                          |
+| settling                   | 15 ns at most      | 10.97 ns                           | 11.34 ns                           |
+| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                |
+| power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                 | 5.25 mW, tt_3v3_27c                |
+| model_agreement            | 3.0 dB at most     | 0.034 dB, tt_3v3_27c               | 0.015 dB, tt_3v3_27c               |
+| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        |
+| logic_bench                | 0 failed checks    | 0, RTL and model                   | 0 of 84141, RTL and model          |
+| logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             |
+| flow_violations            | 0                  | 0, routed                          | 0, routed                          |
+| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
+| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
+| glitch_mismatch (own)      | 2.0 pV s at most   | 1.30 pV s, 16 samples, tt_3v3_27c  | 1.91 pV s, 8 samples, tt_3v3_27c   |
+| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.19 pV s, 16 samples, missed      | no sample started                  |
+| powerup (own)              | 0.25 LSB at most   | 0.54 LSB, missed                   | no bench                           |
+| powerup_gates (own)        | 0 codes            | 0 at every corner                  | no bench                           |
+| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         |
+| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             |
 
-Every row of the specification is met. The one own row that is missed
-stands in signoff/pending: the output two cycles after power-up, because the
-10 uA reference starts the bias in about 5 us (the gates already steer code
-128). The slow corner's glitch over mismatch, missed with the ratioed latch,
-is met with the limited pull-up. The list also holds the latch
+Every row of the specification is met. The two own rows that are missed
+stand in signoff/pending: the slow corner's glitch over mismatch, because the
+pass devices have little drive above their threshold at -20 C, and the output
+two cycles after power-up, because the 10 uA reference starts the bias in
+about 5 us (the gates already steer code 128). The list also holds the latch
 budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
-with the shielded segment lanes only ff_3v6_85c misses (0.332 pV s; Spelk
-design failures, section 17), the off gate's 1.2 ns at ss_3v0_m20c with VB
-at 1.08 V (1.216 ns), and the CI time.
+with the shielded segment lanes only ff_3v6_85c misses (0.324 pV s; Spelk
+design failures, section 17).
 
 The records (glitch over 30 mismatch samples a corner, crossings, major
-carries, full swing) are in Spelk runs, sections 6 and 7; the Spelk datasheet still
+carries, full swing) are in Spelk runs, section 6; the Spelk datasheet still
 gives the first cut's figures. dac_linearity and dac_fullscale drive the
 gates from ideal DC levels, so the latches take no part in dnl, inl and
 full_scale.
