@@ -530,10 +530,13 @@ figures again, and as a new user. A further review read the revised
 sections of the plan. Items R1 to R7 come from the first review and Q1 to Q5
 from the second. The last column names the bench, row or make target that
 shows each fix, with its figure from Spelk runs, section 7, on the extracted
-array. The limited pull-up of R1, R2 and Q1 to Q3 and the supply pin models of R4,
-R5 and Q4 were built and then taken back, because the tone runs lost their
-time step with the pin models and the settling row failed at ff_3v6_85c
-without them (Spelk design failures, section 22), so those items stay open.
+array. The limited pull-up of R1, R2 and Q1 to Q3 and the supply pin models
+of R4, R5 and Q4 were built, met every row together (run 51) and were then
+taken back, because the settling row failed at ff_3v6_85c without the pin
+models and the runs with them lost their time step at the AVDD pin, the
+tone runs under the project's tolerance and, on a second run of the same
+job, a mismatch sample (run 60; Spelk design failures, section 22). Those
+items stay open.
 
 .. list-table::
    :header-rows: 1
@@ -554,8 +557,9 @@ without them (Spelk design failures, section 22), so those items stay open.
        through a tail PMOS biased from VB, so the pass devices fought a
        limited current (Spelk design failures, section 22).
      - Not fixed; pending latch_write. The limited pull-up read
-       off-gate times of 0.696, 1.197 and 0.465 ns at tt, ss and ff with VB
-       at 1.08 V (run 50), but dac_settling 50.3 ns at ff (run 49).
+       off-gate times of 0.707, 1.216 and 0.471 ns at tt, ss and ff with VB
+       at 1.08 V and every pin modelled (run 57), but dac_settling 50.3 ns
+       at ff without the pin models (run 49).
    * - R2
      - glitch_mismatch_slow reads 0.85 to 2.19 pV s over 16 samples at
        ss_3v0_m20c, and the signed glitch follows the lag of the
@@ -565,9 +569,9 @@ without them (Spelk design failures, section 22), so those items stay open.
      - The mismatch rows' short deck prints therm_lag_ps against the
        current-weighted binary mean. The shielded lanes bring the slow
        corner to 2.06 pV s, and the limited pull-up, taken back, to
-       1.83 pV s.
+       1.84 pV s (run 51).
      - Row glitch_mismatch_slow, pending with three attempts; row
-       glitch_mismatch met (16 samples each, run 51).
+       glitch_mismatch met (16 samples each, run 61).
    * - R3
      - Most of the extracted glitch is the coupling between the array's
        segment lanes (about 300 fF between thermometer lanes): 0.637 pV s
@@ -589,9 +593,10 @@ without them (Spelk design failures, section 22), so those items stay open.
      - Built: every pin through 1 nH and 1 ohm, AVSS and DVSS apart and
        tied at one point in the IP, the last clock stage on AVSS, the
        array's substrate on an AVSS port, and damped decoupling on AVDD,
-       DVDD and VB. Taken back, because the 128-sample tone runs lost their
-       time step at the AVDD pin, with gear integration too (Spelk design
-       failures, section 22).
+       DVDD and VB. Taken back, because the runs lost their time step at the
+       AVDD pin: the tone runs under gear and reltol 3e-4 too, and with
+       reltol 1e-4 a mismatch sample on a second run of the job (Spelk
+       design failures, section 22).
      - Not fixed; pending supply_pins. With the pins, held gate 6.0 to
        18.2 mV and VB 14.9 to 30.1 mV (run 47).
    * - R5
@@ -621,7 +626,7 @@ without them (Spelk design failures, section 22), so those items stay open.
      - The mismatch rows run a short deck, dac_glitch_short, that holds the
        full-scale step and 127 to 128 in 151 ns against 231 ns with the
        steering times only (28 % fewer Newton iterations).
-     - Run 51 (Spelk runs, section 7).
+     - Run 61 (Spelk runs, section 7); pending ci_time while it misses.
    * - Q1
      - Rise and fall within a factor of two would cross at VB / 2 and leave
        both switches off for about half a nanosecond at ss_3v0_m20c.
@@ -659,4 +664,4 @@ without them (Spelk design failures, section 22), so those items stay open.
      - The CPU time of each bench is recorded (Spelk runs, section 7.2),
        with the VB pin model only, since the other pin models were taken
        back.
-     - Run 51; pending ci_time while it misses.
+     - Runs 61 and 62; pending ci_time while it misses.

@@ -420,31 +420,47 @@ set the glitch.
 
 The latch's pair was given a limited pull-up: each copy fed its pair PMOS
 (2/0.4 um) through a 12 um tail PMOS whose gate came from one bias cell on
-VB, so that the pass devices fought a bounded current and the off gate
-passed Vov_sw + 0.15 V within 0.70, 1.20 and 0.46 ns of CK at tt, ss and ff
-with VB at 1.08 V. Every supply pin was given a pin model of 1 nH and 1 ohm,
-AVSS and DVSS were split and tied at one point inside the IP, and AVDD, DVDD
-and VB got MOS decoupling cells behind rsil resistors (about 0.078 mm2 of
-gate). Together, with the shielded lanes, every row held but dac_sfdr at
-tt_3v3_27c and ff_3v6_85c and the transistor run of dac_model, which
-stopped with "timestep too small" at the AVDD pin (run 47). In the quiet
-part of each period the pin nodes alternated by about 0.2 mV from one time
-point to the next, the ringing of the trapezoidal rule on inductors whose
-L/R time constant (0.1 to 0.5 ns) is shorter than the 1 ns step that the
-deck allows. 1 pF on every lead node, 100 ohm across every pin inductance or
-the AVDD inductance shorted only moved the stop (run 48). Without the pin
-models the limited pull-up ran the tone runs, but dac_settling read
-50.3 ns at ff_3v6_85c (run 49): the CK-fall kick on the output exceeded
-half an LSB, as in section 15, which the pin models' ground tie had kept
-within it.
+VB, so that the pass devices fought a bounded current and every slice wrote
+from VB = 1.08 V to 3.3 V. Every supply pin was given a pin model of 1 nH
+and 1 ohm, AVSS and DVSS were split and tied at one point inside the IP
+(0.2 ohm), the last clock stage returned to AVSS, the array's substrate
+landed on an AVSS port with a drawn tap, and AVDD, DVDD and VB got MOS
+decoupling cells behind rsil resistors (about 0.078 mm2 of gate; 144 pF
+behind 2 ohm on VB, 180 pF behind 1 ohm on DVDD). Without the pin models the
+limited pull-up failed the settling row at ff_3v6_85c (50.3 ns, run 49): the
+CK-fall kick on the output exceeded half an LSB, as in section 15, which the
+pin models' ground tie kept within it. So the two changes stand or fall
+together.
 
-Both changes are taken back, and the landed circuit keeps the ratioed latch
-and the VB pin model alone, with the shielded lanes of section 17. They stay
-in the project's history (the merges of the latch and pin changes) for the
-change that draws the latch column, which must resolve the pin networks in
-its tone runs (a maximum step near 0.25 ns, about twice their CPU time) and
-hold the fast corner's kick with its drawn ground strap. With every pin
-modelled, the major carries away from mid-scale read up to 3.56 pV s
-because the CK edges kick the held gates of the units that one output
-carries (run 46), and the glitch at VB = 3.3 V read 5.77 pV s because the
-full-scale step wrote 1.35 ns late.
+With both, and the shielded lanes, every row held but the tone runs, which
+stopped with "timestep too small" at the lead node of the AVDD pin (run 47).
+1 pF on every lead node, 100 ohm across every pin inductance and the AVDD
+inductance shorted only moved the stop (run 48). Gear integration in the
+tone deck stopped the tone at ff_3v6_85c at 2.51 us, at a CK edge, with a
+step of 1.25e-21 s (run 52), and so did reltol 3e-4 (run 59), so the
+ringing of the trapezoidal rule was not the cause: the Newton iteration
+fails at a CK edge. reltol 1e-4 in the tone deck ran every tone (runs 51,
+53 and 55), and `.ci/run` then met every row but powerup, with
+glitch_mismatch_slow at 1.84 pV s and the off gate past Vov_sw + 0.15 V
+within 0.707, 1.216 and 0.471 ns of CK with VB at 1.08 V (runs 51 and 57),
+at twice the tone runs' CPU time. The same job, run again alone, stopped
+mismatch sample 15 of dac_glitch_short at tt_3v3_27c at 70.6 ns, 0.6 ns
+after a CK edge, at the same AVDD lead node, where run 51 had run it to
+0.96 pV s (run 60). The figures of the two runs also differ in the fourth
+digit (0.112 against 0.108 pV s at ss_3v0_m20c), so the runs with the pin
+models are not repeatable, and a job that passes once can fail the next
+time. Tightening every deck to reltol 1e-4 would double the CI time.
+
+Both changes are taken back again, and the landed circuit keeps the ratioed
+latch and the VB pin model alone, with the shielded lanes of section 17.
+The IP's nodes reach the bench only through the five pin inductances, the
+reference current source and the input buffers, so the whole IP has almost
+no capacitance to the bench's ground, and each CK edge moves it by a few mV
+within picoseconds; that stiff motion is the likely cause, and a 2 pF bench
+element from AVSS to the bench's ground did not remove it. The change that
+draws the latch column must resolve it before the pin models return. With
+every pin modelled, the major carries read up to 3.56 pV s (31 to 32 at
+ss_3v0_m20c) and 2.5 to 3.2 pV s near the code ends at tt and ff, because
+the CK edges kick the held gates of the units that one output carries
+(run 56), and the glitch at VB = 3.3 V read 6.22 pV s because the
+full-scale step wrote late (run 57).

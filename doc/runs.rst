@@ -499,13 +499,17 @@ review's G5 expected.
 -------------------------------
 
 The runs below were made with the shielded segment lanes of the drawn array
-(Spelk design failures, section 17). Runs 45 and 51 ran the landed circuit:
-the redrawn latch with its ratioed write and the VB pin model alone. Runs 46
-to 50, 52 and 53 ran the limited pull-up of the latch, and runs 46 to 48,
-52 and 53 also the pin models of every supply and ground pin with the split
-grounds, the array's substrate on its AVSS port and the damped decoupling;
-both were taken back (Spelk design failures, section 22), and the branch
-that holds them is kept in the project's history.
+(Spelk design failures, section 17), on the extracted array with the other
+blocks as schematics. Runs 45, 54, 61 and 62 ran the landed circuit: the
+redrawn latch with its ratioed write and the VB pin model alone. Runs 46 to
+53 and 55 to 60 ran the latch with a limited pull-up, and all of them but
+runs 49 and 50 also every supply and ground pin through 1 nH and 1 ohm, the
+split grounds tied at one point in the IP, the array's substrate on an AVSS
+port with its tap and damped decoupling on AVDD, DVDD and VB. The tone deck
+of runs 51, 55, 58 and 60 set reltol 1e-4; runs 52, 53 and 59 name the
+options they tried. Both changes were taken back after run 60 (Spelk
+design failures, section 22), and the branch that holds them is kept in the
+project's history.
 
 .. list-table::
    :header-rows: 1
@@ -522,14 +526,14 @@ that holds them is kept in the project's history.
        1.10 pV s at tt_3v3_27c and 0.22 to 2.06 pV s at ss_3v0_m20c
        (Spelk design failures, section 17)
    * - 46
-     - ``make carries`` and ``make glitch-vb-avdd``, limited pull-up and
-       every pin modelled
+     - ``make carries`` and ``make glitch-vb-avdd``, every pin modelled,
+       trapezoidal tone deck
      - major carries up to 3.56 pV s, from the CK edges that kick the held
        gates of the units that one output carries; glitch at VB = 3.3 V
        5.77 pV s, because the full-scale step wrote 1.35 ns late
    * - 47
-     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, limited
-       pull-up and every pin modelled
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, every
+       pin modelled, trapezoidal tone deck
      - 22 min 21 s, 134 CPU minutes. Every row held but dac_sfdr at
        tt_3v3_27c and ff_3v6_85c and the transistor run of dac_model, which
        stopped with "timestep too small" at the AVDD pin. Held gate within
@@ -540,45 +544,111 @@ that holds them is kept in the project's history.
      - 1 pF on every lead node, 100 ohm across every pin inductance, and the
        AVDD inductance shorted: each only moved the stop
    * - 49
-     - ``.ci/run`` as run 47, limited pull-up without the pin models
+     - ``.ci/run`` as run 47, without the pin models
      - 20 min 19 s, 120 CPU minutes. The tone runs finished, but
        dac_settling read 50.3 ns at ff_3v6_85c: the CK-fall kick on the
        output exceeded half an LSB (Spelk design failures, section 15)
    * - 50
      - ``signoff sim signoff/spelk.toml dac_glitch --corner C --at
-       vb_level=1.08`` at each corner, limited pull-up without the pin
-       models
+       vb_level=1.08`` at each corner, without the pin models
      - off gate past Vov_sw + 0.15 V 0.696, 1.197 and 0.465 ns after CK at
-       tt, ss and ff, within the 1.2 ns line
+       tt, ss and ff
    * - 51
-     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
-       on the machine, on the landed circuit
-     - RUN51
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, with
+       runs 55 to 58 beside it for most of the time
+     - exit 1 in 51 min 6 s and 192 CPU minutes, slowed by the runs
+       beside it. spelk.toml read SIGNOFF FAIL only because
+       glitch_mismatch_slow, still on signoff/pending, was met (worst of
+       16 samples 1.84 pV s at ss_3v0_m20c); every other row but powerup was
+       met at every corner, SFDR 58.61 to 58.97 dB, glitch 0.108 to
+       0.332 pV s, settling 7.39 to 10.98 ns, power 3.96 mW. Held gate
+       within 6.0 to 18.2 mV, VB within 14.9 to 30.1 mV. spelk_array.toml
+       SIGNOFF OPEN with only dnl and inl open, faults 3 of 3 and 2 of 2
+       caught, tests 231 passed, 0 failed
    * - 52
      - ``signoff sim signoff/spelk.toml dac_sfdr --corner C`` at tt_3v3_27c
        and ff_3v6_85c, as run 47 with gear integration in the tone deck
-     - tt_3v3_27c ran, SFDR 58.93 dB, own spur -81.1 dBc, 928 CPU seconds;
-       ff_3v6_85c stopped at 2.51 us with "timestep too small" at the AVDD
-       pin's lead node, at the CK edge where the 8 pF and bench-element
-       attempts stopped (Spelk design failures, section 22)
+     - tt_3v3_27c ran, SFDR 58.93 dB, own spur -81.1 dBc, 928 CPU
+       seconds; ff_3v6_85c stopped at 2.51 us with "timestep too small" at
+       the AVDD pin's lead node, after 825 CPU seconds
    * - 53
      - as run 52 at ff_3v6_85c with reltol 1e-4, with the trapezoidal rule
        and with gear integration
-     - RUN53
+     - trapezoidal: ran to the end, SFDR 58.61 dB, own spur -80.4 dBc, 1686
+       CPU seconds (28 min alone on a core); gear: stopped by hand after 30
+       CPU minutes, unfinished
    * - 54
      - ``make main`` in a fresh clone with an empty HOME, JOBS unset (three
-       cores), on the landed circuit, with runs 53 beside it
+       cores), on the landed circuit, with two runs of run 53 beside it
      - 5 min 12 s, 411 CPU seconds: dac_fullscale 14 s, dac_glitch 89 s,
        dac_function 266 s; function 0.013 LSB, full scale 0.9994 mA, glitch
        0.234 pV s at tt_3v3_27c
+   * - 55
+     - ``make crossings``, and ``signoff sim bench/crossings.toml dac_sfdr
+       --corner ff_3v6_85c_vb_high``, beside run 51
+     - every run finished. At the five crossings: glitch 0.110 to
+       0.395 pV s, settling 7.80 to 11.06 ns, full scale 0.9986 to
+       1.0003 mA; off gate past Vov_sw + 0.15 V 0.47 to 1.22 ns (1.216 ns
+       at ss_3v0_m20c_vb_low), held gate within 5.4 to 18.3 mV, VB within
+       11.3 to 33.5 mV (33.5 mV at ff_3v6_85c_passive_wcs), VB charge 6.50
+       to 10.83 pC. The tone at ff_3v6_85c_vb_high, which stopped in runs
+       40 and 47: SFDR 58.93 dB, own spur -79.0 dBc, 1541 CPU seconds
+   * - 56
+     - ``make carries JOBS=3``, beside run 51
+     - worst carry 2.59 pV s at tt_3v3_27c (2 to 1), 3.56 pV s at
+       ss_3v0_m20c (31 to 32) and 3.23 pV s at ff_3v6_85c (1 to 2); 127 to
+       128 reads 0.24, 0.12 and 0.33 pV s
+   * - 57
+     - ``signoff sim signoff/spelk.toml dac_glitch --samples 0 --at
+       vb_level=1.08`` at the three corners, and ``make glitch-vb-avdd``,
+       beside run 51
+     - with VB at 1.08 V: off gate past Vov_sw + 0.15 V 0.707, 1.216 and
+       0.471 ns after CK at tt, ss and ff, glitch 0.253, 0.110 and
+       0.329 pV s, held gate within 11.6, 7.1 and 20.5 mV, VB within 17.2,
+       11.3 and 24.3 mV. With VB at 3.3 V at tt_3v3_27c every slice writes,
+       but the off gate takes 1.82 ns, the glitch reads 6.22 pV s and a
+       full-scale step draws 105 pC from VB
+   * - 58
+     - ``signoff sim signoff/spelk.toml BENCH --corner tt_3v3_27c -j 1``
+       for each bench of the whole-DAC configuration, under
+       ``/usr/bin/time``, beside run 51, limited pull-up and every pin
+       modelled
+     - dac_sfdr 1624 s and dac_model 1664 s with reltol 1e-4 in the tone
+       deck, dac_glitch_short 60 s a sample, dac_power 219 s, dac_function
+       217 s, dac_glitch and dac_settling 77 s each, dac_powerup 51 s
+   * - 59
+     - as run 53 with reltol 3e-4 at the three corners and at
+       ff_3v6_85c_vb_high
+     - tt_3v3_27c ran (58.93 dB, 1219 CPU seconds) and so did
+       ff_3v6_85c_vb_high (58.93 dB, 1062 s), but ff_3v6_85c stopped at
+       2.51 us at the AVDD lead node again, after 983 s; ss_3v0_m20c was
+       stopped by hand, so the tone deck keeps 1e-4
+   * - 60
+     - ``.ci/run`` as run 51, alone on the machine
+     - exit 1 in 42 min 32 s and 205 CPU minutes: sample 15 of
+       glitch_mismatch at tt_3v3_27c, which ran in run 51 (0.96 pV s),
+       stopped at 70.6 ns with "timestep too small" at the AVDD pin's lead
+       node, 0.6 ns after a CK edge, so the runs with the pin models are
+       not repeatable; every other row held as in run 51, and the tone runs
+       took 27 to 31 minutes of one core each
+   * - 61
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
+       on the machine, on the landed circuit
+     - RUN61
+   * - 62
+     - ``signoff sim signoff/spelk.toml BENCH --corner tt_3v3_27c -j 1``
+       for each bench of the whole-DAC configuration, under
+       ``/usr/bin/time``, on the landed circuit
+     - the CPU time of each bench (section 7.2)
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The record of 30 samples at each corner (section 6.1) has not been run
-again with the shielded lanes. Run 51 gives the 16 samples of each
-mismatch row on dac_glitch_short, and run 45 the 16 samples of dac_glitch
-at tt_3v3_27c and ss_3v0_m20c.
+again since run 40. Run 61 gives the 16 samples of each mismatch row on
+dac_glitch_short, and run 45 the 16 samples of dac_glitch at tt_3v3_27c and
+ss_3v0_m20c, both on the landed circuit; run 51 gives them with the limited
+pull-up and every pin modelled (1.03 and 1.84 pV s worst).
 
 7.2 CPU time of each bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
