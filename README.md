@@ -106,7 +106,7 @@ failed check in signoff/pending and exits 0, so CI passes while the
 configuration is not signed off, and SIGNOFF FAIL exits 1. With the first
 cut of the latch, signoff/spelk.toml, which holds every row of the
 specification, ended in SIGNOFF PASS (run 28). With the redrawn latch it ends
-in SIGNOFF OPEN (runs 42 and 44): every row of the specification is met, and only two
+in SIGNOFF OPEN (runs 42, 44 and 61): every row of the specification is met, and only two
 of the project's own rows, powerup and glitch_mismatch_slow, are open and
 listed (section 4). signoff/spelk_array.toml, the drawn array alone, ends in
 SIGNOFF OPEN with only its two pending rows open (dnl and inl, judged on the
