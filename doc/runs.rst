@@ -653,4 +653,73 @@ pull-up and every pin modelled (1.03 and 1.84 pV s worst).
 7.2 CPU time of each bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CPUTABLE
+The table below gives the CPU time of one run of each bench at tt_3v3_27c
+on the landed circuit, from run 62: user and system time of ``signoff sim``
+and its ngspice run, which includes the extraction of the array that each
+run makes. The benches with mismatch samples ran two samples, and the table
+gives the time a sample. The CI's count gives the number of such runs in
+one ``.ci/run``, over the three corners and the samples, and the last column
+their product, which the other corners only approximate. With every pin
+modelled and reltol 1e-4 in the tone deck, dac_sfdr took 1624 s and
+dac_model 1664 s (run 58).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench
+     - CPU time at tt_3v3_27c
+     - Runs in CI
+     - CPU in CI, about
+   * - dac_sfdr
+     - 642 s
+     - 3
+     - 32 min
+   * - dac_model (block runs and its own tone)
+     - 752 s
+     - 1
+     - 13 min
+   * - dac_glitch_short
+     - 56 s a sample
+     - 32
+     - 30 min
+   * - dac_function
+     - 210 s
+     - 3
+     - 11 min
+   * - dac_linearity
+     - 11 s a sample
+     - 40
+     - 7 min
+   * - dac_power
+     - 213 s
+     - 1
+     - 4 min
+   * - dac_glitch
+     - 78 s
+     - 3
+     - 4 min
+   * - dac_settling
+     - 67 s
+     - 3
+     - 3 min
+   * - dac_model_spectrum
+     - 10 s a sample
+     - 20
+     - 3 min
+   * - dac_powerup
+     - 44 s
+     - 3
+     - 2 min
+   * - dac_fullscale
+     - 12 s
+     - 3
+     - 1 min
+   * - dac_model_static
+     - 14 s
+     - 1
+     - under 1 min
+
+The benches sum to about 110 CPU minutes. The drawing checks, the logic
+benches, the flow, the planted faults and the tests take the rest of the
+job's CPU time (section 7, run 61).

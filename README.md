@@ -89,7 +89,7 @@ machine). `make test` runs the Tcl tests of the scripts in
 |-------------------------------|-------------------------------------------------------------------------------|
 | `.ci/run`                     | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/ with `make test` beside it |
 | `make signoff`                | builds, then `signoff run signoff/spelk.toml`                                 |
-| `make sfdr`                   | dac_sfdr at tt_3v3_27c (about 23 minutes with the first-cut latch, run 26)    |
+| `make sfdr`                   | dac_sfdr at tt_3v3_27c (11 CPU minutes, run 62)                               |
 | `make model`                  | the model against the transistors, its transfer and its 4096-point spectrum   |
 | `make logic`, `make flow`     | the decoder testbenches in Icarus, and the decoder through the stock flow     |
 | `make layout`, `make extract` | the drawn array and its simulated netlist; `make layout-png` its picture      |
