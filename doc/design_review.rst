@@ -626,7 +626,8 @@ items stay open.
      - The mismatch rows run a short deck, dac_glitch_short, that holds the
        full-scale step and 127 to 128 in 151 ns against 231 ns with the
        steering times only (28 % fewer Newton iterations).
-     - Run 61 (Spelk runs, section 7); pending ci_time while it misses.
+     - Run 61: 20 min 21 s and 121 CPU minutes on eight cores, within
+       25 minutes and 150 CPU minutes (Spelk runs, section 7).
    * - Q1
      - Rise and fall within a factor of two would cross at VB / 2 and leave
        both switches off for about half a nanosecond at ss_3v0_m20c.
@@ -664,4 +665,5 @@ items stay open.
      - The CPU time of each bench is recorded (Spelk runs, section 7.2),
        with the VB pin model only, since the other pin models were taken
        back.
-     - Runs 61 and 62; pending ci_time while it misses.
+     - Runs 61 and 62. With every pin modelled the tone deck needed reltol
+       1e-4 and the job 205 CPU minutes (run 60).

@@ -366,6 +366,8 @@ priority of every other ngspice run, so that each of the four long
 transients keeps a core (run 28, 26 min 2 s). The same job took 30 min 42 s
 in run 29, so from run 30 on every other run of the job, the tests and the
 array's run take the least priority (run 30, 25 min 32 s).
+A later change dropped those priority settings, so the job of section 7
+runs every run at the same priority.
 
 6. Runs with the redrawn latch
 ------------------------------
@@ -634,7 +636,17 @@ project's history.
    * - 61
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
        on the machine, on the landed circuit
-     - RUN61
+     - exit 0 in 20 min 21 s and 121 CPU minutes, within the 25 minutes and
+       150 CPU minutes aimed at. spelk.toml SIGNOFF OPEN with only powerup
+       and glitch_mismatch_slow open: 15 of its 16 samples read 0.22 to
+       2.08 pV s (2.08 at sample 13), and sample 6 stopped at 70.9 ns with
+       "timestep too small" at the bench's clock buffer. Every row of the
+       specification met: SFDR 58.59 to 58.94 dB, glitch 0.137 to
+       0.324 pV s, settling 7.92 to 11.21 ns, full scale 0.9986 to
+       1.0003 mA, power 3.83 mW, glitch_mismatch 0.09 to 1.09 pV s over 16
+       samples at tt_3v3_27c. spelk_array.toml SIGNOFF OPEN with only dnl
+       and inl open, faults 3 of 3 and 2 of 2 caught, tests 229 passed,
+       0 failed
    * - 62
      - ``signoff sim signoff/spelk.toml BENCH --corner tt_3v3_27c -j 1``
        for each bench of the whole-DAC configuration, under

@@ -127,38 +127,41 @@ extraction with each slice's copies merged to m = k.
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
-row names fewer. The redrawn latch's figures are from run 42, `.ci/run` on
-the extracted array with the other blocks as schematics, and run 44 ran the
-same circuits and benches again; the first cut's are from run 28.
+row names fewer. Today's figures are from run 61, `.ci/run` on the extracted
+array with the other blocks as schematics: the redrawn latch with shielded
+segment lanes and the mismatch rows on dac_glitch_short. The redrawn latch's
+first figures, before the shields, are from run 42, and the first cut's from
+run 28.
 
-| Row                        | Limit              | Redrawn latch, run 42              | First-cut latch, run 28            |
-|----------------------------|--------------------|------------------------------------|------------------------------------|
-| function_tt, function      | 1.0 LSB at most    | 0.028 LSB                          | 0.037 LSB                          |
-| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              |
-| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              |
-| sfdr                       | 48 dB at least     | 58.58 dB                           | 58.88 dB                           |
-| glitch                     | 2.0 pV s at most   | 0.82 pV s                          | 0.46 pV s                          |
-| glitch_stretch             | 1.0 pV s (stretch) | 0.82 pV s                          | 0.46 pV s                          |
-| settling                   | 15 ns at most      | 10.97 ns                           | 11.34 ns                           |
-| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                |
-| power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                 | 5.25 mW, tt_3v3_27c                |
-| model_agreement            | 3.0 dB at most     | 0.034 dB, tt_3v3_27c               | 0.015 dB, tt_3v3_27c               |
-| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        |
-| logic_bench                | 0 failed checks    | 0, RTL and model                   | 0 of 84141, RTL and model          |
-| logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             |
-| flow_violations            | 0                  | 0, routed                          | 0, routed                          |
-| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
-| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
-| glitch_mismatch (own)      | 2.0 pV s at most   | 1.30 pV s, 16 samples, tt_3v3_27c  | 1.91 pV s, 8 samples, tt_3v3_27c   |
-| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.19 pV s, 16 samples, missed      | no sample started                  |
-| powerup (own)              | 0.25 LSB at most   | 0.54 LSB, missed                   | no bench                           |
-| powerup_gates (own)        | 0 codes            | 0 at every corner                  | no bench                           |
-| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         |
-| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             |
+| Row                        | Limit              | Shielded lanes, run 61             | Redrawn latch, run 42              | First-cut latch, run 28            |
+|----------------------------|--------------------|------------------------------------|------------------------------------|------------------------------------|
+| function_tt, function      | 1.0 LSB at most    | 0.019 LSB                          | 0.028 LSB                          | 0.037 LSB                          |
+| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              |
+| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              |
+| sfdr                       | 48 dB at least     | 58.59 dB                           | 58.58 dB                           | 58.88 dB                           |
+| glitch                     | 2.0 pV s at most   | 0.32 pV s                          | 0.82 pV s                          | 0.46 pV s                          |
+| glitch_stretch             | 1.0 pV s (stretch) | 0.32 pV s                          | 0.82 pV s                          | 0.46 pV s                          |
+| settling                   | 15 ns at most      | 11.21 ns                           | 10.97 ns                           | 11.34 ns                           |
+| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                |
+| power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                | 3.83 mW, tt_3v3_27c                 | 5.25 mW, tt_3v3_27c                |
+| model_agreement            | 3.0 dB at most     | 0.032 dB, tt_3v3_27c               | 0.034 dB, tt_3v3_27c               | 0.015 dB, tt_3v3_27c               |
+| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        |
+| logic_bench                | 0 failed checks    | 0, RTL and model                   | 0, RTL and model                   | 0 of 84141, RTL and model          |
+| logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             | 0, RTL                             |
+| flow_violations            | 0                  | 0, routed                          | 0, routed                          | 0, routed                          |
+| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
+| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
+| glitch_mismatch (own)      | 2.0 pV s at most   | 1.09 pV s, 16 samples, tt_3v3_27c  | 1.30 pV s, 16 samples, tt_3v3_27c  | 1.91 pV s, 8 samples, tt_3v3_27c   |
+| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.08 pV s, 15 of 16 samples, missed| 2.19 pV s, 16 samples, missed      | no sample started                  |
+| powerup (own)              | 0.25 LSB at most   | 0.49 LSB, missed                   | 0.54 LSB, missed                   | no bench                           |
+| powerup_gates (own)        | 0 codes            | 0 at every corner                  | 0 at every corner                  | no bench                           |
+| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         |
+| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             | 0, synthesised netlist             |
 
 Every row of the specification is met. The two own rows that are missed
 stand in signoff/pending: the slow corner's glitch over mismatch, because the
-pass devices have little drive above their threshold at -20 C, and the output
+pass devices have little drive above their threshold at -20 C (and one of its
+16 samples stopped with "timestep too small" in run 61), and the output
 two cycles after power-up, because the 10 uA reference starts the bias in
 about 5 us (the gates already steer code 128). The list also holds the latch
 budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
@@ -166,11 +169,14 @@ with the shielded segment lanes only ff_3v6_85c misses (0.324 pV s; Spelk
 design failures, section 17).
 
 The records (glitch over 30 mismatch samples a corner, crossings, major
-carries, full swing) are in Spelk runs, section 6; the Spelk datasheet still
+carries, full swing) are in Spelk runs, sections 6 and 7; the Spelk datasheet still
 gives the first cut's figures. dac_linearity and dac_fullscale drive the
 gates from ideal DC levels, so the latches take no part in dnl, inl and
 full_scale.
 
 ## 5. Runs
 
-The runs and the CI time are listed in Spelk runs.
+The runs and the CI time are listed in Spelk runs. In a fresh clone with an
+empty HOME on eight cores, alone on the machine, `.ci/run` took 20 min 21 s
+and 121 CPU minutes (run 61); Spelk runs, section 7.2, gives the CPU time of
+each bench at tt_3v3_27c.
