@@ -464,3 +464,9 @@ ss_3v0_m20c) and 2.5 to 3.2 pV s near the code ends at tt and ff, because
 the CK edges kick the held gates of the units that one output carries
 (run 56), and the glitch at VB = 3.3 V read 6.22 pV s because the
 full-scale step wrote late (run 57).
+
+The landed circuit is not free of such stops either: in run 61 sample 6 of
+glitch_mismatch_slow stopped at 70.9 ns with "timestep too small" at the
+bench's clock buffer, as gear integration had stopped a typical sample there
+in run 43 (section 20). That row is on signoff/pending; a stop in a row that
+is not would fail CI.
