@@ -467,6 +467,7 @@ full-scale step wrote late (run 57).
 
 The landed circuit is not free of such stops either: in run 61 sample 6 of
 glitch_mismatch_slow stopped at 70.9 ns with "timestep too small" at the
-bench's clock buffer, as gear integration had stopped a typical sample there
-in run 43 (section 20). That row is on signoff/pending; a stop in a row that
+bench's clock buffer, and again in run 63, there naming VB, as gear
+integration had stopped a typical sample at the clock buffer in run 43
+(section 20). That row is on signoff/pending; a stop in a row that
 is not would fail CI.

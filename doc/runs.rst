@@ -502,7 +502,7 @@ review's G5 expected.
 
 The runs below were made with the shielded segment lanes of the drawn array
 (Spelk design failures, section 17), on the extracted array with the other
-blocks as schematics. Runs 45, 54, 61 and 62 ran the landed circuit: the
+blocks as schematics. Runs 45, 54 and 61 to 63 ran the landed circuit: the
 redrawn latch with its ratioed write and the VB pin model alone. Runs 46 to
 53 and 55 to 60 ran the latch with a limited pull-up, and all of them but
 runs 49 and 50 also every supply and ground pin through 1 nH and 1 ohm, the
@@ -652,6 +652,11 @@ project's history.
        for each bench of the whole-DAC configuration, under
        ``/usr/bin/time``, on the landed circuit
      - the CPU time of each bench (section 7.2)
+   * - 63
+     - ``.ci/run`` as run 61, on the commit that records it
+     - exit 0 in 20 min 24 s and 123 CPU minutes, with the figures of run
+       61; sample 6 of glitch_mismatch_slow stopped again at 70.9 ns, the
+       node named being VB
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -161,7 +161,7 @@ run 28.
 Every row of the specification is met. The two own rows that are missed
 stand in signoff/pending: the slow corner's glitch over mismatch, because the
 pass devices have little drive above their threshold at -20 C (and one of its
-16 samples stopped with "timestep too small" in run 61), and the output
+16 samples stopped with "timestep too small" in runs 61 and 63), and the output
 two cycles after power-up, because the 10 uA reference starts the bias in
 about 5 us (the gates already steer code 128). The list also holds the latch
 budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
