@@ -8,9 +8,9 @@
 * ------------------------------------------------------------------------------
 * VB pin
 * ------------------------------------------------------------------------------
-* Bond wire and lead between the source vb_source and the IP's pin vb
-rvb_pin  vb_source  vb_lead  1
-lvb_pin  vb_lead    vb       1n
+* Bond wire and package pin between the source vb_source and the IP's pad vb
+rvb_pin  vb_source  vb_bond  1
+lvb_pin  vb_bond    vb       1n
 
 * ------------------------------------------------------------------------------
 * Input buffers

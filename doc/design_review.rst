@@ -170,11 +170,11 @@ Runs are named as in Spelk runs.
        step, which moves the LSB slice alone, with its own areas and fit. The
        offset has a budget line of its own (Spelk error budget, section 3).
      - Test cases glitch-step-offsets and glitch-128-129-doublet. Runs 8, 11
-       and 12 (the three corners, schematic): the 127 to 128 step leads by 90
-       to 104 ps with a signed area equal to its absolute area (0.397 of
+       and 12 (the three corners, schematic): the 127 to 128 step arrives 90
+       to 104 ps early, with a signed area equal to its absolute area (0.397 of
        0.398 pV s at tt_3v3_27c), and the gate crossings lie within 0.7 ps.
        Scratch runs of dac_glitch with every slice device as k single-finger
-       copies removed the lead (0.3 ps at tt_3v3_27c, schematic), so it came
+       copies removed the early arrival (0.3 ps at tt_3v3_27c, schematic), so it came
        from k-finger devices, whose shared diffusions do not scale. With
        slices of k
        single-finger copies and the extracted array (run 13) the 127 to 128
@@ -294,14 +294,14 @@ Runs are named as in Spelk runs.
        2.45 pV s. Run 13 (extracted): 10.1 to 30.0 ps, and glitch_mismatch
        is met at 1.91 pV s.
    * - P3
-     - A 90 ps lead of the 1-LSB step is also what 2.9 ps of skew between
+     - A 90 ps early arrival of the 1-LSB step is also what 2.9 ps of skew between
        thermometer and binary slices gives, so the offset need not come from
        the output.
      - medium
      - A 128 to 129 step, which moves the LSB slice alone, is added to
        dac_glitch to tell the two apart.
      - Runs 8, 11 and 12 (the three corners, schematic): the 128 to 129 step
-       lies between 45 ps late and 11 ps early, so the lead is not a property
+       lies between 45 ps late and 11 ps early, so the early arrival is not a property
        of every 1-LSB step. Run 13 (extracted): the 128 to 129 step arrives
        within 7 ps while the 127 to 128 step lags by 86 to 108 ps, so
        the offset is skew.
@@ -556,7 +556,9 @@ items stay open.
      - Built and taken back: each latch copy fed its pair PMOS (2/0.4 um)
        through a tail PMOS biased from VB, so the pass devices fought a
        limited current (Spelk design failures, section 22).
-     - Not fixed; pending latch_write. The limited pull-up read
+     - Not fixed; pending latch_write. dac_glitch prints off_gate_ns:
+       0.90, 1.62 and 0.54 ns at tt, ss and ff, and 2.16 ns at ss with VB at
+       1.08 V (run 64). The limited pull-up read
        off-gate times of 0.707, 1.216 and 0.471 ns at tt, ss and ff with VB
        at 1.08 V and every pin modelled (run 57), but dac_settling 50.3 ns
        at ff without the pin models (run 49).
@@ -604,10 +606,12 @@ items stay open.
        update's recharge: 4.1 pC printed against 5.9 to 6.8 pC over a
        steady period.
      - medium
-     - Built with the pin models and taken back with them: the charge read
-       against the run's last steady period, and spelk_vbdecap sized for it.
-     - Not fixed; pending vb_charge. With the pin models the charge read
-       8.47 to 9.00 pC against a steady period (run 47).
+     - dac_glitch reads the charge against the run's last steady period.
+       spelk_vbdecap was sized for it with the pin models and taken back
+       with them, so it keeps its 72 pF.
+     - dac_glitch vb_charge_pc: 5.72 to 6.38 pC at the three corners (run
+       64); pending vb_charge for the decoupling. With the pin models and
+       the limited pull-up it read 8.47 to 9.00 pC (run 47).
    * - R6
      - make main runs 6 min 25 s on two cores, prints nothing for 5.5
        minutes and then about 60 internal keys; the datasheet still gives

@@ -197,7 +197,7 @@ that of a weight-32 slice. dac_glitch read a slice skew of 162 to 203 ps
 with the LSB slice late and a glitch of 2.76 to 3.02 pV s at the three corners
 (extracted, with a 10 um gate stub from each latch). A k-finger device also
 shares its inner diffusions, so its junctions do not scale with k, which
-alone made the 127 to 128 step lead by 88 to 119 ps on the schematic (Spelk
+alone made the 127 to 128 step arrive 88 to 119 ps early on the schematic (Spelk
 design review, section 3, F2). Every slice is now k copies of one tile of
 single-finger devices with no shared diffusion, each lane runs over its own
 slice's tiles only, the gate pins sit at the slice's outer end where its
@@ -433,8 +433,8 @@ pin models' ground tie kept within it. So the two changes stand or fall
 together.
 
 With both, and the shielded lanes, every row held but the tone runs, which
-stopped with "timestep too small" at the lead node of the AVDD pin (run 47).
-1 pF on every lead node, 100 ohm across every pin inductance and the AVDD
+stopped with "timestep too small" at the bond-wire node of the AVDD pin (run 47).
+1 pF on every bond-wire node, 100 ohm across every pin inductance and the AVDD
 inductance shorted only moved the stop (run 48). Gear integration in the
 tone deck stopped the tone at ff_3v6_85c at 2.51 us, at a CK edge, with a
 step of 1.25e-21 s (run 52), and so did reltol 3e-4 (run 59), so the
@@ -445,7 +445,7 @@ glitch_mismatch_slow at 1.84 pV s and the off gate past Vov_sw + 0.15 V
 within 0.707, 1.216 and 0.471 ns of CK with VB at 1.08 V (runs 51 and 57),
 at twice the tone runs' CPU time. The same job, run again alone, stopped
 mismatch sample 15 of dac_glitch_short at tt_3v3_27c at 70.6 ns, 0.6 ns
-after a CK edge, at the same AVDD lead node, where run 51 had run it to
+after a CK edge, at the same AVDD bond-wire node, where run 51 had run it to
 0.96 pV s (run 60). The figures of the two runs also differ in the fourth
 digit (0.112 against 0.108 pV s at ss_3v0_m20c), so the runs with the pin
 models are not repeatable, and a job that passes once can fail the next
@@ -471,3 +471,18 @@ bench's clock buffer, and again in run 63, there naming VB, as gear
 integration had stopped a typical sample at the clock buffer in run 43
 (section 20). That row is on signoff/pending; a stop in a row that
 is not would fail CI.
+
+23. VB charge read against a period that still recharged
+--------------------------------------------------------
+
+dac_glitch read the charge of a full-scale step from the VB pin current less
+its mean over the 8 ns before the step, and printed 4.1 to 4.2 pC. The period
+after each update still draws charge while VB recovers through the pin
+model, so those 8 ns were no reference. The bench now reads the charge
+against the run's last period, 20 ns after a 1-LSB update, and prints 5.99,
+5.72 and 6.38 pC at tt, ss and ff (run 64), three times the 2 pC for which
+spelk_vbdecap is sized; the decoupling stays on signoff/pending
+(vb_charge). The same change prints the time at which the off gate passes
+Vov_sw + 0.15 V, and dac_glitch now takes its steering times from the
+include that dac_glitch_short uses, whose thermometer lag is weighted by the
+binary slices' currents; its own copy had used their plain mean.

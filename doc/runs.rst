@@ -502,7 +502,7 @@ review's G5 expected.
 
 The runs below were made with the shielded segment lanes of the drawn array
 (Spelk design failures, section 17), on the extracted array with the other
-blocks as schematics. Runs 45, 54 and 61 to 63 ran the landed circuit: the
+blocks as schematics. Runs 45, 54 and 61 to 64 ran the landed circuit: the
 redrawn latch with its ratioed write and the VB pin model alone. Runs 46 to
 53 and 55 to 60 ran the latch with a limited pull-up, and all of them but
 runs 49 and 50 also every supply and ground pin through 1 nH and 1 ohm, the
@@ -543,7 +543,7 @@ project's history.
        step 8.47 to 9.00 pC against a steady period
    * - 48
      - hand-written copies of the dac_sfdr deck of run 47 at ff_3v6_85c
-     - 1 pF on every lead node, 100 ohm across every pin inductance, and the
+     - 1 pF on every bond-wire node, 100 ohm across every pin inductance, and the
        AVDD inductance shorted: each only moved the stop
    * - 49
      - ``.ci/run`` as run 47, without the pin models
@@ -572,7 +572,7 @@ project's history.
        and ff_3v6_85c, as run 47 with gear integration in the tone deck
      - tt_3v3_27c ran, SFDR 58.93 dB, own spur -81.1 dBc, 928 CPU
        seconds; ff_3v6_85c stopped at 2.51 us with "timestep too small" at
-       the AVDD pin's lead node, after 825 CPU seconds
+       the AVDD pin's bond-wire node, after 825 CPU seconds
    * - 53
      - as run 52 at ff_3v6_85c with reltol 1e-4, with the trapezoidal rule
        and with gear integration
@@ -623,13 +623,13 @@ project's history.
        ff_3v6_85c_vb_high
      - tt_3v3_27c ran (58.93 dB, 1219 CPU seconds) and so did
        ff_3v6_85c_vb_high (58.93 dB, 1062 s), but ff_3v6_85c stopped at
-       2.51 us at the AVDD lead node again, after 983 s; ss_3v0_m20c was
+       2.51 us at the AVDD bond-wire node again, after 983 s; ss_3v0_m20c was
        stopped by hand, so the tone deck keeps 1e-4
    * - 60
      - ``.ci/run`` as run 51, alone on the machine
      - exit 1 in 42 min 32 s and 205 CPU minutes: sample 15 of
        glitch_mismatch at tt_3v3_27c, which ran in run 51 (0.96 pV s),
-       stopped at 70.6 ns with "timestep too small" at the AVDD pin's lead
+       stopped at 70.6 ns with "timestep too small" at the AVDD pin's bond-wire
        node, 0.6 ns after a CK edge, so the runs with the pin models are
        not repeatable; every other row held as in run 51, and the tone runs
        took 27 to 31 minutes of one core each
@@ -657,6 +657,15 @@ project's history.
      - exit 0 in 20 min 24 s and 123 CPU minutes, with the figures of run
        61; sample 6 of glitch_mismatch_slow stopped again at 70.9 ns, the
        node named being VB
+   * - 64
+     - ``signoff sim signoff/spelk.toml dac_glitch --samples 0`` at the three
+       corners, and at ss_3v0_m20c with ``--at vb_level=1.08``, on the
+       landed circuit, with dac_glitch reading the steering times from the
+       shared include, the off gate and VB's charge against a steady period
+     - glitch 0.234, 0.137 and 0.324 pV s as in run 61; off gate past
+       Vov_sw + 0.15 V 0.90, 1.62 and 0.54 ns after CK at tt, ss and ff, and
+       2.16 ns at ss with VB at 1.08 V; VB charge of the full-scale step
+       5.99, 5.72 and 6.38 pC, VB within 20.4, 13.7 and 25.4 mV
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -740,3 +749,133 @@ dac_model 1664 s (run 58).
 The benches sum to about 110 CPU minutes. The drawing checks, the logic
 benches, the flow, the planted faults and the tests take the rest of the
 job's CPU time (section 7, run 61).
+
+8. Results of the circuits
+--------------------------
+
+The rows of the specification and the project's own rows are listed below
+with the worst figure over the three corners, unless a row names fewer, for
+each circuit that CI has signed off: the redrawn latch with shielded segment
+lanes (run 61), the redrawn latch before the shields (run 42), and the first
+cut of the latch (run 28), which ended in SIGNOFF PASS. The README gives the
+figures of today's circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Row
+     - Limit
+     - Shielded lanes, run 61
+     - Redrawn latch, run 42
+     - First-cut latch, run 28
+   * - function_tt, function
+     - 1.0 LSB at most
+     - 0.019 LSB
+     - 0.028 LSB
+     - 0.037 LSB
+   * - dnl
+     - 0.5 LSB at most
+     - 0.054 LSB, 20 samples
+     - 0.054 LSB, 20 samples
+     - 0.054 LSB, 20 samples
+   * - inl
+     - 0.75 LSB at most
+     - 0.060 LSB, 20 samples
+     - 0.060 LSB, 20 samples
+     - 0.060 LSB, 20 samples
+   * - sfdr
+     - 48 dB at least
+     - 58.59 dB
+     - 58.58 dB
+     - 58.88 dB
+   * - glitch
+     - 2.0 pV s at most
+     - 0.32 pV s
+     - 0.82 pV s
+     - 0.46 pV s
+   * - glitch_stretch
+     - 1.0 pV s (stretch)
+     - 0.32 pV s
+     - 0.82 pV s
+     - 0.46 pV s
+   * - settling
+     - 15 ns at most
+     - 11.21 ns
+     - 10.97 ns
+     - 11.34 ns
+   * - full_scale
+     - 0.97 to 1.03 mA
+     - 0.9986 to 1.0003 mA
+     - 0.9986 to 1.0003 mA
+     - 0.9986 to 1.0003 mA
+   * - power
+     - 7.5 mW at most
+     - 3.83 mW, tt_3v3_27c
+     - 3.83 mW, tt_3v3_27c
+     - 5.25 mW, tt_3v3_27c
+   * - model_agreement
+     - 3.0 dB at most
+     - 0.032 dB, tt_3v3_27c
+     - 0.034 dB, tt_3v3_27c
+     - 0.015 dB, tt_3v3_27c
+   * - model_sfdr_4096
+     - 56 dB (stretch)
+     - 67.86 dB, 20 samples, model
+     - 67.86 dB, 20 samples, model
+     - 67.86 dB, 20 samples, model
+   * - logic_bench
+     - 0 failed checks
+     - 0, RTL and model
+     - 0, RTL and model
+     - 0 of 84141, RTL and model
+   * - logic_reset
+     - 0 outputs
+     - 0, RTL
+     - 0, RTL
+     - 0, RTL
+   * - flow_violations
+     - 0
+     - 0, routed
+     - 0, routed
+     - 0, routed
+   * - flow_slack_slow
+     - 0 ns at least
+     - 0.227 ns, routed, 5 % derate
+     - 0.227 ns, routed, 5 % derate
+     - 0.227 ns, routed, 5 % derate
+   * - flow_slack_fast
+     - 0 ns at least
+     - 0.356 ns, routed, 5 % derate
+     - 0.356 ns, routed, 5 % derate
+     - 0.356 ns, routed, 5 % derate
+   * - glitch_mismatch (own)
+     - 2.0 pV s at most
+     - 1.09 pV s, 16 samples, tt_3v3_27c
+     - 1.30 pV s, 16 samples, tt_3v3_27c
+     - 1.91 pV s, 8 samples, tt_3v3_27c
+   * - glitch_mismatch_slow (own)
+     - 2.0 pV s at most
+     - 2.08 pV s, 15 of 16 samples, missed
+     - 2.19 pV s, 16 samples, missed
+     - no sample started
+   * - powerup (own)
+     - 0.25 LSB at most
+     - 0.49 LSB, missed
+     - 0.54 LSB, missed
+     - no bench
+   * - powerup_gates (own)
+     - 0 codes
+     - 0 at every corner
+     - 0 at every corner
+     - no bench
+   * - model_full_scale (own)
+     - 0.97 to 1.03 mA
+     - 0.9986 to 1.0003 mA, model
+     - 0.9986 to 1.0003 mA, model
+     - 0.9986 to 1.0003 mA, model
+   * - logic_reset_gates (own)
+     - 0 outputs
+     - 0, synthesised netlist
+     - 0, synthesised netlist
+     - 0, synthesised netlist

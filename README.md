@@ -79,17 +79,16 @@ it is set).
 Two commands serve daily work. `make main` builds the netlists, decoder,
 stimuli, layout and extraction (about 1 minute), then runs dac_function,
 dac_fullscale and dac_glitch at tt_3v3_27c side by side, prints each bench as
-it starts and ends, then the rows only. In a fresh clone with an empty HOME
-it took 5 min 12 s on three cores (JOBS defaults to 3), most of it
-dac_function (266 s), and 411 CPU seconds (run 54, with two other runs on the
-machine). `make test` runs the Tcl tests of the scripts in
-2 minutes (run 33) and needs no build. The other targets are listed below.
+it starts and ends, then the rows only; it takes about 5 minutes on three
+cores (JOBS defaults to 3). `make test` runs the Tcl tests of the scripts in
+about 2 minutes and needs no build. `.ci/run` takes about 20 minutes on eight
+cores. The other targets are listed below.
 
 | Command                       | What it does                                                                  |
 |-------------------------------|-------------------------------------------------------------------------------|
 | `.ci/run`                     | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/ with `make test` beside it |
 | `make signoff`                | builds, then `signoff run signoff/spelk.toml`                                 |
-| `make sfdr`                   | dac_sfdr at tt_3v3_27c (11 CPU minutes, run 62)                               |
+| `make sfdr`                   | dac_sfdr at tt_3v3_27c (about 11 CPU minutes)                                 |
 | `make model`                  | the model against the transistors, its transfer and its 4096-point spectrum   |
 | `make logic`, `make flow`     | the decoder testbenches in Icarus, and the decoder through the stock flow     |
 | `make layout`, `make extract` | the drawn array and its simulated netlist; `make layout-png` its picture      |
@@ -103,13 +102,12 @@ machine). `make test` runs the Tcl tests of the scripts in
 `signoff run` ends with one verdict line, and only a last line of SIGNOFF
 PASS means that a configuration is signed off. SIGNOFF OPEN lists every
 failed check in signoff/pending and exits 0, so CI passes while the
-configuration is not signed off, and SIGNOFF FAIL exits 1. With the first
-cut of the latch, signoff/spelk.toml, which holds every row of the
-specification, ended in SIGNOFF PASS (run 28). With the redrawn latch it ends
-in SIGNOFF OPEN (runs 42, 44 and 61): every row of the specification is met, and only two
-of the project's own rows, powerup and glitch_mismatch_slow, are open and
-listed (section 4). signoff/spelk_array.toml, the drawn array alone, ends in
-SIGNOFF OPEN with only its two pending rows open (dnl and inl, judged on the
+configuration is not signed off, and SIGNOFF FAIL exits 1.
+signoff/spelk.toml, which holds every row of the specification, ends in
+SIGNOFF OPEN: every row of the specification is met, and only two of the
+project's own rows, powerup and glitch_mismatch_slow, are open and listed
+(section 4). signoff/spelk_array.toml, the drawn array alone, ends in SIGNOFF
+OPEN with only its two pending rows open (dnl and inl, judged on the
 schematic because the bias and load of that bench are not drawn).
 
 ## 3. Drawn array
@@ -119,44 +117,42 @@ Tcl): 255 single-finger units and a spare in a 16 x 16 common-centroid order
 within a ring of dummies, and the 12 slices of k copies of one tile beside
 it, 224 um x 205.3 um (0.046 mm2, no DRC error, LVS match). Each row of units
 carries only the segment wires of its own units, with an AVDD shield between
-every two wires, so no two segment nets couple by more than 2.2 fF (303.5 fF
-before; Spelk design failures, section 17). The benches simulate its
-extraction with each slice's copies merged to m = k.
+every two wires, so no two segment nets couple by more than 2.2 fF (Spelk
+design failures, section 17). The benches simulate its extraction with each
+slice's copies merged to m = k.
 
 ## 4. Results
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
-row names fewer. Today's figures are from run 61, `.ci/run` on the extracted
-array with the other blocks as schematics: the redrawn latch with shielded
-segment lanes and the mismatch rows on dac_glitch_short. The redrawn latch's
-first figures, before the shields, are from run 42, and the first cut's from
-run 28.
+row names fewer. The figures are from `.ci/run` (run 61 of Spelk runs) on the
+extracted array with the other blocks as schematics. The figures of earlier
+circuits are kept in Spelk runs, section 8.
 
-| Row                        | Limit              | Shielded lanes, run 61             | Redrawn latch, run 42              | First-cut latch, run 28            |
-|----------------------------|--------------------|------------------------------------|------------------------------------|------------------------------------|
-| function_tt, function      | 1.0 LSB at most    | 0.019 LSB                          | 0.028 LSB                          | 0.037 LSB                          |
-| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              | 0.054 LSB, 20 samples              |
-| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              | 0.060 LSB, 20 samples              |
-| sfdr                       | 48 dB at least     | 58.59 dB                           | 58.58 dB                           | 58.88 dB                           |
-| glitch                     | 2.0 pV s at most   | 0.32 pV s                          | 0.82 pV s                          | 0.46 pV s                          |
-| glitch_stretch             | 1.0 pV s (stretch) | 0.32 pV s                          | 0.82 pV s                          | 0.46 pV s                          |
-| settling                   | 15 ns at most      | 11.21 ns                           | 10.97 ns                           | 11.34 ns                           |
-| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                | 0.9986 to 1.0003 mA                |
-| power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                | 3.83 mW, tt_3v3_27c                 | 5.25 mW, tt_3v3_27c                |
-| model_agreement            | 3.0 dB at most     | 0.032 dB, tt_3v3_27c               | 0.034 dB, tt_3v3_27c               | 0.015 dB, tt_3v3_27c               |
-| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        | 67.86 dB, 20 samples, model        |
-| logic_bench                | 0 failed checks    | 0, RTL and model                   | 0, RTL and model                   | 0 of 84141, RTL and model          |
-| logic_reset                | 0 outputs          | 0, RTL                             | 0, RTL                             | 0, RTL                             |
-| flow_violations            | 0                  | 0, routed                          | 0, routed                          | 0, routed                          |
-| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       | 0.227 ns, routed, 5 % derate       |
-| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       | 0.356 ns, routed, 5 % derate       |
-| glitch_mismatch (own)      | 2.0 pV s at most   | 1.09 pV s, 16 samples, tt_3v3_27c  | 1.30 pV s, 16 samples, tt_3v3_27c  | 1.91 pV s, 8 samples, tt_3v3_27c   |
-| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.08 pV s, 15 of 16 samples, missed| 2.19 pV s, 16 samples, missed      | no sample started                  |
-| powerup (own)              | 0.25 LSB at most   | 0.49 LSB, missed                   | 0.54 LSB, missed                   | no bench                           |
-| powerup_gates (own)        | 0 codes            | 0 at every corner                  | 0 at every corner                  | no bench                           |
-| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         | 0.9986 to 1.0003 mA, model         |
-| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             | 0, synthesised netlist             | 0, synthesised netlist             |
+| Row                        | Limit              | Run 61                             |
+|----------------------------|--------------------|------------------------------------|
+| function_tt, function      | 1.0 LSB at most    | 0.019 LSB                          |
+| dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              |
+| inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              |
+| sfdr                       | 48 dB at least     | 58.59 dB                           |
+| glitch                     | 2.0 pV s at most   | 0.32 pV s                          |
+| glitch_stretch             | 1.0 pV s (stretch) | 0.32 pV s                          |
+| settling                   | 15 ns at most      | 11.21 ns                           |
+| full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                |
+| power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                |
+| model_agreement            | 3.0 dB at most     | 0.032 dB, tt_3v3_27c               |
+| model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        |
+| logic_bench                | 0 failed checks    | 0, RTL and model                   |
+| logic_reset                | 0 outputs          | 0, RTL                             |
+| flow_violations            | 0                  | 0, routed                          |
+| flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       |
+| flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       |
+| glitch_mismatch (own)      | 2.0 pV s at most   | 1.09 pV s, 16 samples, tt_3v3_27c  |
+| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.08 pV s, 15 of 16 samples, missed|
+| powerup (own)              | 0.25 LSB at most   | 0.49 LSB, missed                   |
+| powerup_gates (own)        | 0 codes            | 0 at every corner                  |
+| model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         |
+| logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             |
 
 Every row of the specification is met. The two own rows that are missed
 stand in signoff/pending: the slow corner's glitch over mismatch, because the
@@ -168,15 +164,13 @@ budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
 with the shielded segment lanes only ff_3v6_85c misses (0.324 pV s; Spelk
 design failures, section 17).
 
-The records (glitch over 30 mismatch samples a corner, crossings, major
-carries, full swing) are in Spelk runs, sections 6 and 7; the Spelk datasheet still
-gives the first cut's figures. dac_linearity and dac_fullscale drive the
-gates from ideal DC levels, so the latches take no part in dnl, inl and
-full_scale.
+The records (glitch over mismatch samples, crossings, major carries, full
+swing) are in Spelk runs, sections 6 and 7; the Spelk datasheet still gives
+the first cut's figures. dac_linearity and dac_fullscale drive the gates from
+ideal DC levels, so the latches take no part in dnl, inl and full_scale.
 
 ## 5. Runs
 
-The runs and the CI time are listed in Spelk runs. In a fresh clone with an
-empty HOME on eight cores, alone on the machine, `.ci/run` took 20 min 21 s
-and 121 CPU minutes (run 61); Spelk runs, section 7.2, gives the CPU time of
-each bench at tt_3v3_27c.
+Every run, the CI time, the CPU time of each bench and the figures of
+earlier circuits are listed in Spelk runs (doc/runs.rst); the design
+failures and their fixes in Spelk design failures (doc/failures.rst).
