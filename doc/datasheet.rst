@@ -26,7 +26,8 @@ A DVDD master latch sets the latch's pull-downs and lifts while CLK is low,
 and clocked pass devices write the pair on the rising edge: one gate falls
 while the other is lifted, and the gates cross near the point where both
 switches carry half the current, which keeps the switch source node still.
-VB is decoupled on chip by 72 pF of sg13_hv MOS capacitance. The dummies,
+VB is decoupled on chip by 143 to 156 pF of sg13_hv MOS capacitance behind
+about 2 ohm of rsil, which damps the VB pin network. The dummies,
 gated by the opposite phase, cancel the gate to drain feedthrough of the
 switches. There is no trim, so every figure in this datasheet is untrimmed.
 

@@ -381,7 +381,8 @@ that adds the power-down mode and the design-in sections of the datasheet.
      - high
      - VB is a pin fed through 1 nH and 1 ohm in the benches, and the new
        leaf cell spelk_vbdecap decouples it on chip with 72 pF of sg13_hv
-       NMOS capacitance, in inversion from 1.0 V up.
+       NMOS capacitance, in inversion from 1.0 V up (now 143 to 156 pF
+       behind about 2 ohm; Spelk design failures, section 23).
      - dac_glitch: VB moves 13.7 to 25.4 mV at the full-scale edge, within
        30 mV, with 4.1 to 4.2 pC drawn (budget line vb_charge, against
        2 pC).
@@ -606,11 +607,12 @@ items stay open.
        update's recharge: 4.1 pC printed against 5.9 to 6.8 pC over a
        steady period.
      - medium
-     - dac_glitch reads the charge against the run's last steady period.
-       spelk_vbdecap was sized for it with the pin models and taken back
-       with them, so it keeps its 72 pF.
+     - dac_glitch reads the charge against the run's last steady period,
+       and spelk_vbdecap holds 143 to 156 pF behind about 2 ohm of rsil for
+       it (Spelk design failures, section 23).
      - dac_glitch vb_charge_pc: 5.72 to 6.38 pC at the three corners (run
-       64); pending vb_charge for the decoupling. With the pin models and
+       64); the cell's area stands on signoff/pending (decoupling_area).
+       With the pin models and
        the limited pull-up it read 8.47 to 9.00 pC (run 47).
    * - R6
      - make main runs 6 min 25 s on two cores, prints nothing for 5.5

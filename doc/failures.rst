@@ -398,8 +398,9 @@ tt_3v3_27c moved from 0.637 to 0.634 pV s. With gear integration in the
 project's options, though, sample 13 of glitch_mismatch at tt_3v3_27c
 stopped in the same way at the bench's clock buffer (run 43), so the
 options keep the trapezoidal rule, under which the 16 samples of each row
-run, and the two record samples stay unrun. No fix is kept; the item stays
-on signoff/pending.
+run, and the two record samples stay unrun. The damped decoupling of
+section 23 later took the ringing out of the network; the record has not
+been run again with it, so the item stays on signoff/pending.
 
 21. Settling slowed by the segment shields
 ------------------------------------------
@@ -472,8 +473,8 @@ integration had stopped a typical sample at the clock buffer in run 43
 (section 20). That row is on signoff/pending; a stop in a row that
 is not would fail CI.
 
-23. VB charge read against a period that still recharged
---------------------------------------------------------
+23. VB charge misread, and the VB pin network ringing
+-----------------------------------------------------
 
 dac_glitch read the charge of a full-scale step from the VB pin current less
 its mean over the 8 ns before the step, and printed 4.1 to 4.2 pC. The period
@@ -481,8 +482,18 @@ after each update still draws charge while VB recovers through the pin
 model, so those 8 ns were no reference. The bench now reads the charge
 against the run's last period, 20 ns after a 1-LSB update, and prints 5.99,
 5.72 and 6.38 pC at tt, ss and ff (run 64), three times the 2 pC for which
-spelk_vbdecap is sized; the decoupling stays on signoff/pending
-(vb_charge). The same change prints the time at which the off gate passes
+the 72 pF of spelk_vbdecap were sized.
+
+Those 72 pF sat directly on VB, so the pin's 1 nH rang against them near
+590 MHz with a Q near 4 (section 20), and sample 6 of glitch_mismatch_slow
+stopped at 70.9 ns with "timestep too small" in runs 61 and 63, the node
+named being the bench's clock buffer in one run and VB in the other.
+spelk_vbdecap now holds 143 to 156 pF (sg13_hv NMOS, 880 fingers of
+10 x 4 um) behind an rsil of 40 x 8 um, about 2 ohm with the channels, near
+sqrt(L / C) of the pin and its ground return, so the network cannot ring.
+That sample then ran (0.90 pV s), and dac_glitch read 0.207, 0.155 and
+0.313 pV s at tt, ss and ff with VB within 9.8 to 24.0 mV (run 65). The
+cell takes about 0.048 mm2 against 0.024 mm2 (decoupling_area). The same change prints the time at which the off gate passes
 Vov_sw + 0.15 V, and dac_glitch now takes its steering times from the
 include that dac_glitch_short uses, whose thermometer lag is weighted by the
 binary slices' currents; its own copy had used their plain mean.

@@ -502,8 +502,9 @@ review's G5 expected.
 
 The runs below were made with the shielded segment lanes of the drawn array
 (Spelk design failures, section 17), on the extracted array with the other
-blocks as schematics. Runs 45, 54 and 61 to 64 ran the landed circuit: the
-redrawn latch with its ratioed write and the VB pin model alone. Runs 46 to
+blocks as schematics. Runs 45, 54 and 61 to 66 ran the landed circuit: the
+redrawn latch with its ratioed write and the VB pin model alone, from run 65
+on with the damped VB decoupling. Runs 46 to
 53 and 55 to 60 ran the latch with a limited pull-up, and all of them but
 runs 49 and 50 also every supply and ground pin through 1 nH and 1 ohm, the
 split grounds tied at one point in the IP, the array's substrate on an AVSS
@@ -666,6 +667,18 @@ project's history.
        Vov_sw + 0.15 V 0.90, 1.62 and 0.54 ns after CK at tt, ss and ff, and
        2.16 ns at ss with VB at 1.08 V; VB charge of the full-scale step
        5.99, 5.72 and 6.38 pC, VB within 20.4, 13.7 and 25.4 mV
+   * - 65
+     - as run 64 with the damped spelk_vbdecap (143 to 156 pF behind about
+       2 ohm), with dac_settling, and ``signoff sim signoff/spelk.toml
+       dac_glitch_short --corner ss_3v0_m20c --samples 6``
+     - glitch 0.207, 0.155 and 0.313 pV s at tt, ss and ff, settling 7.84 to
+       11.15 ns, VB within 16.9, 9.8 and 24.0 mV, held gate within 7.8, 4.4
+       and 15.4 mV; samples 1 to 6 at ss_3v0_m20c 0.24 to 1.36 pV s, sample 6
+       (0.90 pV s), which stopped in runs 61 and 63, ran
+   * - 66
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
+       on the machine, on the landed circuit with the damped spelk_vbdecap
+     - RUN66
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~

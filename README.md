@@ -48,7 +48,7 @@ listed below.
 | spelk_unit     | xschem/spelk_unit.sch                    | PMOS unit source, one 6 um x 6 um finger                |
 | spelk_slice    | xschem/spelk_slice.sch                   | cascode, switch pair and dummies of weight k            |
 | spelk_latch    | xschem/spelk_latch.sch                   | DVDD master latch and VB slave of weight k              |
-| spelk_vbdecap  | xschem/spelk_vbdecap.sch                 | on-chip decoupling of VB                                |
+| spelk_vbdecap  | xschem/spelk_vbdecap.sch                 | damped on-chip decoupling of VB, 144 pF behind 2 ohm    |
 | spelk_load     | xschem/spelk_load.sch                    | rppd and cap_cmim of each output                        |
 | spelk_array    | spice/spelk_array.spice, layout/spelk_array.tcl | 255 units, spare, dummies and the 12 slices, drawn |
 | spelk_drivers  | spice/spelk_drivers.spice                | the 12 latches and the clock buffer                     |
