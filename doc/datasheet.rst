@@ -152,7 +152,7 @@ and the circuit of sections 1 to 3 has since been changed twice: the latch
 was redrawn as a clocked cross-coupled pair, and the array's segment wires
 were shielded. Sections 1 to 3 and
 the figures of sections 4 to 12 therefore describe the first cut, not the
-circuit that is built today. The rows of today's circuit, from run 61 of
+circuit that is built today. The rows of today's circuit, from run 66 of
 Spelk runs, are listed in the README, section 4, and its records in Spelk
 runs, sections 6 and 7. A full rework of this datasheet is still to come.
 
@@ -715,7 +715,7 @@ every build.
 
 With the first cut of the latch every row of configuration
 signoff/spelk.toml was met, and its run ended in SIGNOFF PASS (run 28). With
-today's circuit it ends in SIGNOFF OPEN (run 61): every row of the
+today's circuit it ends in SIGNOFF OPEN (run 66): every row of the
 specification is met, and only the project's own rows powerup and
 glitch_mismatch_slow and the budget lines listed in signoff/pending are
 open. Configuration

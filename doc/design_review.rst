@@ -632,7 +632,7 @@ items stay open.
      - The mismatch rows run a short deck, dac_glitch_short, that holds the
        full-scale step and 127 to 128 in 151 ns against 231 ns with the
        steering times only (28 % fewer Newton iterations).
-     - Run 61: 20 min 21 s and 121 CPU minutes on eight cores, within
+     - Run 66: 17 min 13 s and 106 CPU minutes on eight cores, within
        25 minutes and 150 CPU minutes (Spelk runs, section 7).
    * - Q1
      - Rise and fall within a factor of two would cross at VB / 2 and leave

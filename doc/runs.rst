@@ -678,7 +678,15 @@ project's history.
    * - 66
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
        on the machine, on the landed circuit with the damped spelk_vbdecap
-     - RUN66
+     - exit 0 in 17 min 13 s and 106 CPU minutes. spelk.toml SIGNOFF OPEN
+       with only powerup and glitch_mismatch_slow open; all 16 samples of
+       glitch_mismatch_slow ran, 0.24 to 2.11 pV s (2.11 at sample 13).
+       Every row of the specification met: SFDR 58.58 to 58.90 dB, glitch
+       0.155 to 0.313 pV s, settling 7.84 to 11.15 ns, full scale 0.9986 to
+       1.0003 mA, power 3.83 mW, glitch_mismatch 0.08 to 1.08 pV s over 16
+       samples at tt_3v3_27c. spelk_array.toml SIGNOFF OPEN with only dnl
+       and inl open, faults 3 of 3 and 2 of 2 caught, tests 229 passed,
+       0 failed
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -768,10 +776,10 @@ job's CPU time (section 7, run 61).
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over the three corners, unless a row names fewer, for
-each circuit that CI has signed off: the redrawn latch with shielded segment
-lanes (run 61), the redrawn latch before the shields (run 42), and the first
-cut of the latch (run 28), which ended in SIGNOFF PASS. The README gives the
-figures of today's circuit.
+each circuit that CI has signed off before today's (run 66, in the README):
+the redrawn latch with shielded segment lanes and the undamped VB decoupling
+(run 61), the redrawn latch before the shields (run 42), and the first
+cut of the latch (run 28), which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -125,30 +125,30 @@ slice's copies merged to m = k.
 
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
-row names fewer. The figures are from `.ci/run` (run 61 of Spelk runs) on the
+row names fewer. The figures are from `.ci/run` (run 66 of Spelk runs) on the
 extracted array with the other blocks as schematics. The figures of earlier
 circuits are kept in Spelk runs, section 8.
 
-| Row                        | Limit              | Run 61                             |
+| Row                        | Limit              | Run 66                             |
 |----------------------------|--------------------|------------------------------------|
 | function_tt, function      | 1.0 LSB at most    | 0.019 LSB                          |
 | dnl                        | 0.5 LSB at most    | 0.054 LSB, 20 samples              |
 | inl                        | 0.75 LSB at most   | 0.060 LSB, 20 samples              |
-| sfdr                       | 48 dB at least     | 58.59 dB                           |
-| glitch                     | 2.0 pV s at most   | 0.32 pV s                          |
-| glitch_stretch             | 1.0 pV s (stretch) | 0.32 pV s                          |
-| settling                   | 15 ns at most      | 11.21 ns                           |
+| sfdr                       | 48 dB at least     | 58.58 dB                           |
+| glitch                     | 2.0 pV s at most   | 0.31 pV s                          |
+| glitch_stretch             | 1.0 pV s (stretch) | 0.31 pV s                          |
+| settling                   | 15 ns at most      | 11.15 ns                           |
 | full_scale                 | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA                |
 | power                      | 7.5 mW at most     | 3.83 mW, tt_3v3_27c                |
-| model_agreement            | 3.0 dB at most     | 0.032 dB, tt_3v3_27c               |
+| model_agreement            | 3.0 dB at most     | 0.023 dB, tt_3v3_27c               |
 | model_sfdr_4096            | 56 dB (stretch)    | 67.86 dB, 20 samples, model        |
 | logic_bench                | 0 failed checks    | 0, RTL and model                   |
 | logic_reset                | 0 outputs          | 0, RTL                             |
 | flow_violations            | 0                  | 0, routed                          |
 | flow_slack_slow            | 0 ns at least      | 0.227 ns, routed, 5 % derate       |
 | flow_slack_fast            | 0 ns at least      | 0.356 ns, routed, 5 % derate       |
-| glitch_mismatch (own)      | 2.0 pV s at most   | 1.09 pV s, 16 samples, tt_3v3_27c  |
-| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.08 pV s, 15 of 16 samples, missed|
+| glitch_mismatch (own)      | 2.0 pV s at most   | 1.08 pV s, 16 samples, tt_3v3_27c  |
+| glitch_mismatch_slow (own) | 2.0 pV s at most   | 2.11 pV s, 16 samples, missed      |
 | powerup (own)              | 0.25 LSB at most   | 0.49 LSB, missed                   |
 | powerup_gates (own)        | 0 codes            | 0 at every corner                  |
 | model_full_scale (own)     | 0.97 to 1.03 mA    | 0.9986 to 1.0003 mA, model         |
@@ -156,13 +156,12 @@ circuits are kept in Spelk runs, section 8.
 
 Every row of the specification is met. The two own rows that are missed
 stand in signoff/pending: the slow corner's glitch over mismatch, because the
-pass devices have little drive above their threshold at -20 C (and one of its
-16 samples stopped with "timestep too small" in runs 61 and 63), and the output
+pass devices have little drive above their threshold at -20 C, and the output
 two cycles after power-up, because the 10 uA reference starts the bias in
 about 5 us (the gates already steer code 128). The list also holds the latch
 budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
-with the shielded segment lanes only ff_3v6_85c misses (0.324 pV s; Spelk
-design failures, section 17).
+with the shielded segment lanes and the damped VB decoupling only ff_3v6_85c
+misses (0.313 pV s; Spelk design failures, sections 17 and 23).
 
 The records (glitch over mismatch samples, crossings, major carries, full
 swing) are in Spelk runs, sections 6 and 7; the Spelk datasheet still gives
