@@ -90,7 +90,9 @@ The pins of the IP are listed below.
 | DVDD, DVSS | supply | 1.08 to 1.32 V     | Digital supply and ground of the decoder,    |
 |            |        |                    | clock buffer and master latches              |
 +------------+--------+--------------------+----------------------------------------------+
-| VB         | supply | 1.2 V nominal      | High level of the switch gate drive          |
+| VB         | supply | 1.08 to 1.32 V,    | High level of the switch gate drive. Not to  |
+|            |        | 1.2 V nominal      | be tied to AVDD: at ss_3v0_m20c the latches  |
+|            |        |                    | do not write with VB at 3.0 V (section 8)    |
 +------------+--------+--------------------+----------------------------------------------+
 | IREF       | input  | about AVDD - 1.3 V | Bias reference, 10 uA drawn out of the pin   |
 +------------+--------+--------------------+----------------------------------------------+
@@ -145,16 +147,25 @@ only the array is drawn. signoff therefore prints these rows as met on the
 schematic. The rows run in configuration signoff/spelk.toml at its three
 corners: tt_3v3_27c, ss_3v0_m20c (AVDD 3.0 V, DVDD 1.08 V, -20 C, worst-case
 passives) and ff_3v6_85c (AVDD 3.6 V, DVDD 1.32 V, 85 C, best-case passives).
-Rows over mismatch take fixed-seed samples at tt_3v3_27c. Unless a row says
-otherwise, every figure of sections 4 to 12 comes from run 28, the CI run of
-the first cut of the latch (84 devices a slice, VB from an ideal source),
-and the circuit of sections 1 to 3 has since been changed twice: the latch
-was redrawn as a clocked cross-coupled pair, and the array's segment wires
-were shielded. Sections 1 to 3 and
-the figures of sections 4 to 12 therefore describe the first cut, not the
-circuit that is built today. The rows of today's circuit, from run 66 of
-Spelk runs, are listed in the README, section 4, and its records in Spelk
-runs, sections 6 and 7. A full rework of this datasheet is still to come.
+Rows over mismatch take fixed-seed samples at tt_3v3_27c.
+
+Every figure is taken with AVDD, DVDD, AVSS and DVSS ideal at the IP's pins.
+VB reaches the IP through 1 nH and 1 ohm in the runs of today's circuit, and
+came from an ideal source in run 28. The IP does not decouple AVDD or DVDD,
+so the chip must hold all four stiff at the pins: with 1 nH and 1 ohm on
+each of them and no decoupling, the clock edges kick the differential output
+by up to 1.9 LSB for 0.1 to 0.2 ns, a full-scale step never stays within
+0.5 LSB, and the settling row fails (run 69, today's circuit at
+tt_3v3_27c).
+
+Unless a row says otherwise, every figure of sections 4 to 12 comes from run
+28, the CI run of the first cut of the latch (84 devices a slice). The
+circuit has since been changed twice: the latch was redrawn as a clocked
+cross-coupled pair, and the array's segment wires were shielded. Sections 1
+to 3 describe today's circuit, but the figures of sections 4 to 12 describe
+the first cut. The rows of today's circuit, from run 66 of Spelk runs, are
+listed in the README, section 4, and its records in Spelk runs, sections 6
+and 7. A full rework of this datasheet is still to come.
 
 4.1 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -543,9 +554,17 @@ latch. The total stays within the specification's 7.5 mW.
 ---------------------
 
 The glitch benches were run with the switch gates swinging to AVDD in place of
-VB, to show what the reduced swing gives, on the final circuit at tt_3v3_27c,
+VB, to show what the reduced swing gives, on the first cut at tt_3v3_27c,
 extracted view. The figures at VB = 1.2 V are those of run 28 (dac_glitch)
 and run 23 (dac_carries).
+
+VB = AVDD is a record at tt_3v3_27c alone, not an operating point, and VB
+must stay within 1.08 to 1.32 V (section 2). Today's latch writes its pair
+through pass devices against pair PMOS that run from VB, and at ss_3v0_m20c
+with VB at 3.0 V the latches fail to write: in a full-scale step the pair of
+the weight-32 slice never flips (its low gate stays below 0.05 V), and the
+differential output holds the latches' start state, -0.545 V, through
+every code (run 68).
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +609,7 @@ VB = AVDD (runs 20 and 18).
 
 The supply, temperature and process ranges allow crossings of the three
 corners. The short benches were run once at each crossing, outside CI, on the
-final circuit and extracted view (run 21, bench/crossings.toml, nominal).
+first cut, extracted view (run 21, bench/crossings.toml, nominal).
 Slow and cold is the corner ss_3v0_m20c itself. The figures are listed below.
 
 .. list-table::
@@ -790,11 +809,11 @@ same procedures as the bench figures.
    * - 21
      - ``signoff sim bench/crossings.toml dac_fullscale dac_glitch
        dac_settling`` at the three crossings
-     - Crossings on the final circuit, extracted view
+     - Crossings on the first cut, extracted view
    * - 22
      - ``signoff sim signoff/spelk.toml dac_glitch --corner tt_3v3_27c
        --samples 0 --at vb_level=3.3``
-     - VB = AVDD on the final circuit, extracted view
+     - VB = AVDD on the first cut, extracted view
    * - 23
      - ``make carries``
      - dac_carries at the three corners, extracted view
@@ -804,5 +823,13 @@ same procedures as the bench figures.
      - dac_carries at VB = AVDD, extracted view
    * - 28
      - ``.ci/run`` in a fresh clone with an empty HOME, eight cores
-     - Every row of both configurations on the final circuit, the model and
+     - Every row of both configurations on the first cut, the model and
        the decoder
+   * - 68
+     - ``signoff sim signoff/spelk.toml dac_settling --corner ss_3v0_m20c
+       --samples 0 --at vb_level=3.0``
+     - VB at 3.0 V on today's circuit, extracted view
+   * - 69
+     - ``signoff sim signoff/spelk.toml dac_settling --corner tt_3v3_27c
+       --samples 0`` with 1 nH and 1 ohm on every supply and ground pin
+     - Supply pin models on today's circuit, extracted view

@@ -497,3 +497,20 @@ cell takes about 0.048 mm2 against 0.024 mm2 (decoupling_area). The same change 
 Vov_sw + 0.15 V, and dac_glitch now takes its steering times from the
 include that dac_glitch_short uses, whose thermometer lag is weighted by the
 binary slices' currents; its own copy had used their plain mean.
+
+24. Datasheet without VB's range or the supply condition
+--------------------------------------------------------
+
+The datasheet gave VB as 1.2 V nominal and showed the DAC run with VB at
+AVDD, which the first cut's latch wrote. The ratioed write of today's latch
+does not: with VB at 3.0 V at ss_3v0_m20c the pair of the weight-32 slice
+never flips and the output holds its start state (run 68). Nor did it say
+that every bench holds AVDD, DVDD, AVSS and DVSS ideal at the pins: with
+1 nH and 1 ohm on each and no decoupling, the clock edges kick the output by
+up to 1.9 LSB and dac_settling reads 50.4 ns at tt_3v3_27c (run 69). The
+pending list also gave the major carries of run 37, before the shielded
+lanes, which make carries now reads up to 8.49 pV s (run 70). The pin table
+now gives VB as 1.08 to 1.32 V, sections 4 and 8 of the datasheet state the
+supply condition and the VB = AVDD limit, and the major_carries line gives
+run 70's figures. The write and the pins themselves stay open (latch_write,
+supply_pins).

@@ -502,9 +502,10 @@ review's G5 expected.
 
 The runs below were made with the shielded segment lanes of the drawn array
 (Spelk design failures, section 17), on the extracted array with the other
-blocks as schematics. Runs 45, 54 and 61 to 66 ran the landed circuit: the
+blocks as schematics. Runs 45, 54 and 61 to 70 ran the landed circuit: the
 redrawn latch with its ratioed write and the VB pin model alone, from run 65
-on with the damped VB decoupling. Runs 46 to
+on with the damped VB decoupling (run 69 with a pin model on every supply and
+ground pin in a copy of the bench). Runs 46 to
 53 and 55 to 60 ran the latch with a limited pull-up, and all of them but
 runs 49 and 50 also every supply and ground pin through 1 nH and 1 ohm, the
 split grounds tied at one point in the IP, the array's substrate on an AVSS
@@ -687,6 +688,35 @@ project's history.
        samples at tt_3v3_27c. spelk_array.toml SIGNOFF OPEN with only dnl
        and inl open, faults 3 of 3 and 2 of 2 caught, tests 229 passed,
        0 failed
+   * - 67
+     - ``.ci/run`` as run 66, on the commit that records it
+     - exit 0 in 17 min 30 s, with the rows of run 66 open
+   * - 68
+     - ``signoff sim signoff/spelk.toml dac_function`` and ``dac_settling``
+       ``--corner ss_3v0_m20c --samples 0 --at vb_level=3.0``, and the
+       dac_settling deck of that run folder run again with GP5 and GN5
+       saved
+     - the latches do not write: in the full-scale step GN5 stays below
+       0.05 V and the differential output holds the start state, -0.545 V,
+       through every code, so the post finds no settled level; dac_function
+       stopped at 70.9 ns with "timestep too small" at vb_bond, the VB
+       pin's bond-wire node
+   * - 69
+     - ``signoff sim signoff/spelk.toml dac_settling --corner tt_3v3_27c
+       --samples 0`` in a copy of the project whose dac_harness.spice feeds
+       AVDD, AVSS, DVDD and DVSS through 1 nH and 1 ohm each, with no
+       decoupling of AVDD or DVDD; not a bench of the project
+     - settling 50.4 ns, the bench's limit: with the output settled, each
+       rising CLK edge kicks it by up to 5.1 mV (1.3 LSB) and each falling
+       edge by up to 7.4 mV (1.9 LSB), over 0.5 LSB for 0.10 to 0.18 ns
+   * - 70
+     - ``signoff sim bench/records.toml dac_carries --corner
+       tt_3v3_27c,ss_3v0_m20c,ff_3v6_85c --samples 0 -j 3 --out
+       build/records/carries``, the command of ``make carries``
+     - every major carry both ways at the three corners: worst 5.50 pV s
+       (tt_3v3_27c), 8.49 pV s (ss_3v0_m20c) and 3.63 pV s (ff_3v6_85c), all
+       at 32 to 31, 31 to 32 within 0.4 pV s of it; 127 to 128 reads 0.207,
+       0.158 and 0.314 pV s; carry skews 2.6 to 16.8 ps
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
