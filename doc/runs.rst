@@ -717,6 +717,17 @@ project's history.
        (tt_3v3_27c), 8.49 pV s (ss_3v0_m20c) and 3.63 pV s (ff_3v6_85c), all
        at 32 to 31, 31 to 32 within 0.4 pV s of it; 127 to 128 reads 0.207,
        0.158 and 0.314 pV s; carry skews 2.6 to 16.8 ps
+   * - 71
+     - ``.ci/run`` in a fresh clone with an empty HOME, eight cores, alone
+       on the machine, on the commit that gives VB's range and the supply
+       condition in the datasheet; the circuit and benches of run 66
+     - exit 0 in 25 min 48 s and 154 CPU minutes, over the 25 minutes and
+       150 CPU minutes aimed at, with the rows and figures of run 66
+       (glitch_mismatch_slow 2.11 pV s at sample 13, powerup
+       0.483 to 0.495 LSB), faults 3 of 3 and 2 of 2, tests 229 passed.
+       dac_glitch at tt_3v3_27c, run alone with ``-j 1`` after it, took
+       124 s against 78 s in run 62, so the machine ran about 1.6 times
+       slower than in runs 62 and 66
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
