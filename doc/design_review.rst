@@ -633,8 +633,9 @@ items stay open.
        full-scale step and 127 to 128 in 151 ns against 231 ns with the
        steering times only (28 % fewer Newton iterations).
      - Run 66: 17 min 13 s and 106 CPU minutes on eight cores, within
-       25 minutes and 150 CPU minutes (Spelk runs, section 7); run 71,
-       1.6 times slower a run, 25 min 48 s (pending ci_time).
+       25 minutes and 150 CPU minutes (Spelk runs, section 7); 25 min 48 s
+       and 27 min 25 s in runs 71 and 72, on a machine that ran each bench
+       about 1.6 times slower (pending ci_time).
    * - Q1
      - Rise and fall within a factor of two would cross at VB / 2 and leave
        both switches off for about half a nanosecond at ss_3v0_m20c.

@@ -502,7 +502,7 @@ review's G5 expected.
 
 The runs below were made with the shielded segment lanes of the drawn array
 (Spelk design failures, section 17), on the extracted array with the other
-blocks as schematics. Runs 45, 54 and 61 to 70 ran the landed circuit: the
+blocks as schematics. Runs 45, 54 and 61 to 72 ran the landed circuit: the
 redrawn latch with its ratioed write and the VB pin model alone, from run 65
 on with the damped VB decoupling (run 69 with a pin model on every supply and
 ground pin in a copy of the bench). Runs 46 to
@@ -728,6 +728,10 @@ project's history.
        dac_glitch at tt_3v3_27c, run alone with ``-j 1`` after it, took
        124 s against 78 s in run 62, so the machine ran about 1.6 times
        slower than in runs 62 and 66
+   * - 72
+     - ``.ci/run`` as run 71, on the commit that records it
+     - exit 0 in 27 min 25 s and 161 CPU minutes, with the rows and figures
+       of run 71
 
 7.1 Glitch over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -97,7 +97,7 @@ proc decoder_spice::rewrite {cdl ports top header} {
 }
 
 # ------------------------------------------------------------------------------
-# OpenROAD session
+# OpenROAD run
 # ------------------------------------------------------------------------------
 proc decoder_spice::main {} {
     variable power

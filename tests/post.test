@@ -85,9 +85,9 @@ test glitch-short-cut {a short-sequence run cut before its last edge fails} -bod
 } -returnCodes error -match glob -result {*cut short*}
 
 # A single-pole step of height that starts at start, less the same step
-# started lead earlier: the error of a step that leads by lead
-proc lead {start height tau lead time} {
-    set early [expr {$start - $lead}]
+# started advance earlier: the error of a step that is early by advance
+proc early_step {start height tau advance time} {
+    set early [expr {$start - $advance}]
     set value 0.0
     if {$time > $early} {
         set value [expr {$height * (1 - exp(-($time - $early) / $tau))}]
@@ -98,8 +98,8 @@ proc lead {start height tau lead time} {
     return $value
 }
 
-proc leads {first first_lead second second_lead time} {
-    expr {[lead $first $::lsb 1.4e-9 $first_lead $time] + [lead $second $::lsb 1.4e-9 $second_lead $time]}
+proc early_steps {first first_advance second second_advance time} {
+    expr {[early_step $first $::lsb 1.4e-9 $first_advance $time] + [early_step $second $::lsb 1.4e-9 $second_advance $time]}
 }
 
 # A 1-LSB step that leads the full-scale step by 90 ps leaves 0.353 pV s of one
@@ -107,12 +107,12 @@ proc leads {first first_lead second second_lead time} {
 test glitch-step-offsets {early and late 1-LSB steps: signed areas and own delays} -body {
     set first [expr {[stimulus::output_start 6] + 1.0e-9}]
     set second [expr {[stimulus::output_start 8] + 1.0e-9}]
-    set path [wave offsets glitch $lsb extra [list leads $first 90e-12 $second -50e-12]]
+    set path [wave offsets glitch $lsb extra [list early_steps $first 90e-12 $second -50e-12]]
     set figures [post::glitch $path]
-    set lead_area [expr {$lsb * 90e-12 * 1e12}]
+    set early_area [expr {$lsb * 90e-12 * 1e12}]
     set lag_area [expr {$lsb * 50e-12 * 1e12}]
-    list [near [figure $figures glitch_pvs] $lead_area 0.01] \
-         [near [figure $figures glitch_signed_pvs] $lead_area 0.01] \
+    list [near [figure $figures glitch_pvs] $early_area 0.01] \
+         [near [figure $figures glitch_signed_pvs] $early_area 0.01] \
          [near [figure $figures step_127_128_delay_ns] 0.86 0.01] \
          [near [figure $figures step_127_128_tau_ns] 1.4 0.02] \
          [near [figure $figures glitch_128_129_pvs] $lag_area 0.01] \

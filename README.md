@@ -12,7 +12,7 @@ segments of 32 units and five binary LSBs switch segments of 16, 8, 4, 2 and
 its current through a PMOS switch pair into OUTP or OUTN, where on-chip rppd
 resistors of 500 ohm with 2 pF per side return it to AVSS. The switch gates
 are the two nodes of a clocked cross-coupled latch whose PMOS sources sit at
-the pin voltage VB (1.2 V), which is decoupled on chip, and half-size dummies
+the pin voltage VB (1.08 to 1.32 V), which is decoupled on chip, and half-size dummies
 cancel the gate-drain feedthrough of the switches.
 
 ## 1. Block diagram
@@ -76,39 +76,38 @@ it is set).
 | Magic, Netgen   | 8.3, 1.5        | drawing, extraction and LVS of the unit array               |
 | KLayout         | 0.30            | DRC and pictures of the drawn array                         |
 
-Two commands serve daily work. `make main` builds the netlists, decoder,
-stimuli, layout and extraction (about 1 minute), then runs dac_function,
-dac_fullscale and dac_glitch at tt_3v3_27c side by side, prints each bench as
-it starts and ends, then the rows only; it takes about 5 minutes on three
-cores (JOBS defaults to 3). `make test` runs the Tcl tests of the scripts in
-about 2 minutes and needs no build. `.ci/run` takes about 20 minutes on eight
-cores. The other targets are listed below.
+Set-up and the daily commands, from the project's root:
+
+```
+export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow
+make all     # netlists, decoder, stimuli, drawn array and its extraction (1 min)
+make main    # dac_function, dac_fullscale, dac_glitch at tt_3v3_27c (5 min, 3 cores)
+make test    # Tcl tests of the scripts, no build needed (2 min)
+.ci/run      # the CI job: packages, build, every configuration in signoff/, make test
+```
+
+`.ci/run` takes 17 to 28 minutes on eight cores (Spelk runs, section 7).
+The other targets are listed below.
 
 | Command                       | What it does                                                                  |
 |-------------------------------|-------------------------------------------------------------------------------|
-| `.ci/run`                     | the CI job: installs missing packages, builds, runs `signoff run` on every configuration in signoff/ with `make test` beside it |
-| `make signoff`                | builds, then `signoff run signoff/spelk.toml`                                 |
-| `make sfdr`                   | dac_sfdr at tt_3v3_27c (about 11 CPU minutes)                                 |
+| `make signoff`, `make sfdr`   | `signoff run signoff/spelk.toml`; dac_sfdr alone at tt_3v3_27c                |
 | `make model`                  | the model against the transistors, its transfer and its 4096-point spectrum   |
 | `make logic`, `make flow`     | the decoder testbenches in Icarus, and the decoder through the stock flow     |
 | `make layout`, `make extract` | the drawn array and its simulated netlist; `make layout-png` its picture      |
-| `make plots`                  | the plots of the datasheet from the runs present, into build/plots            |
-| `make plots-doc`              | the committed plots in doc/, from a full sign-off run only                    |
-| `make vb-range`               | record: dac_glitch and dac_sfdr with VB at 1.08, 1.2 and 1.32 V               |
-| `make glitch-vb-avdd`         | record: dac_glitch with VB at AVDD, the gates swinging fully                  |
-| `make glitch-mismatch-record` | record: 30 samples of dac_glitch at each corner, with their statistics        |
-| `make carries`, `make crossings` | record: every major carry, and the short benches at the corner crossings   |
+| `make plots`, `make plots-doc` | the datasheet's plots into build/plots, or into doc/ from a full sign-off run |
+| `make vb-range`, `make glitch-vb-avdd` | records: VB at 1.08, 1.2 and 1.32 V, and VB at AVDD                  |
+| `make glitch-mismatch-record`, `make carries`, `make crossings` | records: glitch over mismatch, major carries, corner crossings |
 
-`signoff run` ends with one verdict line, and only a last line of SIGNOFF
-PASS means that a configuration is signed off. SIGNOFF OPEN lists every
-failed check in signoff/pending and exits 0, so CI passes while the
-configuration is not signed off, and SIGNOFF FAIL exits 1.
-signoff/spelk.toml, which holds every row of the specification, ends in
-SIGNOFF OPEN: every row of the specification is met, and only two of the
-project's own rows, powerup and glitch_mismatch_slow, are open and listed
-(section 4). signoff/spelk_array.toml, the drawn array alone, ends in SIGNOFF
-OPEN with only its two pending rows open (dnl and inl, judged on the
-schematic because the bias and load of that bench are not drawn).
+signoff is the sign-off tool that the project needs; it is installed on the
+machine and is not part of the project. Only SIGNOFF PASS, as the last line
+of `signoff run`, is signed off. SIGNOFF OPEN lists every failed check in
+signoff/pending and exits 0, so CI passes while the configuration is not
+signed off, and SIGNOFF FAIL exits 1. signoff/spelk.toml, which holds every
+row of the specification, ends in SIGNOFF OPEN with only two of the
+project's own rows open (section 4); signoff/spelk_array.toml, the drawn
+array alone, ends in SIGNOFF OPEN with dnl and inl open, judged on the
+schematic because the bias and load of that bench are not drawn.
 
 ## 3. Drawn array
 
@@ -126,8 +125,7 @@ slice's copies merged to m = k.
 The rows of the specification and the project's own rows are listed below
 with the worst figure over tt_3v3_27c, ss_3v0_m20c and ff_3v6_85c, unless a
 row names fewer. The figures are from `.ci/run` (run 66 of Spelk runs) on the
-extracted array with the other blocks as schematics. The figures of earlier
-circuits are kept in Spelk runs, section 8.
+extracted array with the other blocks as schematics.
 
 | Row                        | Limit              | Run 66                             |
 |----------------------------|--------------------|------------------------------------|
@@ -155,21 +153,16 @@ circuits are kept in Spelk runs, section 8.
 | logic_reset_gates (own)    | 0 outputs          | 0, synthesised netlist             |
 
 Every row of the specification is met. The two own rows that are missed
-stand in signoff/pending: the slow corner's glitch over mismatch, because the
-pass devices have little drive above their threshold at -20 C, and the output
-two cycles after power-up, because the 10 uA reference starts the bias in
-about 5 us (the gates already steer code 128). The list also holds the latch
-budget lines that are missed, among them the 0.3 pV s glitch aimed at, which
-with the shielded segment lanes and the damped VB decoupling only ff_3v6_85c
-misses (0.313 pV s; Spelk design failures, sections 17 and 23).
-
-The records (glitch over mismatch samples, crossings, major carries, full
-swing) are in Spelk runs, sections 6 and 7; the Spelk datasheet still gives
-the first cut's figures. dac_linearity and dac_fullscale drive the gates from
-ideal DC levels, so the latches take no part in dnl, inl and full_scale.
+stand in signoff/pending with their reasons: the slow corner's glitch over
+mismatch (the pass devices' drive at -20 C) and the output two cycles after
+power-up (the bias starts in about 5 us). dac_linearity and dac_fullscale
+drive the gates from ideal DC levels, so the latches take no part in dnl,
+inl and full_scale. Every figure is taken with AVDD, DVDD, AVSS and DVSS
+ideal at the pins, which the chip must hold stiff (Spelk datasheet,
+section 4).
 
 ## 5. Runs
 
-Every run, the CI time, the CPU time of each bench and the figures of
-earlier circuits are listed in Spelk runs (doc/runs.rst); the design
-failures and their fixes in Spelk design failures (doc/failures.rst).
+Every run and its CI time, the records and the figures of earlier circuits
+are listed in Spelk runs (doc/runs.rst); the design failures and their
+fixes in Spelk design failures (doc/failures.rst).
